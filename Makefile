@@ -1,0 +1,40 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME = build/xschem-home
+
+CELLS = bitcell
+SOURCES = $(shell find buckle_rows -name '*.py')
+
+GDS = $(CELLS:%=build/gds/%.gds)
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all gds netlists test check signoff clean
+
+all: gds netlists
+
+gds: $(GDS)
+netlists: $(NETLISTS)
+
+build/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m buckle_rows.build --out build/gds $*
+
+# xschem wants a writable HOME with a .xschem folder, and undo kept in memory so that
+# several netlisting runs can start at once
+build/netlist/%.spice: schematics/%.sch
+	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< > build/netlist/$*.xschem.log 2>&1
+	grep -q '^\.subckt $* ' $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/tile.toml; status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+check: all test signoff
+
+clean:
+	rm -rf build

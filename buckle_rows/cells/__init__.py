@@ -1,0 +1,3 @@
+from . import bitcell
+
+CELLS = {"bitcell": bitcell}

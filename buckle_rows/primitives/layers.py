@@ -1,0 +1,17 @@
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "metal1_pin": (8, 2),
+    "metal1_label": (8, 25),
+    "metal2": (10, 0),
+    "metal2_pin": (10, 2),
+    "metal2_label": (10, 25),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "nwell": (31, 0),
+    "boundary": (189, 4),
+}
+
+PIN_LAYERS = {"metal1": ("metal1_pin", "metal1_label"), "metal2": ("metal2_pin", "metal2_label")}
