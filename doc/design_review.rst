@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn. Each finding below names the case that failed, its
+severity, what was done about it and the test or run that covers it. Where the covering part is not
+built yet, the row says which part will carry it, and the item is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With a 0.30 um access device, a pull-down as narrow as the access device still leaves well over
+       120 mV of read noise margin, so the planted fault does not fail ``read_snm``.
+     - serious
+     - None in the design. Widening the access device to catch the fault would cost noise margin, area
+       and current. The fault is listed as a miss with its figures.
+     - Fault ``bitcell_pulldown_equals_access`` in ``signoff/tile.toml``. It survives at all seven
+       corners, 170 mV at ff_125 (run of 2026-12-23), and stands in ``signoff/pending``.
+   * - R2
+     - After an idle cycle the shared mirror gate line (about 0.6 pF) recharges from the reference
+       alone, and the tail is nearly off at sense time.
+     - serious
+     - The reference and the mirror gate line stay biased while PD is low, and each slice switches its
+       tail with a series NMOS.
+     - ``sense_bias`` and the ``sense`` bench (tail-switch settling), and the ``pattern`` bench's read
+       after two idle cycles. Not built yet.
+   * - R3
+     - At a tail current times Rc of 0.8 V the quarter-tail fault still reaches 100 mV of SO, and the
+       read bench can only probe labelled nets.
+     - serious
+     - Tail current times Rc is held between 0.3 and 0.45 V, the read bench leaves no value when SO never
+       crosses, and the tile labels its probed nets.
+     - ``hbt_sense`` with the ``sense`` bench, then the tile with fault ``hbt_tail_quarter``. Not built
+       yet.
+   * - R4
+     - The pattern fault simulates seven corners in turn and the CI time does not close.
+     - serious
+     - One 80 ns pattern run must take at most 3 minutes on one core, or the pattern bench runs on a
+       trimmed array.
+     - The pattern bench, timed when it is written. Not built yet.
+   * - R5
+     - With no cell current the loads and Y switch add nothing to the nulled CD voltage.
+     - serious
+     - The offset bench draws the read current from both data lines and searches at least 20 mV each
+       way.
+     - The ``offset`` bench on ``column_slice``. Not built yet.
+   * - R6
+     - During writes the selected Y switch lets the CD load pull CD down by 0.2 V.
+     - minor
+     - Every Y_B stays high during writes and SE is not fired.
+     - The control block and the ``pattern`` bench. Not built yet.
+   * - R7
+     - Half-selected data lines swing towards ground during writes and recover in about 0.4 ns.
+     - minor
+     - The budget text is corrected, and the pattern reads right after a write to the same column.
+     - The ``pattern`` bench. Not built yet.
+   * - R8
+     - An unwritten 6T cell starts at its metastable point with 16 to 24 uA of crowbar current.
+     - minor
+     - Every bench starts the cells from written states. The ``snm`` bench forces the storage nodes and
+       needs no initial state.
+     - The tile benches. Not built yet.
+   * - R9
+     - Below a bitcell width of 3.75 um the eight npn13G2 units stack in one column.
+     - minor
+     - The bitcell is 3.80 um wide, so four columns give 15.2 um.
+     - ``tests/test_bitcell.py`` checks the width. The sense amplifier's pitch follows with ``hbt_sense``.
+   * - R10
+     - The swing formula printed in the Hitachi paper's section 3 is not a voltage.
+     - minor
+     - The CD model uses I R1 R3 / (R1 + R2 + R3).
+     - The CD model's hand-calculated test. Not built yet.

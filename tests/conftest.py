@@ -1,0 +1,3 @@
+import pathlib
+
+CASES = pathlib.Path(__file__).parent / "cases"

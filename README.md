@@ -1,0 +1,33 @@
+# buckle-rows
+
+buckle-rows draws a BiCMOS SRAM read path on IHP SG13G2 from its own klayout.db primitives: a 6T bitcell,
+PMOS data-line loads, a PMOS Y switch, common-data-line loads and an npn13G2 differential sense amplifier,
+after the read path of the 1.3 um Hi-BiCMOS 16Kb SRAM. It also draws a process monitor with NMOS- and
+PMOS-weighted ring oscillators. The first product is a 16x16 tile with a 4:1 column mux at 1.2 V, signed off
+at seven corners.
+
+## Set-up
+
+    make            # GDS of every cell in build/gds, netlists of the schematics in build/netlist
+    make check      # pytest, then signoff run signoff/tile.toml, then prints signoff/pending
+
+The project needs these tools on PATH: `signoff` (the sign-off command), `xschem`, `ngspice` and KLayout's
+Python module, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs pytest and
+the Python modules and calls `make check`.
+
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`, which holds every row, cell, fault, study and view of the
+specification that is not built or not met yet.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `buckle_rows/primitives` | MOS strips, ties, wires |
+| `buckle_rows/cells` | one module per cell |
+| `buckle_rows/analysis` | the SNM arithmetic behind the `snm` bench |
+| `schematics` | xschem schematics, netlisted by `make` for LVS |
+| `benches` | ngspice decks run by signoff on the extracted cells |
+| `signoff` | `tile.toml`, the locked limits and the pending list |
+| `tests` | pytest, with `cases/` (own inputs) and `faults/` (planted bugs) |
+| `doc` | design notes and the design review table |
