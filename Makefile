@@ -9,7 +9,7 @@ SOURCES = $(shell find buckle_rows -name '*.py')
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all gds netlists test check signoff clean
+.PHONY: all gds netlists test check check-geometry signoff clean
 
 all: gds netlists
 
@@ -34,7 +34,10 @@ signoff: all
 	signoff run signoff/tile.toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-check: all test signoff
+check-geometry: gds
+	$(PYTHON) -m buckle_rows.checks.geometry $(GDS)
+
+check: all test check-geometry signoff
 
 clean:
 	rm -rf build
