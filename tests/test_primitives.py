@@ -104,3 +104,16 @@ def test_pin_has_shape_and_label(canvas):
     texts = [shape.text.string for shape in canvas.cell.shapes(canvas.layer("metal2_label")).each() if shape.is_text()]
     assert texts == ["BL"]
     assert boxes(canvas, "metal2_pin")[0] == db.DBox(0, 0, 0.3, 2)
+
+
+def test_filled_strip_has_a_contact_column_down_each_diffusion(canvas):
+    result = strip(canvas, 0, 0, [5.0, 5.0], "n", length=0.5, fill=True)
+    rows = len(result.contact_rows)
+    assert rows == len(contact_columns(0, 5.0)) == 14
+    assert len(boxes(canvas, "cont")) == 3 * rows
+    assert result.contact_y == result.contact_rows[0]
+
+
+def test_filled_strip_follows_the_narrowest_device(canvas):
+    result = strip(canvas, 0, 0, [5.0, 1.0], "n", fill=True)
+    assert result.contact_rows[-1][1] <= 1.0 - rules.CONT_IN_ACTIV + 1e-9

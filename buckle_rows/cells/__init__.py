@@ -1,3 +1,3 @@
-from . import bitcell
+from . import bitcell, hbt_sense
 
-CELLS = {"bitcell": bitcell}
+CELLS = {"bitcell": bitcell, "hbt_sense": hbt_sense}

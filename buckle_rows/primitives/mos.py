@@ -11,19 +11,21 @@ class Strip:
     activ: list = field(default_factory=list)      # boxes
     gates: list = field(default_factory=list)      # (x0, x1) of each gate
     contacts: list = field(default_factory=list)   # (x0, x1) of each contact column
-    contact_y: tuple = (0.0, 0.0)
+    contact_y: tuple = (0.0, 0.0)                  # lowest contact row
+    contact_rows: list = field(default_factory=list)  # (y0, y1) of every contact row
     bottom: float = 0.0
     top: float = 0.0
     psd: object = None
 
 
-def strip(canvas, x, y, widths, kind, length=rules.GATE_LENGTH, poly_below=None, poly_above=None):
+def strip(canvas, x, y, widths, kind, length=rules.GATE_LENGTH, poly_below=None, poly_above=None, fill=False):
     """Draw a horizontal strip of sg13_lv_nmos or sg13_lv_pmos fingers with shared diffusion.
 
     The strip starts at x with a contact column and alternates gate and contact. Every
     gate's channel sits on the bottom edge y, so a wider device grows upwards. Where
     neighbouring widths differ, the wider device's diffusion reaches ACTIV_EXTENSION past
-    its gate (Act.c) and the step sits nearer the narrower gate.
+    its gate (Act.c) and the step sits nearer the narrower gate. With fill, every contact
+    column holds as many contacts as the narrowest device's width allows, not one.
     """
     if kind not in ("n", "p"):
         raise ValueError(f"kind must be n or p, not {kind!r}")
@@ -56,10 +58,12 @@ def strip(canvas, x, y, widths, kind, length=rules.GATE_LENGTH, poly_below=None,
         above = y + width + rules.GATE_ENDCAP if poly_above is None else max(poly_above, y + width + rules.GATE_ENDCAP)
         canvas.rect("gatpoly", x0, below, x1, above)
 
-    contact_y = (y + rules.CONT_IN_ACTIV, y + rules.CONT_IN_ACTIV + rules.CONT)
-    result.contact_y = contact_y
+    rows = contact_columns(y, y + min(widths)) if fill else [y + rules.CONT_IN_ACTIV + rules.CONT / 2]
+    result.contact_rows = [(snap(row - rules.CONT / 2), snap(row + rules.CONT / 2)) for row in rows]
+    result.contact_y = result.contact_rows[0]
     for x0, x1 in result.contacts:
-        canvas.rect("cont", x0, contact_y[0], x1, contact_y[1])
+        for y0, y1 in result.contact_rows:
+            canvas.rect("cont", x0, y0, x1, y1)
 
     if kind == "p":
         left = min(box.left for box in result.activ) - rules.PSD_OVER_PACTIV_NWELL

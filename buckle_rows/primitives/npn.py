@@ -76,14 +76,14 @@ def terminals(cell):
 def npn13g2(canvas, x=0.0, y=0.0, emitters=1):
     """Place an npn13G2 with its origin (the emitter centre) at (x, y).
 
-    Returns {name: (metal, box)} for C, B and E in the canvas's um. The collector and base
+    Returns the instance and {name: (metal, box)} for C, B and E in the canvas's um. The collector and base
     are on Metal1 and the emitter on Metal2. The kit's Activ and pSD substrate frame has
     no contacts, so the caller draws the tie.
     """
     cell = npn13g2_cell(canvas.layout, emitters)
     offset = db.DVector(snap(x), snap(y))
-    canvas.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset)))
-    return {name: (metal, box.moved(offset)) for name, (metal, box) in terminals(cell).items()}
+    instance = canvas.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset)))
+    return instance, {name: (metal, box.moved(offset)) for name, (metal, box) in terminals(cell).items()}
 
 
 def extent(layout, x=0.0, y=0.0, emitters=1):

@@ -30,7 +30,13 @@ METAL2_SPACE = 0.21         # M2.b
 METAL2_ENDCAP = 0.05        # M2.c1
 METAL2_AREA = 0.144         # M2.d
 
+METAL3_WIDTH = 0.20         # M3.a
+METAL3_SPACE = 0.21         # M3.b
+
 VIA1 = 0.19                 # V1.a
+VIA2 = 0.19                 # V2.a
+VIA_ENDCAP = 0.05           # M1.c1 to M3.c1, V1.c1, V2.c1
+METAL_AREA = 0.144          # M2.d, M3.d
 VIA1_IN_METAL = 0.01        # V1.c, M2.c rounded up
 
 PSD_OVER_PACTIV_NWELL = 0.18   # pSD.c

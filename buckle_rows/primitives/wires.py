@@ -1,0 +1,33 @@
+import math
+
+from . import rules
+
+CUTS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3")}
+
+
+def cut(canvas, x, y, name):
+    """A via cut alone, for a place where both metals already enclose it."""
+    half = rules.VIA1 / 2
+    return canvas.rect(name, x - half, y - half, x + half, y + half)
+
+
+def via(canvas, x, y, name):
+    """One via centred at (x, y) with a square pad on the metal above and below it."""
+    cut(canvas, x, y, name)
+    for metal in CUTS[name]:
+        pad(canvas, metal, x, y)
+
+
+def pad(canvas, metal, x, y):
+    """Square landing pad on metal, large enough for the via endcaps and the metal area rule."""
+    side = max(rules.VIA1 + 2 * rules.VIA_ENDCAP, math.sqrt(rules.METAL_AREA))
+    half = math.ceil(side / 2 / rules.GRID) * rules.GRID
+    return canvas.rect(metal, x - half, y - half, x + half, y + half)
+
+
+def stack(canvas, x, y, bottom="metal1", top="metal3"):
+    """Vias from bottom metal up to top metal, all at (x, y)."""
+    levels = ["metal1", "metal2", "metal3"]
+    for name, (lower, _) in CUTS.items():
+        if levels.index(bottom) <= levels.index(lower) < levels.index(top):
+            via(canvas, x, y, name)
