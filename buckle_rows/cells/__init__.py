@@ -1,3 +1,3 @@
-from . import bitcell, hbt_sense
+from . import bitcell, hbt_sense, sense_bias
 
-CELLS = {"bitcell": bitcell, "hbt_sense": hbt_sense}
+CELLS = {"bitcell": bitcell, "hbt_sense": hbt_sense, "sense_bias": sense_bias}
