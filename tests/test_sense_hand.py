@@ -1,0 +1,307 @@
+import math
+import pathlib
+import re
+import subprocess
+import tomllib
+
+import pytest
+
+from buckle_rows.primitives import rppd
+from conftest import CASES
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "sense.sp"
+LIMITS = ROOT / "signoff" / "tile.limits.toml"
+FIGURES = CASES / "sense_figures.csv"
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5   # V/K
+TOLERANCE = 0.15
+INPUT = 0.030                            # V, the bench's settled CD - CDB
+LOAD = (1.0, 7.3)                        # um, rppd w and l
+REFERENCE = (1.0, 12.5)
+COLUMNS = ("tail_ua", "gain_30mv", "so_30mv_mv", "emitter_v", "settle_ns", "offset_mv", "wake_ns", "ref_ua", "vgs_ref_v")
+
+
+class FiguresError(ValueError):
+    pass
+
+
+# HAND ARITHMETIC
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
+
+
+def small_signal_gain(tail, load, temp_c):
+    """gm Rc of the pair, with gm = (I / 2) / VT."""
+    return tail / 2 / thermal_voltage(temp_c) * load
+
+
+def large_signal_gain(tail, load, temp_c, vin):
+    """(SO - SOB) / vin of an ideal pair, I Rc tanh(vin / 2 VT) / vin."""
+    if vin == 0:
+        return small_signal_gain(tail, load, temp_c)
+    return tail * load * math.tanh(vin / (2 * thermal_voltage(temp_c))) / vin
+
+
+def reference_current(vdd, vgs, resistance):
+    """Current of the reference resistor when the PMOS switch drops nothing."""
+    return (vdd - vgs) / resistance
+
+
+def agrees(simulated, hand, tolerance=TOLERANCE):
+    if not (math.isfinite(simulated) and math.isfinite(hand)) or hand == 0:
+        raise FiguresError(f"can't compare {simulated} with {hand}")
+    return abs(simulated / hand - 1) <= tolerance
+
+
+# FIGURES FILE
+
+def load_corners(path=LIMITS):
+    """Temperature, supply and resistor corner of every [[corner]], by name. tt corners name no res, so typ."""
+    corners = tomllib.loads(pathlib.Path(path).read_text())["corner"]
+    return {corner["name"]: {"temp": corner["temp"], "vdd": corner["vdd"], "res": corner.get("res", "typ")} for corner in corners}
+
+
+def read_figures(path, corners):
+    """{corner: {figure: value}} from a CSV of the bench's figures, one row for each corner."""
+    lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise FiguresError(f"{path} holds no table")
+    header = lines[0].split(",")
+    if header[0] != "corner" or (absent := [name for name in COLUMNS if name not in header]):
+        raise FiguresError(f"{path}: the header needs corner first and {', '.join(absent) or 'the figures'}")
+    figures = {}
+    for number, line in enumerate(lines[1:], 2):
+        cells = line.split(",")
+        if len(cells) != len(header):
+            raise FiguresError(f"{path}: row {number} has {len(cells)} fields, the header {len(header)}")
+        corner = cells[0]
+        if corner not in corners or corner in figures:
+            raise FiguresError(f"{path}: row {number} is for {corner!r}, an unknown or repeated corner")
+        try:
+            values = {name: float(cell) for name, cell in zip(header[1:], cells[1:])}
+        except ValueError:
+            raise FiguresError(f"{path}: row {number} holds a value that is not a number: {line}") from None
+        if not all(map(math.isfinite, values.values())):
+            raise FiguresError(f"{path}: row {number} holds a value that is not finite: {line}")
+        figures[corner] = values
+    if missing := [corner for corner in corners if corner not in figures]:
+        raise FiguresError(f"{path} has no row for {', '.join(missing)}")
+    return figures
+
+
+CORNERS = load_corners()
+
+
+# HAND CHECKS OF THE BENCH
+# The study found the simulated gain 4.6 to 6.7% and the reference 0.3 to 3.4% below hand.
+
+@pytest.fixture(scope="module")
+def figures():
+    return read_figures(FIGURES, CORNERS)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_gain_at_30mv_matches_pair(figures, name):
+    corner, figure = CORNERS[name], figures[name]
+    tail = figure["tail_ua"] * 1e-6
+    load = rppd.resistance(*LOAD, corner["res"])
+    hand = large_signal_gain(tail, load, corner["temp"], INPUT)
+    assert agrees(figure["gain_30mv"], hand)
+    assert agrees(figure["so_30mv_mv"] * 1e-3, hand * INPUT)
+    assert figure["gain_30mv"] < small_signal_gain(tail, load, corner["temp"])
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_reference_matches_resistor(figures, name):
+    corner, figure = CORNERS[name], figures[name]
+    hand = reference_current(corner["vdd"], figure["vgs_ref_v"], rppd.resistance(*REFERENCE, corner["res"]))
+    assert agrees(figure["ref_ua"] * 1e-6, hand)
+
+
+# ARITHMETIC
+
+def test_thermal_voltage_at_room():
+    assert thermal_voltage(27) == pytest.approx(25.865e-3, rel=1e-4)
+
+
+def test_small_signal_gain_by_hand():
+    # 200 uA, 2 kohm at 27 C: 0.4 V / 51.73 mV
+    assert small_signal_gain(200e-6, 2000, 27) == pytest.approx(7.7325, rel=1e-4)
+
+
+def test_large_signal_gain_limits():
+    small = small_signal_gain(200e-6, 2000, 27)
+    assert large_signal_gain(200e-6, 2000, 27, 1e-6) == pytest.approx(small, rel=1e-6)
+    assert large_signal_gain(200e-6, 2000, 27, 0) == small
+    assert large_signal_gain(200e-6, 2000, 27, 2 * thermal_voltage(27)) == pytest.approx(small * math.tanh(1), rel=1e-9)
+
+
+def test_reference_current_by_hand():
+    assert reference_current(1.2, 0.5, 3500) == pytest.approx(200e-6)
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_tolerance_edges(ratio, inside):
+    assert agrees(ratio * 6.0, 6.0) is inside
+
+
+@pytest.mark.parametrize("simulated, hand", [(math.nan, 1.0), (1.0, 0.0), (1.0, math.inf)])
+def test_comparison_refuses_garbage(simulated, hand):
+    with pytest.raises(FiguresError):
+        agrees(simulated, hand)
+
+
+# FIGURES FILE CHECKS
+
+def table(rows, header=("corner",) + COLUMNS):
+    return "\n".join(["# made by hand", ",".join(header)] + [",".join(row) for row in rows]) + "\n"
+
+
+def good_rows():
+    return [[name] + ["1.5"] * len(COLUMNS) for name in CORNERS]
+
+
+def test_committed_figures_cover_every_corner(figures):
+    assert list(figures) == list(CORNERS)
+
+
+def test_written_table_reads_back(tmp_path):
+    path = tmp_path / "figures.csv"
+    path.write_text(table(good_rows()))
+    assert read_figures(path, CORNERS)["ss_125"]["wake_ns"] == 1.5
+
+
+def test_missing_corner_row_fails(tmp_path):
+    path = tmp_path / "figures.csv"
+    path.write_text(table([row for row in good_rows() if row[0] != "ff_m40"]))
+    with pytest.raises(FiguresError, match="ff_m40"):
+        read_figures(path, CORNERS)
+
+
+@pytest.mark.parametrize("garbled", ["1.2.3", "", "nan", "inf"])
+def test_garbled_value_fails(tmp_path, garbled):
+    rows = good_rows()
+    rows[2][COLUMNS.index("gain_30mv") + 1] = garbled
+    path = tmp_path / "figures.csv"
+    path.write_text(table(rows))
+    with pytest.raises(FiguresError, match="row 4"):
+        read_figures(path, CORNERS)
+
+
+def test_repeated_corner_and_missing_column_fail(tmp_path):
+    path = tmp_path / "figures.csv"
+    path.write_text(table(good_rows() + [good_rows()[0]]))
+    with pytest.raises(FiguresError, match="repeated"):
+        read_figures(path, CORNERS)
+    path.write_text(table([row[:-1] for row in good_rows()], header=("corner",) + COLUMNS[:-1]))
+    with pytest.raises(FiguresError, match="vgs_ref_v"):
+        read_figures(path, CORNERS)
+
+
+# BENCH MEASURES
+# The bench's own control lines run on drawn waveforms in place of the circuit, with the
+# settled tail current and SO - SOB both 1. Times are in ns; PD crosses 50% at 0.225 ns
+# and RE at 3.525 ns, as in the bench.
+
+def control_section(title):
+    lines = BENCH.read_text().splitlines()
+    start = lines.index(f"* {title}") + 1
+    end = next(index for index in range(start, len(lines))
+               if lines[index] == ".endc" or re.fullmatch(r"\* [A-Z0-9 -]+", lines[index]))
+    return lines[start:end]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time}n {value}" for time, value in points) + ")"
+
+
+def run_measures(tmp_path, circuit, settled=1):
+    deck = tmp_path / "measures.sp"
+    section = "OFFSET" if any(line.startswith("VIN ") for line in circuit) else "WAKE-UP AND SETTLING"
+    deck.write_text("\n".join(["sense bench measures on drawn waveforms", *circuit, ".control",
+                               f"set tail_settled = {settled}", f"set so_settled = {settled}",
+                               *control_section(section), ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)}
+    return values, done.stdout + done.stderr
+
+
+def transient(so_points, tail_points=((0, 0), (0.225, 0), (0.725, 1))):
+    return [f"VSO so1 0 {pwl(so_points)}", "VSOB sob1 0 0", f"ITAIL 0 tail {pwl(tail_points)}", "VTAIL tail 0 0"]
+
+
+SETTLING = ((0, 0), (3.525, 0), (3.625, 1))
+
+
+def test_wake_up_at_ninety_percent(tmp_path):
+    values, _ = run_measures(tmp_path, transient(SETTLING))
+    assert values["wake_ns"] == pytest.approx(0.45, abs=1e-3)
+
+
+@pytest.mark.parametrize("peak, wake", [(0.91, 0.275 * 0.90 / 0.91), (0.89, 0.7 + 0.5 * 0.4 / 0.5 - 0.225)])
+def test_wake_up_takes_first_rise_past_ninety_percent(tmp_path, peak, wake):
+    tail = ((0, 0), (0.225, 0), (0.5, peak), (0.7, 0.5), (1.2, 1))
+    values, _ = run_measures(tmp_path, transient(SETTLING, tail))
+    assert values["wake_ns"] == pytest.approx(wake, abs=1e-3)
+
+
+@pytest.mark.parametrize("end, found", [(2.7, True), (2.8, False)])
+def test_wake_up_after_re_falls_is_not_taken(tmp_path, end, found):
+    values, _ = run_measures(tmp_path, transient(SETTLING, ((0, 0), (0.225, 0), (end, 1))))
+    assert ("wake_ns" in values) is found
+    assert "so_settle_ns" in values
+
+
+@pytest.mark.parametrize("overshoot, settle", [(1.09, 0.09), (1.11, 0.175 + 0.2 * 0.01 / 0.11)])
+def test_settling_band_edge(tmp_path, overshoot, settle):
+    values, _ = run_measures(tmp_path, transient(SETTLING + ((3.7, overshoot), (3.9, 1))))
+    assert values["so_settle_ns"] == pytest.approx(settle, abs=1e-3)
+
+
+# The tail current is off while RE is low, from 2.5 to 3.5 ns, and comes back with a kick.
+TAIL_OFF = ((0, 0), (0.225, 0), (0.725, 1), (2.5, 1), (2.55, 0), (3.525, 0), (3.625, 1))
+
+
+@pytest.mark.parametrize("overshoot, settle", [(1.09, 0.09), (1.11, 0.175 + 0.2 * 0.01 / 0.11)])
+def test_tail_settling_band_edge(tmp_path, overshoot, settle):
+    tail = TAIL_OFF + ((3.7, overshoot), (3.9, 1))
+    values, _ = run_measures(tmp_path, transient(SETTLING, tail))
+    assert values["settle_ns"] == pytest.approx(settle, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second, settle", [(1.2, 1.15, 0.475 + 0.2 * 0.05 / 0.15), (1.15, 1.2, 0.575)])
+def test_tail_settling_takes_last_excursion(tmp_path, first, second, settle):
+    tail = TAIL_OFF + ((3.7, first), (3.8, 1), (4.0, second), (4.2, 1))
+    values, _ = run_measures(tmp_path, transient(SETTLING, tail))
+    assert values["settle_ns"] == pytest.approx(settle, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second, settle", [(1.2, 1.15, 0.475 + 0.2 * 0.05 / 0.15), (1.15, 1.2, 0.575)])
+def test_settling_takes_last_excursion(tmp_path, first, second, settle):
+    so = SETTLING + ((3.7, first), (3.8, 1), (4.0, second), (4.2, 1))
+    values, _ = run_measures(tmp_path, transient(so))
+    assert values["so_settle_ns"] == pytest.approx(settle, abs=1e-3)
+
+
+def test_unsettled_output_leaves_settling_out(tmp_path):
+    values, log = run_measures(tmp_path, transient(((0, 0), (3.525, 0), (3.625, 0.5))))
+    assert "so_settle_ns" not in values and "so_settle_ns" in log
+    assert values["wake_ns"] == pytest.approx(0.45, abs=1e-3)
+
+
+def test_dead_output_is_an_error(tmp_path):
+    _, log = run_measures(tmp_path, transient(SETTLING), settled=0)
+    assert re.search(r"(?m)^Error: Can't evaluate", log)
+
+
+# ngspice looks for no crossing in the first step of a sweep, so the low end is tried one step in.
+@pytest.mark.parametrize("offset, found", [(24.93, True), (-24.87, True), (1.27, True), (25.07, False), (-25.07, False)])
+def test_offset_inside_sweep(tmp_path, offset, found):
+    circuit = ["VIN vin 0 DC 30", f"VOFFSET offset 0 DC {offset}", "ESO so1 0 vin offset 1m", "VSOB sob1 0 0"]
+    values, _ = run_measures(tmp_path, circuit)
+    if found:
+        assert values["offset_mv"] == pytest.approx(offset, abs=1e-3)
+    else:
+        assert "offset_mv" not in values
