@@ -14,9 +14,10 @@ VPD pd 0 DC 0 PULSE({vdd} 0 0.2n 50p 50p 1 2)
 VRE re 0 DC {vdd} PWL(0 {vdd} 2.5n {vdd} 2.55n 0 3.5n 0 3.55n {vdd})
 
 * COMMON DATA LINES
-* VIN is in millivolts, so the offset measure needs no second line to scale it.
+* VIN is in millivolts, so the offset measure needs no second line to scale it. In the
+* transient it reverses at 5 ns, as a read of the opposite data would.
 VCM cm 0 {vdd-0.05}
-VIN vin 0 DC 30
+VIN vin 0 DC 30 PWL(0 30 5n 30 5.02n -30)
 ECD cd_drive cm vin 0 0.5m
 ECDB cdb_drive cm vin 0 -0.5m
 
@@ -84,7 +85,7 @@ meas dc offset_mv when so_diff=0
 * WAKE-UP AND SETTLING
 * The tail current is read in the VSS lead, so it also carries the displacement current of
 * every capacitance to VSS in the cell. SO - SOB, which the latch reads, is timed as well.
-tran 5p 5.5n
+tran 5p 6.5n
 let tail_fraction = i(vtail) / $tail_settled
 let after_pd_ns = time * 1e9 - 0.225
 meas tran wake_ns find after_pd_ns when tail_fraction=0.9 rise=1 to=2.5n
@@ -92,6 +93,9 @@ let after_re_ns = time * 1e9 - 3.525
 let tail_error = abs(tail_fraction - 1)
 meas tran settle_ns find after_re_ns when tail_error=0.1 cross=last from=3.525n
 let so_error = abs((v(so1) - v(sob1)) / $so_settled - 1)
-meas tran so_settle_ns find after_re_ns when so_error=0.1 cross=last from=3.525n
+meas tran so_settle_ns find after_re_ns when so_error=0.1 cross=last from=3.525n to=5n
+let after_step_ns = time * 1e9 - 5.01
+let so_reversed = v(sob1) - v(so1)
+meas tran reverse_ns find after_step_ns when so_reversed=0.1 rise=1 from=5.01n
 .endc
 .end

@@ -305,3 +305,13 @@ def test_offset_inside_sweep(tmp_path, offset, found):
         assert values["offset_mv"] == pytest.approx(offset, abs=1e-3)
     else:
         assert "offset_mv" not in values
+
+
+@pytest.mark.parametrize("final, reverse", [(-1.0, 0.2 * 1.1 / 2), (-0.11, 0.2 * 1.1 / 1.11), (-0.09, None)])
+def test_reversal_time_to_100_mv(tmp_path, final, reverse):
+    so = SETTLING + ((5.01, 1), (5.21, final))
+    values, _ = run_measures(tmp_path, transient(so))
+    if reverse is None:
+        assert "reverse_ns" not in values
+    else:
+        assert values["reverse_ns"] == pytest.approx(reverse, abs=1e-3)
