@@ -28,16 +28,17 @@ built yet, the row says which part will carry it, and the item is on the pending
      - serious
      - The reference and the mirror gate line stay biased while PD is low, and each slice switches its
        tail with a series NMOS.
-     - ``sense_bias`` and the ``sense`` bench (tail-switch settling), and the ``pattern`` bench's read
-       after two idle cycles. Not built yet.
+     - ``sense_bias`` keeps the bias on while PD is low. The ``sense`` bench times the tail switch
+       (0.24 to 0.35 ns to settle within 10%) and the wake-up after PD falls (0.46 to 0.66 ns), run of
+       2026-12-23. The ``pattern`` bench's read after two idle cycles is not built yet.
    * - R3
      - At a tail current times Rc of 0.8 V the quarter-tail fault still reaches 100 mV of SO, and the
        read bench can only probe labelled nets.
      - serious
      - Tail current times Rc is held between 0.3 and 0.45 V, the read bench leaves no value when SO never
        crosses, and the tile labels its probed nets.
-     - ``hbt_sense`` with the ``sense`` bench, then the tile with fault ``hbt_tail_quarter``. Not built
-       yet.
+     - The ``sense`` bench gives I Rc of 0.337 to 0.412 V (run of 2026-12-23), held by the own row
+       ``sense_tail_times_rc``. The tile's labels and fault ``hbt_tail_quarter`` are not built yet.
    * - R4
      - The pattern fault simulates seven corners in turn and the CI time does not close.
      - serious
@@ -70,9 +71,47 @@ built yet, the row says which part will carry it, and the item is on the pending
      - Below a bitcell width of 3.75 um the eight npn13G2 units stack in one column.
      - minor
      - The bitcell is 3.80 um wide, so four columns give 15.2 um.
-     - ``tests/test_bitcell.py`` checks the width. The sense amplifier's pitch follows with ``hbt_sense``.
+     - ``tests/test_bitcell.py`` checks the width, and ``tests/test_hbt_sense.py`` checks that
+       ``hbt_sense`` is exactly four bitcells wide with its eight units two abreast.
    * - R10
      - The swing formula printed in the Hitachi paper's section 3 is not a voltage.
      - minor
      - The CD model uses I R1 R3 / (R1 + R2 + R3).
      - The CD model's hand-calculated test. Not built yet.
+
+Second review
+-------------
+
+A second reading of the plan raised three more cases. Each holds for the plan, and none of the parts
+it concerns is built yet, so each stands on the pending list with its rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - item
+     - failing case
+     - rule
+     - evidence so far
+   * - S1
+     - SE can fire while SO - SOB is still below the latch's offset. Every row passes, because the delay
+       row ignores SE, the pattern bench has no mismatch and the offset bench leaves out the latch.
+     - SE crosses 50% only after SO - SOB has reached 100 mV at every corner. The ``read`` bench prints
+       SO - SOB at SE and compares it with the latch's simulated offset.
+     - The ``sense`` bench times the collectors: after CD - CDB reverses from 30 to -30 mV, SO - SOB
+       needs 0.23 to 0.35 ns to reach -100 mV (run of 2026-12-23), slowest at 125 C. A timing chain
+       that fires SE 0.25 ns after the word line would be early at most corners.
+   * - S2
+     - The offset bench nulls SO - SOB with the CD voltage, which measures the pair alone. The error
+       of the loads and the Y switch is already part of that CD voltage, so it drops out.
+     - The bench steers CD with a differential current, records the CD differential at equal currents
+       on each sample, and reports the differential at the null minus that value.
+     - Found by reasoning. The pair alone gives 2.59 mV of sigma at 125 C, so a load and switch
+       error of 3.5 mV sigma on CD would take the path to 4.4 mV, past the 4 mV row, unseen.
+   * - S3
+     - If PD were sampled by CLK like the other inputs, the bias would start only at the first edge
+       after wake-up, and the first read would sense with a partial tail.
+     - PD bypasses the input flops and acts on ``sense_bias`` directly. A tile run lowers PD with CLK
+       stopped, waits the datasheet's wake-up time and reads both data values.
+     - ``sense_bias`` takes PD directly. The ``sense`` bench gives 0.46 to 0.66 ns from PD falling to
+       90% of the tail current (run of 2026-12-23), which is the block's part of the wake-up time.

@@ -9,7 +9,7 @@ at seven corners.
 ## Set-up
 
     make            # GDS of every cell in build/gds, netlists of the schematics in build/netlist
-    make check      # pytest, then signoff run signoff/tile.toml, then prints signoff/pending
+    make check      # pytest, the geometry check, then signoff run signoff/tile.toml, then prints signoff/pending
 
 The project needs these tools on PATH: `signoff` (the sign-off command), `xschem`, `ngspice` and KLayout's
 Python module, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs pytest and
@@ -23,10 +23,11 @@ specification that is not built or not met yet.
 
 | folder | holds |
 |---|---|
-| `buckle_rows/primitives` | MOS strips, ties, wires |
-| `buckle_rows/cells` | one module per cell |
+| `buckle_rows/primitives` | MOS strips, mirrors, ties, guard rings, rppd, npn13G2 placement, vias |
+| `buckle_rows/cells` | one module per cell: `bitcell`, `hbt_sense`, `sense_bias` |
 | `buckle_rows/analysis` | the SNM arithmetic behind the `snm` bench |
-| `schematics` | xschem schematics, netlisted by `make` for LVS |
+| `buckle_rows/checks` | the geometry check (`make check-geometry`): guard rings and common centroids |
+| `schematics` | xschem schematics, netlisted by `make` for LVS (`hbt_sense.sch` is typed out by `hbt_sense.py`) |
 | `benches` | ngspice decks run by signoff on the extracted cells |
 | `signoff` | `tile.toml`, the locked limits and the pending list |
 | `tests` | pytest, with `cases/` (own inputs) and `faults/` (planted bugs) |
