@@ -72,7 +72,7 @@ Measured
 
 The ``sense`` bench runs the extracted ``sense_bias`` with four extracted ``hbt_sense`` slices on its
 NBIAS line. CD and CDB are driven from ideal sources through 1 kilohm and 20 fF, with 5 fF on SO and
-SOB. Figures from ``signoff sim signoff/tile.toml sense`` on 2026-12-23:
+SOB. Figures from ``signoff run signoff/tile.toml`` on 2026-12-23:
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +94,9 @@ SOB. Figures from ``signoff sim signoff/tile.toml sense`` on 2026-12-23:
      - 188
      - 0.404
      - 0.282
-     - 0.213
+     - 0.212
      - 0.266
-     - 0.544
+     - 0.545
    * - tt_m40
      - 185
      - 0.362
@@ -104,19 +104,19 @@ SOB. Figures from ``signoff sim signoff/tile.toml sense`` on 2026-12-23:
      - 221
      - 0.333
      - 0.259
-     - 0.243
+     - 0.242
      - 0.251
-     - 0.536
+     - 0.537
    * - tt_125
      - 196
      - 0.392
      - 5.09
      - 152
      - 0.516
-     - 0.324
+     - 0.325
      - 0.187
      - 0.306
-     - 0.575
+     - 0.576
    * - ss_m40
      - 158
      - 0.337
@@ -124,19 +124,19 @@ SOB. Figures from ``signoff sim signoff/tile.toml sense`` on 2026-12-23:
      - 206
      - 0.330
      - 0.281
-     - 0.247
+     - 0.246
      - 0.273
-     - 0.656
+     - 0.657
    * - ss_125
      - 169
      - 0.370
      - 4.79
      - 143
      - 0.510
-     - 0.350
+     - 0.351
      - 0.199
      - 0.345
-     - 0.652
+     - 0.654
    * - ff_m40
      - 218
      - 0.385
@@ -153,7 +153,7 @@ SOB. Figures from ``signoff sim signoff/tile.toml sense`` on 2026-12-23:
      - 5.35
      - 160
      - 0.519
-     - 0.299
+     - 0.300
      - 0.175
      - 0.273
      - 0.510

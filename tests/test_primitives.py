@@ -3,7 +3,7 @@ import pytest
 
 from buckle_rows.primitives import rules
 from buckle_rows.primitives.draw import Canvas, new_layout, snap
-from buckle_rows.primitives.mos import contact_columns, strip
+from buckle_rows.primitives.mos import column, contact_columns, strip
 from buckle_rows.primitives.ties import tie
 
 
@@ -106,14 +106,10 @@ def test_pin_has_shape_and_label(canvas):
     assert boxes(canvas, "metal2_pin")[0] == db.DBox(0, 0, 0.3, 2)
 
 
-def test_filled_strip_has_a_contact_column_down_each_diffusion(canvas):
-    result = strip(canvas, 0, 0, [5.0, 5.0], "n", length=0.5, fill=True)
-    rows = len(result.contact_rows)
-    assert rows == len(contact_columns(0, 5.0)) == 14
-    assert len(boxes(canvas, "cont")) == 3 * rows
-    assert result.contact_y == result.contact_rows[0]
+def test_column_fills_the_diffusion(canvas):
+    line = column(canvas, 0, 0, 5.0)
+    assert len(boxes(canvas, "cont")) == len(contact_columns(0, 5.0)) == 14
+    assert line.bottom == pytest.approx(rules.CONT_IN_ACTIV - rules.METAL1_ENDCAP)
+    with pytest.raises(ValueError, match="no contact fits"):
+        column(canvas, 1, 0, 0.25)
 
-
-def test_filled_strip_follows_the_narrowest_device(canvas):
-    result = strip(canvas, 0, 0, [5.0, 1.0], "n", fill=True)
-    assert result.contact_rows[-1][1] <= 1.0 - rules.CONT_IN_ACTIV + 1e-9

@@ -6,7 +6,8 @@ from ..checks.geometry import mark
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
 from ..primitives.guard_ring import guard_ring
-from ..primitives.mos import poly_contact, strip
+from ..primitives.mirror import mirror
+from ..primitives.mos import column, poly_contact, strip
 from ..primitives.npn import extent, npn13g2
 from ..primitives.rppd import rppd
 from ..primitives.wires import cut, stack
@@ -42,11 +43,10 @@ COLLECTOR_PIN_Y, BASE_PIN_Y = 1.14, -1.15      # vias on the npn13G2 pins, from 
 
 # VERTICAL STACK OF THE TAIL (um from the bottom edge)
 STRIP_BOTTOM = 1.0
-T_TRACK, E_TRACK = 2.5, 4.5
+E_TRACK = 4.5
 GATE_ROW_ABOVE = 0.35           # poly contacts above the tail strips
 NBIAS_ABOVE_RE = 0.60
-DUMMY_CONTACT = 0.65
-STRAP = 0.22                    # Metal1 over a contact column
+STRAP = 0.22                    # Metal1 over a contact column of the switch
 SWITCH_X, TAIL_X = 1.2, 10.0
 
 
@@ -56,15 +56,6 @@ def hline(canvas, metal, x0, x1, y, width=LINE):
 
 def vline(canvas, metal, x, y0, y1):
     return canvas.rect(metal, x - LINE / 2, min(y0, y1) - VIA_REACH, x + LINE / 2, max(y0, y1) + VIA_REACH)
-
-
-def straps(canvas, result, columns, bottom=None):
-    """Metal1 over the given contact columns of a strip, down to bottom where given."""
-    low, high = result.contact_rows[0][0], result.contact_rows[-1][1]
-    for index in columns:
-        middle = centre(result.contacts[index])
-        y0 = low - rules.METAL1_ENDCAP if bottom is None else bottom
-        canvas.rect("metal1", middle - STRAP / 2, y0, middle + STRAP / 2, high + rules.METAL1_ENDCAP)
 
 
 def centre(span):
@@ -87,56 +78,52 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
     gate_row = snap(top + GATE_ROW_ABOVE)
     pad_reach = rules.CONT / 2 + rules.CONT_IN_POLY
     switch = strip(canvas, SWITCH_X, STRIP_BOTTOM, [sizes.switch_width] * 2, "n", length=sizes.switch_length,
-                   poly_above=gate_row + pad_reach, fill=True)
-    tail = strip(canvas, TAIL_X, STRIP_BOTTOM, [sizes.tail_width] * 4, "n", length=sizes.tail_length,
-                 poly_above=gate_row + pad_reach, fill=True)
-    if tail.contacts[-1][1] + rules.CONT_IN_ACTIV > cell_width - 1.0:
+                   poly_above=gate_row + pad_reach)
+    switch_lines = []
+    for x0, _ in switch.contacts:
+        line = column(canvas, x0, STRIP_BOTTOM, switch.top, first=switch.contact_y[0])
+        middle = line.center().x
+        switch_lines.append(canvas.rect("metal1", middle - STRAP / 2, line.bottom, middle + STRAP / 2, line.top))
+    tail = mirror(canvas, TAIL_X, STRIP_BOTTOM, ["T", "T"], sizes.tail_width, sizes.tail_length)
+    if max(box.right for box in tail.strip.activ) > cell_width - 1.0:
         raise ValueError("the tail strip runs into the ring's VSS strap")
-
-    straps(canvas, switch, range(3))
-    straps(canvas, tail, (0, 1, 3, 4), bottom=0)
-    straps(canvas, tail, (2,))
+    source_bar = tail.source[1]
+    canvas.rect("metal1", source_bar.left, 0, source_bar.right, source_bar.top)
 
     re_y, nbias_y = gate_row, snap(gate_row + NBIAS_ABOVE_RE)
-    for result, gates in ((switch, switch.gates), (tail, tail.gates[1:3])):
-        for gate in gates:
-            poly_contact(canvas, centre(gate), gate_row)
-        canvas.rect("metal1", centre(gates[0]) - pad_reach, gate_row - 0.13, centre(gates[-1]) + pad_reach,
-                    gate_row + 0.13)
+    for gate in switch.gates:
+        poly_contact(canvas, centre(gate), gate_row)
     switch_gate = (centre(switch.gates[0]) + centre(switch.gates[1])) / 2
+    canvas.rect("metal1", centre(switch.gates[0]) - pad_reach, gate_row - 0.13, centre(switch.gates[1]) + pad_reach,
+                gate_row + 0.13)
     cut(canvas, switch_gate, re_y, "via1")
-    tail_gate = (centre(tail.gates[1]) + centre(tail.gates[2])) / 2
-    canvas.rect("metal1", tail_gate - 0.13, gate_row, tail_gate + 0.13, nbias_y + 0.145)
-    cut(canvas, tail_gate, nbias_y, "via1")
+    tail_gate = tail.gate[1]
+    canvas.rect("metal1", tail_gate.center().x - 0.13, tail_gate.bottom, tail_gate.center().x + 0.13,
+                nbias_y + VIA_REACH)
+    cut(canvas, tail_gate.center().x, nbias_y, "via1")
     re_line = canvas.rect("metal2", 0, re_y - LINE / 2, cell_width, re_y + LINE / 2)
     nbias_line = canvas.rect("metal2", 0, nbias_y - LINE / 2, cell_width, nbias_y + LINE / 2)
 
-    for gate in (tail.gates[0], tail.gates[3]):
-        canvas.rect("gatpoly", gate[0], DUMMY_CONTACT - pad_reach, gate[1], STRIP_BOTTOM)
-        poly_contact(canvas, centre(gate), DUMMY_CONTACT)
-    for first, last in ((0, 1), (3, 4)):
-        canvas.rect("metal1", tail.contacts[first][0] - 0.03, 0, tail.contacts[last][1] + 0.03,
-                    DUMMY_CONTACT + pad_reach)
-
-    t_line = hline(canvas, "metal2", centre(switch.contacts[1]), centre(tail.contacts[2]), T_TRACK)
-    for x in (centre(switch.contacts[1]), centre(tail.contacts[2])):
-        cut(canvas, x, T_TRACK, "via1")
-    for x in (centre(switch.contacts[0]), centre(switch.contacts[2])):
-        cut(canvas, x, E_TRACK, "via1")
+    t_track = tail.drains["T"][1]
+    t_y = t_track.center().y
+    t_line = hline(canvas, "metal2", switch_lines[1].center().x, t_track.left, t_y)
+    cut(canvas, switch_lines[1].center().x, t_y, "via1")
+    for line in (switch_lines[0], switch_lines[2]):
+        cut(canvas, line.center().x, E_TRACK, "via1")
 
     # GROUP OF UNITS
     frame = extent(layout)
     unit_width, unit_height = frame.width(), frame.height()
     group_left = snap((cell_width - 2 * unit_width) / 2)
     group_bottom = snap(nbias_y + 0.3 + RING_CLEARANCE + RING_WIDTH + 0.45)
-    columns = [snap(group_left - frame.left + column * unit_width) for column in range(2)]
+    columns = [snap(group_left - frame.left + place * unit_width) for place in range(2)]
     rows = [snap(group_bottom - frame.bottom + row * unit_height) for row in range(sizes.rows)]
     group = db.DBox(group_left, group_bottom, group_left + 2 * unit_width, group_bottom + sizes.rows * unit_height)
 
-    lowest, highest = {}, {}
+    lowest = {}
     for row, y in enumerate(rows):
-        for column, x in enumerate(columns):
-            side = "A" if (row + column) % 2 == 0 else "B"
+        for place, x in enumerate(columns):
+            side = "A" if (row + place) % 2 == 0 else "B"
             instance, _ = npn13g2(canvas, x, y)
             mark(instance, "pair", side)
             collector, base = SIDES[side]
@@ -145,7 +132,7 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
                 hline(canvas, "metal2", x, bus_x, y + pin_y, STUB)
                 cut(canvas, x, y + pin_y, "via1")
                 cut(canvas, bus_x, y + pin_y, "via2")
-                lowest[(column, net)] = min(lowest.get((column, net), y + pin_y), y + pin_y)
+                lowest[(place, net)] = min(lowest.get((place, net), y + pin_y), y + pin_y)
             for offset in (-0.25, 0.25):
                 cut(canvas, x, y + offset, "via2")
     outer, _ = guard_ring(canvas, group, width=RING_WIDTH, clearance=RING_CLEARANCE)
@@ -153,7 +140,7 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
         canvas.rect("metal1", x0, 0, x1, outer.bottom + RING_WIDTH)
 
     # EMITTERS: the buses come down to the tail's E track
-    e_line = hline(canvas, "metal2", centre(switch.contacts[0]), columns[1], E_TRACK)
+    e_line = hline(canvas, "metal2", switch_lines[0].center().x, columns[1], E_TRACK)
     for x in columns:
         vline(canvas, "metal3", x, E_TRACK, rows[-1] + 0.25)
         cut(canvas, x, E_TRACK, "via2")
@@ -183,14 +170,14 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
     vdd = canvas.rect("metal1", 0, rail_bottom, cell_width, height)
     vss = canvas.rect("metal1", 0, 0, cell_width, RAIL)
 
-    # PORT BUSES of the first column run to the top edge; the second column's stop at the tracks
+    # PORT BUSES of the first place run to the top edge; the second place's stop at the tracks
     ports = {}
     for net in ("SOB", "CD", "CDB", "SO"):
-        for column, x in enumerate(columns):
-            reach = height if column == 0 else track_y[net] + VIA_REACH
-            bus = canvas.rect("metal3", x + BUS[net] - LINE / 2, lowest[(column, net)] - VIA_REACH,
+        for place, x in enumerate(columns):
+            reach = height if place == 0 else track_y[net] + VIA_REACH
+            bus = canvas.rect("metal3", x + BUS[net] - LINE / 2, lowest[(place, net)] - VIA_REACH,
                               x + BUS[net] + LINE / 2, reach)
-            if column == 0:
+            if place == 0:
                 ports[net] = db.DBox(bus.left, height - 1.0, bus.right, height)
 
     canvas.rect("boundary", 0, 0, cell_width, height)
@@ -202,5 +189,5 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
     canvas.pin("metal1", "VDD", vdd)
     canvas.pin("metal1", "VSS", vss)
     canvas.label("metal2", "E", e_line.center().x, E_TRACK)
-    canvas.label("metal2", "T", t_line.center().x, T_TRACK)
+    canvas.label("metal2", "T", t_line.center().x, t_y)
     return canvas

@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
-from ..primitives.mirror import BAR, BAR_GAP, column, gate_bar, mirror, via
-from ..primitives.mos import poly_contact, strip
+from ..primitives.mirror import BAR, BAR_GAP, gate_bar, mirror, via
+from ..primitives.mos import column, poly_contact, strip
 from ..primitives.rppd import extent as rppd_extent
 from ..primitives.rppd import rppd
 from ..primitives.ties import tie

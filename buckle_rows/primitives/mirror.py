@@ -5,7 +5,7 @@ import klayout.db as db
 from ..checks.geometry import mark
 from . import rules
 from .draw import snap
-from .mos import contact_columns, poly_contact, strip
+from .mos import column, contact_columns, poly_contact, strip
 
 BAR = rules.CONT + 2 * rules.CONT_IN_POLY                   # poly and Metal1 bar with one contact row
 COLUMN_END = rules.CONT_IN_ACTIV - rules.METAL1_ENDCAP      # Metal1 of a full column inside the Activ edge
@@ -28,24 +28,6 @@ class Mirror:
     dummies: list = field(default_factory=list)     # (x0, x1) of the two dummy gates
     dummy_nets: list = field(default_factory=list)  # inner diffusion net of each dummy
     columns: list = field(default_factory=list)     # Metal1 box of each diffusion column
-
-
-def column(canvas, x0, bottom, top, first=None):
-    """Contacts up a diffusion column from bottom to top, under a Metal1 line; returns the line.
-
-    With first, the column starts from a contact already drawn with its bottom at first
-    (the one mos.strip draws), so no contact is drawn twice.
-    """
-    start = bottom + rules.CONT_IN_ACTIV if first is None else first
-    pitch = rules.CONT + rules.CONT_SPACE
-    count = int((top - rules.CONT_IN_ACTIV - rules.CONT - start + 1e-9) // pitch) + 1
-    if count < 1:
-        raise ValueError(f"no contact fits between {bottom} and {top} um")
-    for index in range(0 if first is None else 1, count):
-        low = start + index * pitch
-        canvas.rect("cont", x0, low, x0 + rules.CONT, low + rules.CONT)
-    end = start + (count - 1) * pitch + rules.CONT
-    return db.DBox(snap(x0), snap(start - rules.METAL1_ENDCAP), snap(x0 + rules.CONT), snap(end + rules.METAL1_ENDCAP))
 
 
 def gate_bar(canvas, x0, x1, bottom):

@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from . import rules
 from .draw import snap
 
@@ -11,21 +13,19 @@ class Strip:
     activ: list = field(default_factory=list)      # boxes
     gates: list = field(default_factory=list)      # (x0, x1) of each gate
     contacts: list = field(default_factory=list)   # (x0, x1) of each contact column
-    contact_y: tuple = (0.0, 0.0)                  # lowest contact row
-    contact_rows: list = field(default_factory=list)  # (y0, y1) of every contact row
+    contact_y: tuple = (0.0, 0.0)
     bottom: float = 0.0
     top: float = 0.0
     psd: object = None
 
 
-def strip(canvas, x, y, widths, kind, length=rules.GATE_LENGTH, poly_below=None, poly_above=None, fill=False):
+def strip(canvas, x, y, widths, kind, length=rules.GATE_LENGTH, poly_below=None, poly_above=None):
     """Draw a horizontal strip of sg13_lv_nmos or sg13_lv_pmos fingers with shared diffusion.
 
     The strip starts at x with a contact column and alternates gate and contact. Every
     gate's channel sits on the bottom edge y, so a wider device grows upwards. Where
     neighbouring widths differ, the wider device's diffusion reaches ACTIV_EXTENSION past
-    its gate (Act.c) and the step sits nearer the narrower gate. With fill, every contact
-    column holds as many contacts as the narrowest device's width allows, not one.
+    its gate (Act.c) and the step sits nearer the narrower gate.
     """
     if kind not in ("n", "p"):
         raise ValueError(f"kind must be n or p, not {kind!r}")
@@ -58,12 +58,10 @@ def strip(canvas, x, y, widths, kind, length=rules.GATE_LENGTH, poly_below=None,
         above = y + width + rules.GATE_ENDCAP if poly_above is None else max(poly_above, y + width + rules.GATE_ENDCAP)
         canvas.rect("gatpoly", x0, below, x1, above)
 
-    rows = contact_columns(y, y + min(widths)) if fill else [y + rules.CONT_IN_ACTIV + rules.CONT / 2]
-    result.contact_rows = [(snap(row - rules.CONT / 2), snap(row + rules.CONT / 2)) for row in rows]
-    result.contact_y = result.contact_rows[0]
+    contact_y = (y + rules.CONT_IN_ACTIV, y + rules.CONT_IN_ACTIV + rules.CONT)
+    result.contact_y = contact_y
     for x0, x1 in result.contacts:
-        for y0, y1 in result.contact_rows:
-            canvas.rect("cont", x0, y0, x1, y1)
+        canvas.rect("cont", x0, contact_y[0], x1, contact_y[1])
 
     if kind == "p":
         left = min(box.left for box in result.activ) - rules.PSD_OVER_PACTIV_NWELL
@@ -74,6 +72,24 @@ def strip(canvas, x, y, widths, kind, length=rules.GATE_LENGTH, poly_below=None,
         right = max(right, result.gates[-1][1] + rules.PSD_OVER_PGATE)
         result.psd = canvas.rect("psd", left, bottom, right, top)
     return result
+
+
+def column(canvas, x0, bottom, top, first=None):
+    """Contacts up a diffusion column from bottom to top, under a Metal1 line; returns the line.
+
+    With first, the column starts from a contact already drawn with its bottom at first
+    (the one mos.strip draws), so no contact is drawn twice.
+    """
+    start = bottom + rules.CONT_IN_ACTIV if first is None else first
+    pitch = rules.CONT + rules.CONT_SPACE
+    count = int((top - rules.CONT_IN_ACTIV - rules.CONT - start + 1e-9) // pitch) + 1
+    if count < 1:
+        raise ValueError(f"no contact fits between {bottom} and {top} um")
+    for index in range(0 if first is None else 1, count):
+        low = start + index * pitch
+        canvas.rect("cont", x0, low, x0 + rules.CONT, low + rules.CONT)
+    end = start + (count - 1) * pitch + rules.CONT
+    return db.DBox(snap(x0), snap(start - rules.METAL1_ENDCAP), snap(x0 + rules.CONT), snap(end + rules.METAL1_ENDCAP))
 
 
 def poly_contact(canvas, x, y):
