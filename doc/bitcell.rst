@@ -81,5 +81,47 @@ The worst corner is ff_125 at 206 mV against the 120 mV limit. The planted fault
 the access device) keeps 170 mV there, so it does not fail the row. The design review predicted this in
 R1, and the fault stays on the pending list as a miss.
 
+Read current
+------------
+
+The ``cell_current`` bench holds both bit lines and the word line at VDD on the extracted cell, which
+stores a 0 on Q, and reads the bit-line current after 2 ns. Results of ``signoff run
+signoff/tile.toml``, 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - read current (uA)
+     - Q while read (mV)
+   * - tt_27
+     - 79.0
+     - 128
+   * - tt_m40
+     - 80.9
+     - 121
+   * - tt_125
+     - 72.3
+     - 141
+   * - ss_m40
+     - 65.4
+     - 105
+   * - ss_125
+     - 58.5
+     - 122
+   * - ff_m40
+     - 99.1
+     - 140
+   * - ff_125
+     - 86.2
+     - 162
+
+In the cell the access device sees a source above ground, so it delivers about two thirds of the
+83 to 152 uA that the plan's single-device runs gave. The weakest corner, ss_125, sets the CD swing
+that the loads must turn into at least 30 mV.
+
+Method check
+------------
+
 The square is found in axes turned by 45 degrees. A brute-force search for the square in the (Q, QB)
 plane gives 205.9 mV on the same ff_125 curves against 206.4 mV, and this comparison is kept as a test.

@@ -106,8 +106,13 @@ it concerns is built yet, so each stands on the pending list with its rule.
        of the loads and the Y switch is already part of that CD voltage, so it drops out.
      - The bench steers CD with a differential current, records the CD differential at equal currents
        on each sample, and reports the differential at the null minus that value.
-     - Found by reasoning. The pair alone gives 2.59 mV of sigma at 125 C, so a load and switch
-       error of 3.5 mV sigma on CD would take the path to 4.4 mV, past the 4 mV row, unseen.
+     - ``benches/offset_definition.sp`` feeds the extracted slice through ideal loads with a 2%
+       mismatch and 50 uA cell currents. On four mismatch samples at tt_125 (``signoff sim
+       signoff/tile.toml offset_definition --corner tt_125 --samples 4``, 2026-12-23) the null lies
+       at -0.14, 1.82, 1.56 and 2.62 mV whether CD is steered or forced, within 0.1 uV, while the
+       loads alone put 2.0 mV on CD at equal currents. Only the difference (-2.13, -0.18, -0.45 and
+       0.61 mV) holds the loads' error. The pair alone gives 2.59 mV of sigma at 125 C, so 3.5 mV of
+       load and switch error would take the path to 4.4 mV, past the 4 mV row, unseen.
    * - S3
      - If PD were sampled by CLK like the other inputs, the bias would start only at the first edge
        after wake-up, and the first read would sense with a partial tail.
