@@ -1,7 +1,6 @@
 import math
 
 from . import rules
-from .draw import snap
 from .mos import contact_columns
 
 
