@@ -120,3 +120,70 @@ it concerns is built yet, so each stands on the pending list with its rule.
        stopped, waits the datasheet's wake-up time and reads both data values.
      - ``sense_bias`` takes PD directly. The ``sense`` bench gives 0.46 to 0.66 ns from PD falling to
        90% of the tail current (run of 2026-12-23), which is the block's part of the wake-up time.
+
+Review of the change
+--------------------
+
+The rules S1 to S3 and the sense amplifier as built were reviewed once more, by a reviewer who saw
+only the requirements and the change and worked the cases with lumped kit-model decks of its own.
+Its numbers come from those decks, not from our extracted cells. Each finding waits for a part that
+is not built yet and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - item
+     - failing case
+     - severity
+     - rule or test for the part that carries it
+   * - T1
+     - With PD asynchronous, a PD edge or glitch inside a read collapses the tail while SE can still
+       fire. A 100 ps glitch cut SO - SOB from 140 to 230 mV down to about 80 mV, and a read with PD
+       high strobes almost nothing, so Q may be wrong or left at mid-rail.
+     - serious
+     - The control block turns the bias off only between reads, filters short PD pulses and holds SE
+       while the bias is not ready; the datasheet gives PD setup and hold against CLK. A tile run
+       sweeps PD edges and pulses across a read cycle.
+   * - T2
+     - The 100 mV rule for SE is checked on nominal devices. At 125 C the pair's gain of about 5 turns
+       the 30 mV CD floor into 140 to 160 mV of SO - SOB, and an offset of 3 to 4 sigma against the
+       data leaves SO - SOB below 100 mV or reaches it far later (0.34 ns at no offset, 0.70 ns at
+       3 sigma, at ss_125).
+     - serious
+     - The read bench applies the SE rule with an offset source of at least 4.5 sigma in series with
+       CD. If the rule then fails, tail current times Rc or the CD swing at 125 C must rise.
+   * - T3
+     - A wake-up time taken from a nominal read is too short, because a nominal read is correct with
+       a few millivolts at SE. With RE 0.6 ns after PD falls, SO - SOB at SE was 70 to 90 mV.
+     - serious
+     - The wake-up time is the shortest wait after which the T2 rule holds, with CLK running and PD
+       falling at several phases, plus a margin.
+   * - T4
+     - The reversal case starts from +30 mV, but CD keeps growing until the word line falls. From
+       +200 mV the time to 100 mV at ss_125 grew from 0.34 to 0.46 ns.
+     - minor
+     - The read and pattern benches read opposite data right after a long read at the corner with
+       the largest CD swing, unless CD is equalized between cycles.
+   * - T5
+     - Fast MOS with slow passives and HBT is none of the seven corners. There the collectors are
+       slower while the CMOS timing chain is fast, so SE comes earliest against the slowest pair.
+     - minor
+     - The SE delay keeps at least 20% margin over the worst checked corner, and the corner-crossing
+       study runs ff MOS with wcs passives once.
+   * - T6
+     - At -40 C the emitter sits near 0.28 V, so a lower CD level starves the mirror. At ss_m40 with
+       CD at 0.95 V, tail current times Rc fell to 0.28 V, below the 0.30 V row.
+     - minor
+     - The sense bench runs at the CD level of the real read once ``column_slice`` sets it, and
+       reports the mirror's headroom (Vds less Vdsat, at least 50 mV).
+   * - T7
+     - A null search with a fixed bracket clips samples outside it and lowers the sigma.
+     - minor
+     - The offset bench leaves a sample without a value when SO - SOB does not change sign inside
+       its bracket of at least 20 mV each way, so the row misses rather than reads low. The ``sense``
+       bench already does so with its 25 mV bracket.
+
+The reviewer found these parts holding: the offset definition of S2, the per-instance HBT mismatch
+(2.2 mV at 27 C and 2.9 mV at 125 C over 40 samples of its own), the NBIAS kick against the
+current budget (11 to 16 fC per read), and tail current times Rc at the nominal CD level.
