@@ -124,7 +124,7 @@ it concerns is built yet, so each stands on the pending list with its rule.
 Review of the change
 --------------------
 
-The rules S1 to S3 and the sense amplifier as built were reviewed once more, by a reviewer who saw
+The rules S1 to S3 and the sense amplifier as built went through one more design review, which saw
 only the requirements and the change and worked the cases with lumped kit-model decks of its own.
 Its numbers come from those decks, not from our extracted cells. Each finding waits for a part that
 is not built yet and stands on the pending list.
@@ -184,6 +184,6 @@ is not built yet and stands on the pending list.
        its bracket of at least 20 mV each way, so the row misses rather than reads low. The ``sense``
        bench already does so with its 25 mV bracket.
 
-The reviewer found these parts holding: the offset definition of S2, the per-instance HBT mismatch
+The review found these parts holding: the offset definition of S2, the per-instance HBT mismatch
 (2.2 mV at 27 C and 2.9 mV at 125 C over 40 samples of its own), the NBIAS kick against the
 current budget (11 to 16 fC per read), and tail current times Rc at the nominal CD level.

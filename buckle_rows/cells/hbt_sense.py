@@ -170,7 +170,7 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
     vdd = canvas.rect("metal1", 0, rail_bottom, cell_width, height)
     vss = canvas.rect("metal1", 0, 0, cell_width, RAIL)
 
-    # PORT BUSES of the first place run to the top edge; the second place's stop at the tracks
+    # PORT BUSES of the first column run to the top edge; the second column's stop at the tracks
     ports = {}
     for net in ("SOB", "CD", "CDB", "SO"):
         for place, x in enumerate(columns):
