@@ -51,11 +51,12 @@ SWITCH_X, TAIL_X = 1.2, 10.0
 
 
 def hline(canvas, metal, x0, x1, y, width=LINE):
-    return canvas.rect(metal, min(x0, x1) - VIA_REACH, y - width / 2, max(x0, x1) + VIA_REACH, y + width / 2)
+    """A wire between two via centres, reaching past each by a via endcap."""
+    return canvas.hwire(metal, min(x0, x1) - VIA_REACH, max(x0, x1) + VIA_REACH, y, width)
 
 
 def vline(canvas, metal, x, y0, y1):
-    return canvas.rect(metal, x - LINE / 2, min(y0, y1) - VIA_REACH, x + LINE / 2, max(y0, y1) + VIA_REACH)
+    return canvas.vwire(metal, min(y0, y1) - VIA_REACH, max(y0, y1) + VIA_REACH, x, LINE)
 
 
 def centre(span):
@@ -101,8 +102,8 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
     canvas.rect("metal1", tail_gate.center().x - 0.13, tail_gate.bottom, tail_gate.center().x + 0.13,
                 nbias_y + VIA_REACH)
     cut(canvas, tail_gate.center().x, nbias_y, "via1")
-    re_line = canvas.rect("metal2", 0, re_y - LINE / 2, cell_width, re_y + LINE / 2)
-    nbias_line = canvas.rect("metal2", 0, nbias_y - LINE / 2, cell_width, nbias_y + LINE / 2)
+    re_line = canvas.hwire("metal2", 0, cell_width, re_y, LINE)
+    nbias_line = canvas.hwire("metal2", 0, cell_width, nbias_y, LINE)
 
     t_track = tail.drains["T"][1]
     t_y = t_track.center().y

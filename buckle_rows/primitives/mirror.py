@@ -6,6 +6,7 @@ from ..checks.geometry import mark
 from . import rules
 from .draw import snap
 from .mos import column, contact_columns, poly_contact, strip
+from .wires import cut
 
 BAR = rules.CONT + 2 * rules.CONT_IN_POLY                   # poly and Metal1 bar with one contact row
 COLUMN_END = rules.CONT_IN_ACTIV - rules.METAL1_ENDCAP      # Metal1 of a full column inside the Activ edge
@@ -45,8 +46,7 @@ def gate_bar(canvas, x0, x1, bottom):
 
 def via(canvas, x, y):
     """Via1 centred at (x, y) with Metal1 and Metal2 pads, for a vertical Metal1 and a horizontal Metal2 line."""
-    half = rules.VIA1 / 2
-    canvas.rect("via1", x - half, y - half, x + half, y + half)
+    cut(canvas, x, y, "via1")
     canvas.rect("metal1", x - VIA_PAD / 2, y - VIA_REACH / 2, x + VIA_PAD / 2, y + VIA_REACH / 2)
     return canvas.rect("metal2", x - VIA_REACH / 2, y - VIA_PAD / 2, x + VIA_REACH / 2, y + VIA_PAD / 2)
 
