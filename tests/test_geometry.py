@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from buckle_rows.checks import geometry
+from buckle_rows.primitives import marks
 from buckle_rows.primitives.draw import Canvas, new_layout, write_gds
 
 UNIT = (6.7, 7.1)
@@ -41,7 +42,7 @@ def sense_quad(gap=0.0, contacts=True, order=("A", "B"), shift=0.0):
     pitch_x, pitch_y = UNIT[0] + 1, UNIT[1] + 1
     for column, row, role in ((0, 0, first), (1, 0, second), (0, 1, second), (1, 1, first)):
         x = column * pitch_x + (shift if (column, row) == (1, 0) else 0.0)
-        geometry.mark(top.place(unit, x, row * pitch_y), "sense", role)
+        marks.mark(top.place(unit, x, row * pitch_y), "sense", role)
     draw_ring(top, (-1, -1, 2 * pitch_x + shift, 2 * pitch_y), gap=gap, contacts=contacts)
     return layout
 
@@ -54,7 +55,7 @@ def mos_row(roles, shift=0.0):
     for index, role in enumerate(roles):
         x = index + (shift if index == first_b else 0.0)
         shape = row.cell.shapes(row.layer("gatpoly")).insert(db.DBox(x, 0, x + 0.13, 1))
-        geometry.mark(shape, "load", role)
+        marks.mark(shape, "load", role)
     return layout
 
 
@@ -133,8 +134,8 @@ def test_group_with_one_side_fails():
     layout = mos_row(["dummy", "A", "B", "dummy"])
     cell = layout.cell("loads")
     for shape in cell.shapes(layout.layer(5, 0)).each():
-        if shape.property(geometry.MARK_KEY) == "centroid load B":
-            shape.set_property(geometry.MARK_KEY, "centroid load A")
+        if shape.property(marks.MARK_KEY) == "centroid load B":
+            shape.set_property(marks.MARK_KEY, "centroid load A")
     assert geometry.check_layout(layout) == ["loads: group load has no device on side B"]
 
 
@@ -143,7 +144,7 @@ def test_mark_role_must_be_known():
     canvas = Canvas(layout, "x")
     shape = canvas.cell.shapes(canvas.layer("gatpoly")).insert(db.DBox(0, 0, 1, 1))
     with pytest.raises(ValueError, match="role"):
-        geometry.mark(shape, "load", "C")
+        marks.mark(shape, "load", "C")
 
 
 # FILES
@@ -175,6 +176,6 @@ def test_garbled_file_fails(tmp_path, capsys):
 def test_garbled_mark_fails(tmp_path):
     layout = mos_row(["dummy", "A", "B", "dummy"])
     cell = layout.cell("loads")
-    next(iter(cell.shapes(layout.layer(5, 0)).each())).set_property(geometry.MARK_KEY, "centroid load")
+    next(iter(cell.shapes(layout.layer(5, 0)).each())).set_property(marks.MARK_KEY, "centroid load")
     with pytest.raises(geometry.GeometryError, match="garbled group mark"):
         geometry.check_layout(layout)

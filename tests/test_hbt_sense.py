@@ -2,6 +2,7 @@ import pytest
 
 from buckle_rows.cells import bitcell, hbt_sense
 from buckle_rows.checks import geometry
+from buckle_rows.primitives import marks
 from buckle_rows.primitives.draw import new_layout
 from buckle_rows.primitives.layers import LAYERS
 
@@ -21,7 +22,7 @@ def test_pitch_is_exactly_four_bitcells(cell):
 def test_units_are_separate_instances_in_a_common_centroid(cell):
     units = [instance for instance in cell.each_inst() if geometry.is_npn(instance.cell)]
     assert len(units) == 2 * hbt_sense.SIZES.rows
-    roles = [instance.property(geometry.MARK_KEY) for instance in units]
+    roles = [instance.property(marks.MARK_KEY) for instance in units]
     assert roles.count("centroid pair A") == roles.count("centroid pair B") == hbt_sense.SIZES.rows
     assert geometry.check_cell(cell) == []
 

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
+from ..primitives.marks import pitch
 from ..primitives.mos import poly_contact, strip
 from ..primitives.ties import tie
 
@@ -140,6 +141,7 @@ def draw(layout, sizes=SIZES, name="bitcell"):
     lines["VSS"] = canvas.rect("metal2", middle - TIE_WIDTH / 2, 0, middle + TIE_WIDTH / 2, height)
 
     canvas.merge()
+    pitch(canvas, "bitcell")
     for name, box in lines.items():
         canvas.pin("metal2", name, box)
     canvas.pin("metal1", "WL", wl)

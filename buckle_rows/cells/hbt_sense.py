@@ -2,10 +2,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..checks.geometry import mark
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
 from ..primitives.guard_ring import guard_ring
+from ..primitives.marks import mark, pitch
 from ..primitives.mirror import mirror
 from ..primitives.mos import column, poly_contact, strip
 from ..primitives.npn import extent, npn13g2
@@ -183,6 +183,7 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
 
     canvas.rect("boundary", 0, 0, cell_width, height)
     canvas.merge()
+    pitch(canvas, "column")
     for net, box in ports.items():
         canvas.pin("metal3", net, box)
     canvas.pin("metal2", "RE", re_line)

@@ -8,9 +8,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..primitives.layers import LAYERS
+from ..primitives.marks import MARK_KEY, ROLES
 
 NPN_CELL = "npn13G2"
-MARK_KEY = 64                  # GDS property attribute of a member of a matched group
 CENTROID_TOLERANCE = 0.005     # um, one grid step
 
 
@@ -24,13 +24,6 @@ class Member:
     role: str                  # "A", "B" or "dummy"
     box: db.DBox
     npn: bool
-
-
-def mark(target, group, role):
-    """Mark an instance or shape as a member of a matched group; role is A, B or dummy."""
-    if role not in ("A", "B", "dummy"):
-        raise ValueError(f"role must be A, B or dummy, not {role!r}")
-    target.set_property(MARK_KEY, f"centroid {group} {role}")
 
 
 def read_layout(path):
@@ -53,7 +46,7 @@ def is_npn(cell):
 
 def _parse_mark(value, where):
     words = str(value).split()
-    if len(words) != 3 or words[0] != "centroid" or words[2] not in ("A", "B", "dummy"):
+    if len(words) != 3 or words[0] != "centroid" or words[2] not in ROLES:
         raise GeometryError(f"{where}: garbled group mark {value!r}")
     return words[1], words[2]
 

@@ -2,8 +2,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..checks.geometry import mark
 from . import rules
+from .marks import mark
 from .draw import snap
 from .mos import column, contact_columns, poly_contact, strip
 from .wires import cut
