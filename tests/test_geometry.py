@@ -1,6 +1,9 @@
+import itertools
+
 import klayout.db as db
 import pytest
 
+from buckle_rows.cells import bitcell, cd_load, dl_load, hbt_sense, write_switch, y_switch
 from buckle_rows.checks import geometry
 from buckle_rows.primitives import marks
 from buckle_rows.primitives.draw import Canvas, new_layout, write_gds
@@ -179,3 +182,212 @@ def test_garbled_mark_fails(tmp_path):
     next(iter(cell.shapes(layout.layer(5, 0)).each())).set_property(marks.MARK_KEY, "centroid load")
     with pytest.raises(geometry.GeometryError, match="garbled group mark"):
         geometry.check_layout(layout)
+
+
+# PITCH
+
+WIDTH, HEIGHT = 3.8, 2.6
+BL, BLB = (0.17, 0.47), (3.33, 3.63)
+
+
+def stand_in(layout, name="bitcell", width=WIDTH, pins=(("BL", BL), ("BLB", BLB))):
+    """The bitcell's outline and bit-line pins."""
+    canvas = Canvas(layout, name)
+    canvas.rect("boundary", 0, 0, width, HEIGHT)
+    marks.pitch(canvas, "bitcell")
+    for pin, (left, right) in pins:
+        canvas.pin("metal2", pin, db.DBox(left, 0, right, HEIGHT))
+    return canvas
+
+
+def column(layout, name="column", width=WIDTH, pins=(("DL", BL), ("DLB", BLB)), stray=None):
+    """A column cell with a Metal1 bar across it; stray adds a Metal1 bar from x0 to x1."""
+    canvas = Canvas(layout, name)
+    canvas.rect("boundary", 0, 0, width, HEIGHT)
+    marks.pitch(canvas, "column")
+    canvas.rect("metal1", 0, 1.0, width, 1.3)
+    if stray:
+        canvas.rect("metal1", stray[0], 1.6, stray[1], 1.9)
+    for pin, (left, right) in pins:
+        canvas.pin("metal2", pin, db.DBox(left, 0, right, HEIGHT))
+    return canvas
+
+
+def single(draw, **options):
+    """A (path, layout) pair holding one drawn cell."""
+    layout = new_layout()
+    cell = draw(layout, **options).cell
+    return f"{cell.name}.gds", layout
+
+
+def pitch(*files):
+    return sorted(f"{path}: {line}" if path else line for path, line in geometry.check_pitch(files))
+
+
+def shifted(span, offset):
+    return (span[0] + offset, span[1] + offset)
+
+
+def save(tmp_path, file):
+    name, layout = file
+    write_gds(layout, layout.top_cell(), tmp_path / name)
+    return str(tmp_path / name)
+
+
+def test_columns_on_the_tracks_pass():
+    four = {"name": "four", "width": 4 * WIDTH, "pins": ()}
+    last = {"name": "last", "width": 4 * WIDTH, "pins": (("DL", shifted(BL, 3 * WIDTH)), ("DLB", BLB))}
+    named = {"name": "named", "pins": (("BL", BL), ("BLB", BLB))}
+    files = [single(stand_in), single(column)] + [single(column, **options) for options in (four, last, named)]
+    assert pitch(*files) == []
+
+
+@pytest.mark.parametrize("count, extra, passes", [(1, 0.0, True), (4, 0.0, True), (1, 0.005, False),
+                                                   (1, -0.005, False), (2, 0.0, False), (4, 0.005, False)])
+def test_column_width_limit(count, extra, passes):
+    width = round(count * WIDTH + extra, 3)
+    problems = pitch(single(stand_in), single(column, width=width))
+    expected = [f"column.gds: column: {width:.3f} um wide, a pitch column must be 3.800 or 15.200 um (1 or 4 bitcells)"]
+    assert problems == ([] if passes else expected)
+
+
+@pytest.mark.parametrize("stray, passes", [((0.0, WIDTH), True), ((2.0, WIDTH + 0.005), False),
+                                           ((-0.005, 1.0), False)])
+def test_drawing_outside_the_boundary_fails(stray, passes):
+    problems = pitch(single(stand_in), single(column, stray=stray))
+    if passes:
+        assert problems == []
+    else:
+        left, right = min(stray[0], 0.0), max(stray[1], WIDTH)
+        assert problems == [f"column.gds: column: drawing spans x {left:.3f}..{right:.3f}, "
+                            "outside its boundary at x 0.000..3.800"]
+
+
+@pytest.mark.parametrize("offset", [-0.005, 0.0, 0.005])
+def test_pin_off_its_track_fails(offset):
+    dl = shifted(BL, offset)
+    problems = pitch(single(stand_in), single(column, pins=(("DL", dl), ("DLB", BLB))))
+    if offset:
+        assert problems == [f"column.gds: column: DL pin on metal2 at x {dl[0]:.3f}..{dl[1]:.3f} "
+                            "is off the BL track at x 0.170..0.470"]
+    else:
+        assert problems == []
+
+
+def test_pins_of_a_four_wide_cell_must_sit_on_a_column_track():
+    pins = (("DLB", shifted(BLB, 2 * WIDTH + 0.005)),)
+    problems = pitch(single(stand_in), single(column, width=4 * WIDTH, pins=pins))
+    assert len(problems) == 1 and "DLB pin on metal2 at x 10.935..11.235 is off the BLB tracks" in problems[0]
+
+
+@pytest.mark.parametrize("pins, missing", [
+    ((("DL", BL),), ["DLB or BLB"]),
+    ((("DLB", BL), ("DL", BLB)), []),
+    ((), ["DL or BL", "DLB or BLB"]),
+])
+def test_one_wide_cell_needs_both_bit_lines(pins, missing):
+    problems = pitch(single(stand_in), single(column, pins=pins))
+    assert problems
+    for names in missing:
+        assert f"column.gds: column: one bitcell wide but has no {names} pin" in problems
+
+
+def test_column_inside_another_cell_is_checked():
+    layout = new_layout()
+    child = column(layout, width=WIDTH + 0.005)
+    top = Canvas(layout, "row")
+    top.place(child, 0, 0)
+    problems = pitch(single(stand_in), ("row.gds", layout))
+    assert problems == ["row.gds: column: 3.805 um wide, a pitch column must be 3.800 or 15.200 um (1 or 4 bitcells)"]
+
+
+@pytest.mark.parametrize("columns, count", [
+    ([{"name": "one"}, {"name": "four", "width": 4 * WIDTH, "pins": ()}], 0),
+    ([{"name": "wide", "width": WIDTH + 0.005}, {"name": "off", "pins": (("DL", BL), ("DLB", shifted(BLB, 0.005)))}], 2),
+])
+def test_order_of_the_files_does_not_matter(columns, count):
+    files = [single(stand_in)] + [single(column, **options) for options in columns]
+    results = {tuple(pitch(*order)) for order in itertools.permutations(files)}
+    assert len(results) == 1 and len(results.pop()) == count
+
+
+def test_no_bitcell_fails(tmp_path, capsys):
+    expected = "no cell marked pitch bitcell among the layouts, so the column pitch cannot be checked"
+    assert pitch(single(column)) == [expected]
+    assert geometry.main([save(tmp_path, single(column))]) == 1
+    out = capsys.readouterr().out
+    assert f"geometry: {expected}" in out and "clean" not in out
+
+
+def test_bitcell_without_a_bit_line_fails():
+    problems = pitch(single(stand_in, pins=(("BL", BL),)), single(column))
+    assert problems == ["bitcell.gds: bitcell: pitch bitcell has no BLB pin on metal2",
+                        "column pitch not checked, because no pitch bitcell is usable"]
+
+
+def test_bitcells_that_disagree_fail():
+    problems = pitch(single(stand_in), single(stand_in, name="other", width=WIDTH + 0.005), single(column))
+    assert problems == [
+        "column pitch not checked, because no pitch bitcell is usable",
+        "pitch bitcells disagree: bitcell.gds: bitcell is 3.800 um wide with BL at x 0.170..0.470 and BLB at "
+        "x 3.330..3.630, other.gds: other is 3.805 um wide with BL at x 0.170..0.470 and BLB at x 3.330..3.630",
+    ]
+
+
+def test_boundary_must_be_one_rectangle():
+    layout = new_layout()
+    canvas = column(layout, name="two")
+    canvas.rect("boundary", 0, HEIGHT, WIDTH, HEIGHT + 1)
+    corner = column(layout, name="corner")
+    shape = next(iter(corner.cell.shapes(corner.layer("boundary")).each()))
+    shape.polygon = db.Polygon([db.Point(0, 0), db.Point(3800, 0), db.Point(3800, 1000), db.Point(1000, 1000),
+                                db.Point(1000, 2600), db.Point(0, 2600)])
+    assert pitch(single(stand_in), ("cells.gds", layout)) == [
+        "cells.gds: corner: pitch boundary is not a rectangle",
+        "cells.gds: two: 2 boundary shapes, a pitch cell needs exactly one",
+    ]
+
+
+def test_garbled_pitch_mark_fails(tmp_path, capsys):
+    path, layout = single(column)
+    next(iter(layout.top_cell().shapes(layout.layer(189, 4)).each())).set_property(marks.PITCH_KEY, "pitch row")
+    with pytest.raises(geometry.GeometryError, match="garbled pitch mark 'pitch row'"):
+        geometry.check_pitch([single(stand_in), (path, layout)])
+    files = [save(tmp_path, single(stand_in)), save(tmp_path, (path, layout))]
+    assert geometry.main(files) == 1
+    assert "column.gds: column: shape on 189/4: garbled pitch mark 'pitch row'" in capsys.readouterr().out
+
+
+def test_pitch_through_gds_files(tmp_path, capsys):
+    files = [save(tmp_path, single(stand_in)), save(tmp_path, single(column))]
+    assert geometry.main(files) == 0
+    assert capsys.readouterr().out.count("clean") == 2
+    wide = save(tmp_path, single(column, name="wide", width=WIDTH + 0.005))
+    assert geometry.main([wide] + files) == 1
+    assert "wide.gds: wide: 3.805 um wide" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("unreadable", ["missing", "garbled"])
+def test_unreadable_file_among_pitch_files_fails(tmp_path, capsys, unreadable):
+    broken = tmp_path / f"{unreadable}.gds"
+    if unreadable == "garbled":
+        broken.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a layout" * 10)
+    files = [save(tmp_path, single(stand_in)), save(tmp_path, single(column))]
+    assert geometry.main(files + [str(broken)]) == 1
+    assert str(broken) in capsys.readouterr().out
+
+
+def test_drawn_cells_match_the_pitch(tmp_path):
+    files = [single(module.draw) for module in (bitcell, dl_load, write_switch, y_switch, cd_load, hbt_sense)]
+    assert pitch(*files) == []
+    assert geometry.main([save(tmp_path, file) for file in reversed(files)]) == 0
+
+
+@pytest.mark.parametrize("module, count", [(dl_load, 1), (write_switch, 1), (y_switch, 1), (cd_load, 4)])
+def test_column_cells_are_marked_and_as_wide_as_their_bitcells(module, count):
+    _, layout = single(module.draw)
+    marked, problems = geometry.pitch_marks(layout)
+    assert problems == []
+    [(_, role, boundary)] = marked
+    assert role == "column"
+    assert boundary.width() == pytest.approx(count * bitcell.SIZES.cell_width, abs=1e-6)

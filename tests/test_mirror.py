@@ -3,7 +3,7 @@ import pytest
 from buckle_rows.checks import geometry
 from buckle_rows.primitives import rules
 from buckle_rows.primitives.draw import Canvas, new_layout
-from buckle_rows.primitives.mirror import column_nets, mirror
+from buckle_rows.primitives.mirror import column_nets, mirror, pair
 
 
 @pytest.fixture
@@ -56,6 +56,49 @@ def test_common_centroid_pair_is_marked_and_passes_the_geometry_check(canvas):
     roles = sorted(member.role for member in geometry.members(canvas.cell))
     assert roles == ["A", "A", "B", "B", "dummy", "dummy"]
     assert geometry.check_layout(canvas.layout) == []
+
+
+def roles_left_to_right(canvas):
+    members = sorted(geometry.members(canvas.cell), key=lambda member: member.box.left)
+    return [member.role for member in members]
+
+
+@pytest.mark.parametrize("kind, implanted", [("n", False), ("p", True)])
+def test_pair_of_either_kind_is_a_b_b_a_with_dummies(canvas, kind, implanted):
+    result = pair(canvas, 0, 0, ("DL", "DLB"), 1.0, 0.3, "VDD", "load", kind=kind)
+    canvas.merge()
+    assert result.nets == ["VDD", "DL", "VDD", "DLB", "VDD", "DL", "VDD"]
+    assert result.dummy_nets == ["DL", "DL"]
+    assert roles_left_to_right(canvas) == ["dummy", "A", "B", "B", "A", "dummy"]
+    assert all(right - left == pytest.approx(0.3) for left, right in result.strip.gates)
+    assert bool(boxes(canvas, "psd")) is implanted
+    assert geometry.check_layout(canvas.layout) == []
+
+
+def test_pair_of_four_fingers_puts_a_source_beside_each_dummy(canvas):
+    result = pair(canvas, 0, 0, ("CD", "CDB"), 1.0, 0.3, "VDD", "load", kind="p", fingers=4)
+    canvas.merge()
+    assert result.dummy_nets == ["VDD", "VDD"]
+    assert roles_left_to_right(canvas) == ["dummy"] + list("AABBBBAA") + ["dummy"]
+    assert geometry.check_layout(canvas.layout) == []
+
+
+def test_pair_drawn_a_a_b_b_is_off_its_centroid(canvas):
+    mirror(canvas, 0, 0, ["CD", "CD", "CDB", "CDB"], 1.0, 0.3, source="VDD", group="load", kind="p")
+    canvas.merge()
+    assert any("centroids of A" in line for line in geometry.check_layout(canvas.layout))
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (dict(fingers=3), "even number of fingers"),
+    (dict(fingers=0), "even number of fingers"),
+    (dict(nets=("DL", "DL")), "both sides"),
+])
+def test_bad_pair_fails(canvas, arguments, message):
+    values = dict(x=0, y=0, nets=("DL", "DLB"), width=1.0, length=0.3, source="VDD", group="load") | arguments
+    with pytest.raises(ValueError, match=message):
+        pair(canvas, **values)
+    assert not boxes(canvas, "activ")
 
 
 def test_single_finger_leaves_a_drain_beside_a_dummy():

@@ -113,3 +113,16 @@ def test_column_fills_the_diffusion(canvas):
     with pytest.raises(ValueError, match="no contact fits"):
         column(canvas, 1, 0, 0.25)
 
+
+
+def test_transposed_child_stands_upright(canvas):
+    child = Canvas(canvas.layout, "child")
+    child.rect("metal1", 0, 0, 2.0, 0.5)
+    instance = canvas.place(child, 1.0, 3.0, transpose=True)
+    placed = instance.dcplx_trans * db.DBox(0, 0, 2.0, 0.5)
+    assert (placed.left, placed.bottom, placed.right, placed.top) == pytest.approx((1.0, 3.0, 1.5, 5.0))
+
+
+def test_transposed_child_takes_no_mirror(canvas):
+    with pytest.raises(ValueError, match="no mirror"):
+        canvas.place(Canvas(canvas.layout, "child"), transpose=True, mirror_x=True)

@@ -28,6 +28,12 @@ TIE_WIDTH = 0.30
 BITLINE_WIDTH = 0.30
 
 
+def bitline_x(sizes=SIZES):
+    """Centres of the BL and BLB tracks, which every column cell above or below the array shares."""
+    centre = STRIP_START + rules.CONT_IN_ACTIV + rules.CONT / 2
+    return snap(centre), snap(sizes.cell_width - centre)
+
+
 def draw(layout, sizes=SIZES, name="bitcell"):
     """6T cell: access devices on WL, bit lines on Metal2 at both edges, VSS on Metal2 in the middle.
 
@@ -135,8 +141,10 @@ def draw(layout, sizes=SIZES, name="bitcell"):
     canvas.rect("nwell", 0, nwell_bottom, width, height)
     canvas.rect("boundary", 0, 0, width, height)
 
-    for name, contact in (("BL", bl_contact), ("BLB", blb_contact)):
+    for (name, contact), track in zip((("BL", bl_contact), ("BLB", blb_contact)), bitline_x(sizes)):
         centre = (contact[0] + contact[1]) / 2
+        if abs(centre - track) > 1e-6:
+            raise RuntimeError(f"{name} contact is off its track")
         lines[name] = canvas.rect("metal2", centre - BITLINE_WIDTH / 2, 0, centre + BITLINE_WIDTH / 2, height)
     lines["VSS"] = canvas.rect("metal2", middle - TIE_WIDTH / 2, 0, middle + TIE_WIDTH / 2, height)
 

@@ -1,4 +1,4 @@
-"""Layout geometry that the extracted netlist cannot show: guard rings and common centroids."""
+"""Layout geometry that the extracted netlist cannot show: guard rings, common centroids and pitch matching."""
 
 import argparse
 import pathlib
@@ -7,15 +7,32 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..primitives.layers import LAYERS
-from ..primitives.marks import MARK_KEY, ROLES
+from ..primitives.layers import LAYERS, PIN_LAYERS
+from ..primitives.marks import MARK_KEY, PITCH_KEY, PITCH_ROLES, ROLES
 
 NPN_CELL = "npn13G2"
 CENTROID_TOLERANCE = 0.005     # um, one grid step
+PITCH_TOLERANCE = 0.0005       # um, half a database unit
+PITCH_COLUMNS = (1, 4)         # bitcells across a column cell
+TRACKS = {"BL": ("DL", "BL"), "BLB": ("DLB", "BLB")}     # pin names that sit on each bit-line track
 
 
 class GeometryError(ValueError):
     pass
+
+
+@dataclass
+class Pitched:
+    path: str
+    cell: db.Cell
+    boundary: db.DBox
+
+
+@dataclass
+class Pin:
+    name: str
+    metal: str
+    box: db.DBox               # None for a label over no pin shape
 
 
 @dataclass
@@ -170,25 +187,234 @@ def check_layout(layout):
     return lines
 
 
+# PITCH
+
+def _parse_pitch(value, where):
+    words = str(value).split()
+    if len(words) != 2 or words[0] != "pitch" or words[1] not in PITCH_ROLES:
+        raise GeometryError(f"{where}: garbled pitch mark {value!r}")
+    return words[1]
+
+
+def _shapes(cell, name):
+    index = cell.layout().find_layer(*LAYERS[name])
+    return [] if index is None else list(cell.shapes(index).each())
+
+
+def pitch_marks(layout):
+    """Pitch roles of the marked cells of a layout, and 'cell: problem' lines for marks that
+    sit anywhere but on a single rectangular boundary."""
+    boundary_layer = layout.find_layer(*LAYERS["boundary"])
+    marked, problems = [], []
+    for cell in layout.each_cell():
+        roles = set()
+        for instance in cell.each_inst():
+            value = instance.property(PITCH_KEY)
+            if value is not None:
+                _parse_pitch(value, f"{cell.name}: instance of {instance.cell.name}")
+                problems.append(f"{cell.name}: pitch mark on an instance of {instance.cell.name}, not on a boundary")
+        for index in layout.layer_indexes():
+            for shape in cell.shapes(index).each():
+                value = shape.property(PITCH_KEY)
+                if value is None:
+                    continue
+                layer = layout.get_info(index)
+                roles.add(_parse_pitch(value, f"{cell.name}: shape on {layer}"))
+                if index != boundary_layer:
+                    problems.append(f"{cell.name}: pitch mark on {layer}, not on the boundary layer")
+        if not roles:
+            continue
+
+        boundaries = _shapes(cell, "boundary")
+        polygon = boundaries[0].dpolygon if len(boundaries) == 1 else None
+        if len(roles) > 1:
+            problems.append(f"{cell.name}: marked both pitch bitcell and pitch column")
+        elif len(boundaries) != 1:
+            problems.append(f"{cell.name}: {len(boundaries)} boundary shapes, a pitch cell needs exactly one")
+        elif polygon is None or not polygon.is_box():
+            problems.append(f"{cell.name}: pitch boundary is not a rectangle")
+        else:
+            marked.append((cell, roles.pop(), polygon.bbox()))
+    return marked, problems
+
+
+def pins(cell):
+    """Pins placed directly in the cell: each label on a pin label layer with the pin shapes under it."""
+    found = []
+    for metal, (pin_layer, label_layer) in PIN_LAYERS.items():
+        polygons = [shape.dpolygon for shape in _shapes(cell, pin_layer)]
+        for label in _shapes(cell, label_layer):
+            if not label.is_text():
+                continue
+            text = label.dtext
+            under = [polygon.bbox() for polygon in polygons if polygon is not None and polygon.inside(text.position())]
+            found += [Pin(text.string, metal, box) for box in under] or [Pin(text.string, metal, None)]
+    return found
+
+
+def _span(left, right):
+    return f"x {left:.3f}..{right:.3f}"
+
+
+def _same(span, other):
+    return all(abs(end - other_end) < PITCH_TOLERANCE for end, other_end in zip(span, other))
+
+
+def _on(box, left, right):
+    return _same((box.left, box.right), (left, right))
+
+
+def bitcell_tracks(bitcell):
+    """Width and bit-line tracks of a bitcell, tracks measured from its boundary's left edge,
+    and its problems."""
+    origin = bitcell.boundary.left
+    tracks, problems = {}, []
+    for track in TRACKS:
+        boxes = [pin.box for pin in pins(bitcell.cell) if pin.name == track and pin.metal == "metal2" and pin.box]
+        if not boxes:
+            problems.append(f"pitch bitcell has no {track} pin on metal2")
+        elif any(not _on(box, boxes[0].left, boxes[0].right) for box in boxes):
+            problems.append(f"pitch bitcell has {track} pins on more than one track")
+        else:
+            tracks[track] = (boxes[0].left - origin, boxes[0].right - origin)
+    return bitcell.boundary.width(), tracks, problems
+
+
+def _describe(width, tracks):
+    return f"{width:.3f} um wide with BL at {_span(*tracks['BL'])} and BLB at {_span(*tracks['BLB'])}"
+
+
+def check_column(column, width, tracks):
+    """Problems of one column cell against the bitcell's width and tracks."""
+    boundary = column.boundary
+    problems = []
+    across = [count for count in PITCH_COLUMNS if abs(boundary.width() - count * width) < PITCH_TOLERANCE]
+    if not across:
+        allowed = " or ".join(f"{count * width:.3f}" for count in PITCH_COLUMNS)
+        problems.append(f"{boundary.width():.3f} um wide, a pitch column must be {allowed} um "
+                        f"({' or '.join(str(count) for count in PITCH_COLUMNS)} bitcells)")
+
+    drawing = column.cell.dbbox()
+    if drawing.left < boundary.left - PITCH_TOLERANCE or drawing.right > boundary.right + PITCH_TOLERANCE:
+        problems.append(f"drawing spans {_span(drawing.left, drawing.right)}, "
+                        f"outside its boundary at {_span(boundary.left, boundary.right)}")
+
+    # A cell of the wrong width is still held to the tracks of four columns, so its
+    # pins are reported together with its width.
+    count = across[0] if across else max(PITCH_COLUMNS)
+    found = set()
+    for pin in pins(column.cell):
+        track = next((track for track, names in TRACKS.items() if pin.name in names), None)
+        if track is None:
+            continue
+        if pin.box is None:
+            problems.append(f"{pin.name} label on {pin.metal} is over no pin shape")
+            continue
+        found.add(track)
+        places = [(boundary.left + index * width + tracks[track][0], boundary.left + index * width + tracks[track][1])
+                  for index in range(count)]
+        if not any(_on(pin.box, *place) for place in places):
+            where = ", ".join(_span(*place) for place in places)
+            plural = "s" if count > 1 else ""
+            problems.append(f"{pin.name} pin on {pin.metal} at {_span(pin.box.left, pin.box.right)} "
+                            f"is off the {track} track{plural} at {where}")
+    if across == [1]:
+        for track, names in TRACKS.items():
+            if track not in found:
+                problems.append(f"one bitcell wide but has no {' or '.join(names)} pin")
+    return problems
+
+
+def check_pitch(layouts):
+    """Pitch problems of a set of (path, layout) pairs, as (path, 'cell: problem') pairs and
+    (None, 'problem') for those of no single file. Column cells are measured against the cell
+    marked as the bitcell, wherever it was given."""
+    problems = []
+    bitcells, columns = [], []
+    for path, layout in layouts:
+        marked, misplaced = pitch_marks(layout)
+        problems += [(path, line) for line in misplaced]
+        for cell, role, boundary in marked:
+            (bitcells if role == "bitcell" else columns).append(Pitched(path, cell, boundary))
+
+    # REFERENCE BITCELL
+    bitcells.sort(key=lambda bitcell: (str(bitcell.path), bitcell.cell.name))
+    references = []
+    for bitcell in bitcells:
+        width, tracks, faults = bitcell_tracks(bitcell)
+        problems += [(bitcell.path, f"{bitcell.cell.name}: {line}") for line in faults]
+        if not faults:
+            references.append((bitcell, width, tracks))
+    usable = bool(bitcells) and len(references) == len(bitcells)
+    if usable:
+        _, width, tracks = references[0]
+        agree = all(abs(other - width) < PITCH_TOLERANCE
+                    and all(_same(other_tracks[track], tracks[track]) for track in TRACKS)
+                    for _, other, other_tracks in references[1:])
+        if not agree:
+            every = ", ".join(f"{bitcell.path}: {bitcell.cell.name} is {_describe(other, other_tracks)}"
+                              for bitcell, other, other_tracks in references)
+            problems.append((None, f"pitch bitcells disagree: {every}"))
+            usable = False
+    if columns and not bitcells:
+        problems.append((None, "no cell marked pitch bitcell among the layouts, so the column pitch cannot be checked"))
+    elif columns and not usable:
+        problems.append((None, "column pitch not checked, because no pitch bitcell is usable"))
+
+    # COLUMN CELLS
+    if usable:
+        for column in columns:
+            problems += [(column.path, f"{column.cell.name}: {line}") for line in check_column(column, width, tracks)]
+    return problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m buckle_rows.checks.geometry",
-                                     description="Check guard rings and common centroids in GDS files.")
+                                     description="Check guard rings, common centroids and the column pitch "
+                                                 "in GDS files.")
     parser.add_argument("layouts", nargs="+", help="GDS files")
     args = parser.parse_args(argv)
     failed = False
+
+    # EACH FILE
+    readable, found, columns = [], {}, {}
     for path in args.layouts:
         try:
-            problems = check_layout(read_layout(path))
+            layout = read_layout(path)
+            problems = check_layout(layout)
         except GeometryError as problem:
             print(f"geometry: {problem}")
             failed = True
             continue
-        for line in problems:
+        # Parse the pitch marks file by file, so a garbled one is charged to its own file.
+        try:
+            marked, _ = pitch_marks(layout)
+        except GeometryError as problem:
+            print(f"geometry: {path}: {problem}")
+            failed = True
+            continue
+        readable.append((path, layout))
+        found[path] = problems
+        columns[path] = any(role == "column" for _, role, _ in marked)
+
+    # PITCH ACROSS FILES
+    apart = []
+    for path, line in check_pitch(readable):
+        if path is None:
+            apart.append(line)
+        else:
+            found[path].append(line)
+
+    # A problem of no single file leaves the column cells unchecked, so their files are not clean.
+    for path, _ in readable:
+        for line in found[path]:
             print(f"geometry: {path}: {line}")
-        failed |= bool(problems)
-        if not problems:
+        failed |= bool(found[path])
+        if not found[path] and not (apart and columns[path]):
             print(f"geometry: {path}: clean")
-    return 1 if failed else 0
+    for line in apart:
+        print(f"geometry: {line}")
+    return 1 if failed or apart else 0
 
 
 if __name__ == "__main__":

@@ -49,9 +49,17 @@ class Canvas:
         _, label_layer = PIN_LAYERS[metal]
         self.cell.shapes(self.layer(label_layer)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def place(self, child, x=0.0, y=0.0, mirror_x=False, mirror_y=False):
-        """Place another canvas's cell; mirror_x flips left-right, mirror_y flips top-bottom."""
-        if mirror_x and mirror_y:
+    def place(self, child, x=0.0, y=0.0, mirror_x=False, mirror_y=False, transpose=False):
+        """Place another canvas's cell; mirror_x flips left-right, mirror_y flips top-bottom.
+
+        transpose swaps the child's x and y, so a horizontal strip stands upright. Returns the
+        instance; its dcplx_trans maps child places to this cell.
+        """
+        if transpose and (mirror_x or mirror_y):
+            raise ValueError("a transposed child takes no mirror")
+        if transpose:
+            rotation = db.DTrans.M45
+        elif mirror_x and mirror_y:
             rotation = db.DTrans.R180
         elif mirror_x:
             rotation = db.DTrans.M90

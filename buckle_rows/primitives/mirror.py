@@ -65,8 +65,8 @@ def column_nets(drains, source):
     return [source if node % 2 == parity else drains[max(node - 1, 0)] for node in range(count + 1)]
 
 
-def mirror(canvas, x, y, drains, width, length, source="VSS", diode=(), group=None):
-    """An NMOS strip of equal fingers with one dummy at each end, all sources on one net.
+def mirror(canvas, x, y, drains, width, length, source="VSS", diode=(), group=None, kind="n"):
+    """A strip of equal fingers with one dummy at each end, all sources on one net.
 
     drains names the drain net of each active finger, left to right, so "REF OUT OUT REF"
     gives a common-centroid pair and "T T" a lone two-finger device. The strip starts at x
@@ -79,7 +79,8 @@ def mirror(canvas, x, y, drains, width, length, source="VSS", diode=(), group=No
     A dummy whose inner diffusion is a drain is an off device from that drain to the source
     net, which the schematic must show; the inner nets are in dummy_nets. With group, the
     active gates are marked for the geometry check, the first drain net listed as side A
-    and the second as side B.
+    and the second as side B. kind "p" draws sg13_lv_pmos with its pSD; the n-well and its
+    tie are the caller's.
     """
     drains = list(drains)
     if not drains:
@@ -103,7 +104,7 @@ def mirror(canvas, x, y, drains, width, length, source="VSS", diode=(), group=No
         raise ValueError(f"{len(tracks)} drain tracks do not fit on {width} um fingers")
 
     # STRIP AND COLUMNS
-    result = strip(canvas, x, y, [width] * (len(drains) + 2), "n", length=length)
+    result = strip(canvas, x, y, [width] * (len(drains) + 2), kind, length=length)
     top = result.top
     nets = [source] + inner + [source]
     source_bottom, source_top = snap(y - BAR_GAP - BAR), snap(y - BAR_GAP)
@@ -163,13 +164,33 @@ def mirror(canvas, x, y, drains, width, length, source="VSS", diode=(), group=No
                   dummies=dummies, dummy_nets=[inner[0], inner[-1]], columns=lines)
 
 
+def pair(canvas, x, y, nets, width, length, source, group, kind="n", fingers=2):
+    """A common-centroid pair: fingers per side in the pattern A..A B..B A..A, a dummy at each end.
+
+    nets gives the drains of sides A and B. Two fingers a side give A B B A, whose outer drains
+    share their diffusion with the dummies; four give A A B B B B A A, which puts a source
+    beside each dummy. Returns the Mirror.
+    """
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"a common-centroid pair needs an even number of fingers a side, not {fingers}")
+    side_a, side_b = nets
+    if side_a == side_b:
+        raise ValueError(f"both sides of group {group} drain to {side_a}")
+    half = [side_a] * (fingers // 2)
+    return mirror(canvas, x, y, half + [side_b] * fingers + half, width, length, source=source, group=group,
+                  kind=kind)
+
+
 def mark_gates(canvas, fingers, bottom, top, group):
     """Mark the poly shape of each (gate, role) finger that covers its whole channel."""
     shapes = canvas.cell.shapes(canvas.layer("gatpoly"))
+    unit = canvas.layout.dbu
     for (x0, x1), role in fingers:
-        channel = db.DBox(snap(x0), snap(bottom), snap(x1), snap(top))
-        found = [shape for shape in shapes.each() if shape.is_box() and channel.inside(shape.dbox)
-                 and abs(shape.dbox.left - channel.left) < 1e-6 and abs(shape.dbox.right - channel.right) < 1e-6]
+        # Compared in database units, because a snapped um value can sit a rounding step
+        # outside the shape it was drawn from.
+        channel = db.DBox(snap(x0), snap(bottom), snap(x1), snap(top)).to_itype(unit)
+        found = [shape for shape in shapes.each() if shape.is_box() and channel.inside(shape.box)
+                 and shape.box.left == channel.left and shape.box.right == channel.right]
         if not found:
             raise RuntimeError(f"no gate shape over the channel {channel}")
         mark(found[0], group, role)
