@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME = build/xschem-home
 
-CELLS = bitcell hbt_sense sense_bias
+CELLS = bitcell hbt_sense sense_bias dl_load y_switch write_switch cd_load
 SOURCES = $(shell find buckle_rows -name '*.py')
 
 GDS = $(CELLS:%=build/gds/%.gds)

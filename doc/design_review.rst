@@ -187,3 +187,42 @@ is not built yet and stands on the pending list.
 The review found these parts holding: the offset definition of S2, the per-instance HBT mismatch
 (2.2 mV at 27 C and 2.9 mV at 125 C over 40 samples of its own), the NBIAS kick against the
 current budget (11 to 16 fC per read), and tail current times Rc at the nominal CD level.
+
+Review of the landed cells as a column slice
+--------------------------------------------
+
+A reviewer who had no part in the design assembled the landed ``bitcell``, ``hbt_sense`` and
+``sense_bias`` with lumped stand-ins for the parts not yet drawn (PMOS loads and Y switch at 0.13 um
+length, an NMOS write switch, a CMOS write driver and fixed line capacitances) and ran it on the kit's
+models at all seven corners. Nothing was extracted. It found the architecture sound and no serious
+fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - item
+     - failing case
+     - severity
+     - rule or test for the part that carries it
+   * - F1
+     - The tail current follows any VSS drop between a slice and ``sense_bias``. With the VSS of one
+       ``hbt_sense`` raised by a swept source and CD at 1.17 V, I Rc at ss_m40 is 0.338 V and falls
+       9.6% per 10 mV, so 11.9 mV takes it under the 0.30 V own row. A hand estimate for the landed
+       0.40 um Metal1 rail, four slices and the array's read currents gives 17.6 mV at the far slice.
+     - minor
+     - The tails and the reference return on a VSS line that carries no array current, or the bias
+       reaches each slice as a current into a local diode. The ``sense`` bench gains a case with the
+       far slice's VSS raised by the extracted drop. Carried by the column slice issue, which draws
+       the slice's rails.
+
+Two observations of that run change what the loads and SE must do:
+
+- Load mismatch is an offset, not a gain error. The minimum-length stand-in loads added 0.67 to
+  0.77 mV of sigma to a read (1.34 to 1.54 mV at equal currents on both data lines). The drawn loads
+  are therefore 0.30 um long (see the read path note).
+- When SO - SOB reached 100 mV, CD - CDB was only 24 to 29 mV, so the 30 mV condition, not the 100 mV
+  one, sets the earliest SE.
+
+The same run found that with the loads on during a write the cell did not flip at five of seven
+corners, so LOAD_B is high during writes.

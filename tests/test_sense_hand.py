@@ -7,7 +7,9 @@ import tomllib
 import pytest
 
 from buckle_rows.primitives import rppd
+import figures as figures_file
 from conftest import CASES
+from figures import FiguresError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "sense.sp"
@@ -20,10 +22,6 @@ INPUT = 0.030                            # V, the bench's settled CD - CDB
 LOAD = (1.0, 7.3)                        # um, rppd w and l
 REFERENCE = (1.0, 12.5)
 COLUMNS = ("tail_ua", "gain_30mv", "so_30mv_mv", "emitter_v", "settle_ns", "offset_mv", "wake_ns", "ref_ua", "vgs_ref_v")
-
-
-class FiguresError(ValueError):
-    pass
 
 
 # HAND ARITHMETIC
@@ -50,9 +48,7 @@ def reference_current(vdd, vgs, resistance):
 
 
 def agrees(simulated, hand, tolerance=TOLERANCE):
-    if not (math.isfinite(simulated) and math.isfinite(hand)) or hand == 0:
-        raise FiguresError(f"can't compare {simulated} with {hand}")
-    return abs(simulated / hand - 1) <= tolerance
+    return figures_file.agrees(simulated, hand, tolerance)
 
 
 # FIGURES FILE
@@ -64,31 +60,7 @@ def load_corners(path=LIMITS):
 
 
 def read_figures(path, corners):
-    """{corner: {figure: value}} from a CSV of the bench's figures, one row for each corner."""
-    lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines:
-        raise FiguresError(f"{path} holds no table")
-    header = lines[0].split(",")
-    if header[0] != "corner" or (absent := [name for name in COLUMNS if name not in header]):
-        raise FiguresError(f"{path}: the header needs corner first and {', '.join(absent) or 'the figures'}")
-    figures = {}
-    for number, line in enumerate(lines[1:], 2):
-        cells = line.split(",")
-        if len(cells) != len(header):
-            raise FiguresError(f"{path}: row {number} has {len(cells)} fields, the header {len(header)}")
-        corner = cells[0]
-        if corner not in corners or corner in figures:
-            raise FiguresError(f"{path}: row {number} is for {corner!r}, an unknown or repeated corner")
-        try:
-            values = {name: float(cell) for name, cell in zip(header[1:], cells[1:])}
-        except ValueError:
-            raise FiguresError(f"{path}: row {number} holds a value that is not a number: {line}") from None
-        if not all(map(math.isfinite, values.values())):
-            raise FiguresError(f"{path}: row {number} holds a value that is not finite: {line}")
-        figures[corner] = values
-    if missing := [corner for corner in corners if corner not in figures]:
-        raise FiguresError(f"{path} has no row for {', '.join(missing)}")
-    return figures
+    return figures_file.read_figures(path, corners, COLUMNS)
 
 
 CORNERS = load_corners()

@@ -1,3 +1,4 @@
-from . import bitcell, hbt_sense, sense_bias
+from . import bitcell, cd_load, dl_load, hbt_sense, sense_bias, write_switch, y_switch
 
-CELLS = {"bitcell": bitcell, "hbt_sense": hbt_sense, "sense_bias": sense_bias}
+CELLS = {module.__name__.rsplit(".", 1)[-1]: module
+         for module in (bitcell, cd_load, dl_load, hbt_sense, sense_bias, write_switch, y_switch)}

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..primitives import rules
-from ..primitives.draw import Canvas, snap
+from ..primitives.draw import Canvas, new_layout, snap
 from ..primitives.guard_ring import guard_ring
 from ..primitives.marks import mark, pitch
 from ..primitives.mirror import mirror
@@ -63,6 +63,13 @@ def centre(span):
     return (span[0] + span[1]) / 2
 
 
+def unit_columns():
+    """Emitter x of the two columns of units; the buses of the first column run to the top edge."""
+    frame = extent(new_layout())
+    group_left = snap((WIDTH - 2 * frame.width()) / 2)
+    return [snap(group_left - frame.left + place * frame.width()) for place in range(2)]
+
+
 def draw(layout, sizes=SIZES, name="hbt_sense"):
     """npn13G2 pair with rppd loads and a switched mirror tail, four bitcells wide.
 
@@ -117,7 +124,7 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
     unit_width, unit_height = frame.width(), frame.height()
     group_left = snap((cell_width - 2 * unit_width) / 2)
     group_bottom = snap(nbias_y + 0.3 + RING_CLEARANCE + RING_WIDTH + 0.45)
-    columns = [snap(group_left - frame.left + place * unit_width) for place in range(2)]
+    columns = unit_columns()
     rows = [snap(group_bottom - frame.bottom + row * unit_height) for row in range(sizes.rows)]
     group = db.DBox(group_left, group_bottom, group_left + 2 * unit_width, group_bottom + sizes.rows * unit_height)
 

@@ -1,0 +1,27 @@
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+GENERATOR = ROOT / "schematics" / "column_cells.py"
+TYPED = ("dl_load", "y_switch", "write_switch", "cd_load")
+
+
+@pytest.fixture(scope="module")
+def typed(tmp_path_factory):
+    out = tmp_path_factory.mktemp("schematics")
+    subprocess.run([sys.executable, str(GENERATOR), str(out)], check=True, timeout=60)
+    return out
+
+
+@pytest.mark.parametrize("name", TYPED)
+def test_committed_schematic_is_what_the_generator_types(typed, name):
+    assert (typed / f"{name}.sch").read_text() == (ROOT / "schematics" / f"{name}.sch").read_text()
+
+
+def test_load_schematics_show_the_dummies(typed):
+    text = (typed / "dl_load.sch").read_text()
+    assert text.count("sg13_lv_pmos.sym") == 6
+    assert "name=MD1" in text and "name=MD2" in text
