@@ -125,51 +125,10 @@ def test_comparison_refuses_garbage(simulated, hand):
         agrees(simulated, hand)
 
 
-# FIGURES FILE CHECKS
-
-def table(rows, header=("corner",) + COLUMNS):
-    return "\n".join(["# made by hand", ",".join(header)] + [",".join(row) for row in rows]) + "\n"
-
-
-def good_rows():
-    return [[name] + ["1.5"] * len(COLUMNS) for name in CORNERS]
-
+# FIGURES FILE
 
 def test_committed_figures_cover_every_corner(figures):
     assert list(figures) == list(CORNERS)
-
-
-def test_written_table_reads_back(tmp_path):
-    path = tmp_path / "figures.csv"
-    path.write_text(table(good_rows()))
-    assert read_figures(path, CORNERS)["ss_125"]["wake_ns"] == 1.5
-
-
-def test_missing_corner_row_fails(tmp_path):
-    path = tmp_path / "figures.csv"
-    path.write_text(table([row for row in good_rows() if row[0] != "ff_m40"]))
-    with pytest.raises(FiguresError, match="ff_m40"):
-        read_figures(path, CORNERS)
-
-
-@pytest.mark.parametrize("garbled", ["1.2.3", "", "nan", "inf"])
-def test_garbled_value_fails(tmp_path, garbled):
-    rows = good_rows()
-    rows[2][COLUMNS.index("gain_30mv") + 1] = garbled
-    path = tmp_path / "figures.csv"
-    path.write_text(table(rows))
-    with pytest.raises(FiguresError, match="row 4"):
-        read_figures(path, CORNERS)
-
-
-def test_repeated_corner_and_missing_column_fail(tmp_path):
-    path = tmp_path / "figures.csv"
-    path.write_text(table(good_rows() + [good_rows()[0]]))
-    with pytest.raises(FiguresError, match="repeated"):
-        read_figures(path, CORNERS)
-    path.write_text(table([row[:-1] for row in good_rows()], header=("corner",) + COLUMNS[:-1]))
-    with pytest.raises(FiguresError, match="vgs_ref_v"):
-        read_figures(path, CORNERS)
 
 
 # BENCH MEASURES

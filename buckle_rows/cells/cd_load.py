@@ -1,11 +1,11 @@
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
-from ..primitives.marks import pitch
 from ..primitives.mirror import BAR, BAR_GAP, pair
 from ..primitives.mos import column
 from ..primitives.wires import cut
 from . import hbt_sense
-from .dl_load import EDGE, RAIL, LoadSizes
+from .column import EDGE, RAIL, close
+from .dl_load import LoadSizes
 
 PORTS = "CD CDB VDD VSS"
 SIZES = LoadSizes()
@@ -60,11 +60,5 @@ def draw(layout, sizes=SIZES, name="cd_load"):
         bus_lines[net] = canvas.vwire("metal3", 0, height, x, hbt_sense.LINE)
 
     canvas.rect("nwell", 0, VDD_RAIL, width, height)
-    canvas.rect("boundary", 0, 0, width, height)
-    canvas.merge()
-    pitch(canvas, "column")
-    for net, box in bus_lines.items():
-        canvas.pin("metal3", net, box)
-    canvas.pin("metal1", "VDD", vdd)
-    canvas.pin("metal1", "VSS", vss)
-    return canvas
+    pins = [("metal3", net, box) for net, box in bus_lines.items()]
+    return close(canvas, width, height, pins + [("metal1", "VDD", vdd), ("metal1", "VSS", vss)])

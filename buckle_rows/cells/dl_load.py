@@ -2,10 +2,10 @@ from dataclasses import dataclass
 
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
-from ..primitives.marks import pitch
 from ..primitives.mirror import VIA_PAD, pair
 from ..primitives.ties import tie
-from .bitcell import BITLINE_WIDTH, SIZES as BITCELL, bitline_x
+from .bitcell import SIZES as BITCELL
+from .column import EDGE, RAIL, TIE_HEIGHT, bit_lines, close
 
 PORTS = "DL DLB LOAD_B VDD"
 
@@ -19,17 +19,7 @@ class LoadSizes:
 
 SIZES = LoadSizes()
 
-# VERTICAL STACK (um from the bottom edge)
-EDGE = 0.10                 # Metal1 inside the top and bottom edges, so any cell can sit above or below
-RAIL = 0.26
 STRIP_BOTTOM = 0.60         # clears LOAD_B and keeps the pMOS 0.31 inside the n-well edge
-TIE_HEIGHT = 0.30
-
-
-def bit_lines(canvas, height):
-    """DL and DLB on Metal2 over the bitcell's BL and BLB tracks, from edge to edge."""
-    return {net: canvas.rect("metal2", x - BITLINE_WIDTH / 2, 0, x + BITLINE_WIDTH / 2, height)
-            for net, x in zip(("DL", "DLB"), bitline_x())}
 
 
 def draw(layout, sizes=SIZES, name="dl_load"):
@@ -75,11 +65,5 @@ def draw(layout, sizes=SIZES, name="dl_load"):
         canvas.hwire("metal2", min(line.center().x, track.left), max(line.center().x, track.right), first, VIA_PAD)
 
     canvas.rect("nwell", 0, 0, width, height)
-    canvas.rect("boundary", 0, 0, width, height)
-    canvas.merge()
-    pitch(canvas, "column")
-    for net, box in lines.items():
-        canvas.pin("metal2", net, box)
-    canvas.pin("metal1", "LOAD_B", load_b)
-    canvas.pin("metal1", "VDD", vdd)
-    return canvas
+    pins = [("metal2", net, box) for net, box in lines.items()]
+    return close(canvas, width, height, pins + [("metal1", "LOAD_B", load_b), ("metal1", "VDD", vdd)])

@@ -2,13 +2,12 @@ from dataclasses import dataclass
 
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
-from ..primitives.marks import pitch
 from ..primitives.mirror import BAR, BAR_GAP, VIA_PAD, VIA_REACH, gate_bar
 from ..primitives.mos import column, strip
 from ..primitives.ties import tie
 from ..primitives.wires import cut
 from .bitcell import SIZES as BITCELL
-from .dl_load import EDGE, RAIL, TIE_HEIGHT, bit_lines
+from .column import EDGE, RAIL, TIE_HEIGHT, bit_lines, close
 
 
 @dataclass(frozen=True)
@@ -92,13 +91,5 @@ def draw_switch(layout, name, sizes, kind, gate_net, rail_net, track_nets):
 
     if kind == "p":
         canvas.rect("nwell", 0, 0, width, height)
-    canvas.rect("boundary", 0, 0, width, height)
-    canvas.merge()
-    pitch(canvas, "column")
-    for net, box in lines.items():
-        canvas.pin("metal2", net, box)
-    for net, box in tracks.items():
-        canvas.pin("metal3", net, box)
-    canvas.pin("metal1", gate_net, gate)
-    canvas.pin("metal1", rail_net, rail)
-    return canvas
+    pins = [("metal2", net, box) for net, box in lines.items()] + [("metal3", net, box) for net, box in tracks.items()]
+    return close(canvas, width, height, pins + [("metal1", gate_net, gate), ("metal1", rail_net, rail)])
