@@ -2,10 +2,19 @@
 
 import math
 import pathlib
+import tomllib
+
+LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "tile.limits.toml"
 
 
 class FiguresError(ValueError):
     pass
+
+
+def load_corners(path=LIMITS):
+    """Temperature, supply and resistor corner of every [[corner]], by name. tt corners name no res, so typ."""
+    corners = tomllib.loads(pathlib.Path(path).read_text())["corner"]
+    return {corner["name"]: {"temp": corner["temp"], "vdd": corner["vdd"], "res": corner.get("res", "typ")} for corner in corners}
 
 
 def agrees(simulated, hand, tolerance):

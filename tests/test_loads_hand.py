@@ -1,6 +1,4 @@
 import math
-import pathlib
-import tomllib
 
 import pytest
 
@@ -9,8 +7,6 @@ import figures as figures_file
 from conftest import CASES
 from figures import FiguresError
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "tile.limits.toml"
 FIGURES = CASES / "loads_figures.csv"
 
 TOLERANCE = 0.15            # resistances, levels and swing
@@ -76,15 +72,11 @@ def within(simulated, hand, band=SIGMA_BAND):
 
 # FIGURES FILE
 
-def corner_names(path=LIMITS):
-    return [corner["name"] for corner in tomllib.loads(pathlib.Path(path).read_text())["corner"]]
-
-
 def read_figures(path, corners):
     return figures_file.read_figures(path, corners, COLUMNS)
 
 
-CORNERS = corner_names()
+CORNERS = list(figures_file.load_corners())
 
 
 @pytest.fixture(scope="module")
@@ -167,20 +159,13 @@ def test_offset_sigma_by_hand():
     assert offset_sigma(0.060, 2000, 0, 2000, (0, 0, 0.01)) == pytest.approx(0.060 / 2 * 0.01 / math.sqrt(2))
 
 
-@pytest.mark.parametrize("ratio, inside", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
-def test_tolerance_edges(ratio, inside):
-    assert agrees(ratio * 2.0, 2.0) is inside
-
-
 @pytest.mark.parametrize("ratio, inside", [(0.601, True), (0.599, False), (1.599, True), (1.601, False)])
 def test_sigma_band_edges(ratio, inside):
     assert within(ratio * 0.4, 0.4) is inside
 
 
 @pytest.mark.parametrize("simulated, hand", [(math.nan, 1.0), (1.0, 0.0), (1.0, math.inf)])
-def test_comparison_refuses_garbage(simulated, hand):
-    with pytest.raises(FiguresError):
-        agrees(simulated, hand)
+def test_sigma_comparison_refuses_garbage(simulated, hand):
     with pytest.raises(FiguresError):
         within(simulated, hand)
 

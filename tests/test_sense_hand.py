@@ -2,7 +2,6 @@ import math
 import pathlib
 import re
 import subprocess
-import tomllib
 
 import pytest
 
@@ -13,7 +12,6 @@ from figures import FiguresError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "sense.sp"
-LIMITS = ROOT / "signoff" / "tile.limits.toml"
 FIGURES = CASES / "sense_figures.csv"
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5   # V/K
@@ -53,17 +51,11 @@ def agrees(simulated, hand, tolerance=TOLERANCE):
 
 # FIGURES FILE
 
-def load_corners(path=LIMITS):
-    """Temperature, supply and resistor corner of every [[corner]], by name. tt corners name no res, so typ."""
-    corners = tomllib.loads(pathlib.Path(path).read_text())["corner"]
-    return {corner["name"]: {"temp": corner["temp"], "vdd": corner["vdd"], "res": corner.get("res", "typ")} for corner in corners}
-
-
 def read_figures(path, corners):
     return figures_file.read_figures(path, corners, COLUMNS)
 
 
-CORNERS = load_corners()
+CORNERS = figures_file.load_corners()
 
 
 # HAND CHECKS OF THE BENCH
