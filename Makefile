@@ -4,10 +4,12 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME = build/xschem-home
 
 CELLS = bitcell hbt_sense sense_bias dl_load y_switch write_switch cd_load
+SLICE = column_slice
+LEAVES = bitcell hbt_sense dl_load y_switch write_switch cd_load
 SOURCES = $(shell find buckle_rows -name '*.py')
 
-GDS = $(CELLS:%=build/gds/%.gds)
-NETLISTS = $(CELLS:%=build/netlist/%.spice)
+GDS = $(CELLS:%=build/gds/%.gds) build/gds/$(SLICE).gds
+NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/$(SLICE).spice
 
 .PHONY: all gds netlists test check check-geometry signoff clean
 
@@ -26,6 +28,10 @@ build/netlist/%.spice: schematics/%.sch
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< > build/netlist/$*.xschem.log 2>&1
 	grep -q '^\.subckt $* ' $@
+
+# The slice's LVS netlist is its typed-out instances behind the netlists of its leaf cells.
+build/netlist/$(SLICE).spice: schematics/$(SLICE).spice $(LEAVES:%=build/netlist/%.spice)
+	cat $(LEAVES:%=build/netlist/%.spice) $< > $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -139,6 +139,9 @@ def draw(layout, sizes=SIZES, name="bitcell"):
     if height < max(p_top + rules.NWELL_OVER_PACTIV, p_bottom + ntap_height + rules.NWELL_OVER_NTIE) - 1e-9:
         raise AssertionError("n-well does not enclose the pull-ups and the n-well tie")
     canvas.rect("nwell", 0, nwell_bottom, width, height)
+    # The pull-ups' pSD runs to the top edge, so that it merges with the mirrored row's (pSD.b)
+    for pullup in (p_left, p_right):
+        canvas.rect("psd", pullup.psd.left, pullup.psd.bottom, pullup.psd.right, height)
     canvas.rect("boundary", 0, 0, width, height)
 
     for (name, contact), track in zip((("BL", bl_contact), ("BLB", blb_contact)), bitline_x(sizes)):

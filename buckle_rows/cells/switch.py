@@ -44,6 +44,10 @@ def draw_switch(layout, name, sizes, kind, gate_net, rail_net, track_nets):
     left = strip(canvas, STRIP_START, strip_bottom, [sizes.width], kind, length=sizes.length)
     left_end = max(box.right for box in left.activ)
     right = strip(canvas, snap(width - left_end), strip_bottom, [sizes.width], kind, length=sizes.length)
+    if kind == "p":
+        # pSD runs out to the side edges, where it merges with the next column's (pSD.b)
+        canvas.rect("psd", 0, left.psd.bottom, left.psd.left, left.psd.top)
+        canvas.rect("psd", right.psd.right, right.psd.bottom, width, right.psd.top)
     top = strip_bottom + sizes.width
     gates = (left.gates[0], right.gates[0])
     gate = gate_bar(canvas, gates[0][0], gates[1][1], EDGE)

@@ -14,6 +14,14 @@ LAYERS = {
     "metal3": (30, 0),
     "metal3_pin": (30, 2),
     "metal3_label": (30, 25),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "metal4_pin": (50, 2),
+    "metal4_label": (50, 25),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "metal5_pin": (67, 2),
+    "metal5_label": (67, 25),
     "nwell": (31, 0),
     "boundary": (189, 4),
 }
@@ -22,4 +30,6 @@ PIN_LAYERS = {
     "metal1": ("metal1_pin", "metal1_label"),
     "metal2": ("metal2_pin", "metal2_label"),
     "metal3": ("metal3_pin", "metal3_label"),
+    "metal4": ("metal4_pin", "metal4_label"),
+    "metal5": ("metal5_pin", "metal5_label"),
 }

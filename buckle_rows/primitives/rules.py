@@ -32,11 +32,13 @@ METAL2_AREA = 0.144         # M2.d
 
 METAL3_WIDTH = 0.20         # M3.a
 METAL3_SPACE = 0.21         # M3.b
+METALN_WIDTH = 0.20         # Mn.a, Metal2 to Metal5
+METALN_SPACE = 0.21         # Mn.b
 
 VIA1 = 0.19                 # V1.a
-VIA2 = 0.19                 # V2.a
+VIA2 = 0.19                 # V2.a, and Vn.a for Via3 and Via4
 VIA_ENDCAP = 0.05           # M1.c1 to M3.c1, V1.c1, V2.c1
-METAL_AREA = 0.144          # M2.d, M3.d
+METAL_AREA = 0.144          # Mn.d, Metal2 to Metal5
 VIA1_IN_METAL = 0.01        # V1.c, M2.c rounded up
 
 PSD_OVER_PACTIV_NWELL = 0.18   # pSD.c

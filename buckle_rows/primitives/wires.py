@@ -2,7 +2,9 @@ import math
 
 from . import rules
 
-CUTS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3")}
+CUTS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"),
+        "via4": ("metal4", "metal5")}
+LEVELS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 
 
 def cut(canvas, x, y, name):
@@ -27,7 +29,6 @@ def pad(canvas, metal, x, y):
 
 def stack(canvas, x, y, bottom="metal1", top="metal3"):
     """Vias from bottom metal up to top metal, all at (x, y)."""
-    levels = ["metal1", "metal2", "metal3"]
     for name, (lower, _) in CUTS.items():
-        if levels.index(bottom) <= levels.index(lower) < levels.index(top):
+        if LEVELS.index(bottom) <= LEVELS.index(lower) < LEVELS.index(top):
             via(canvas, x, y, name)

@@ -1,0 +1,264 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..primitives import rules
+from ..primitives.draw import Canvas, snap
+from ..primitives.layers import LAYERS, PIN_LAYERS
+from ..primitives.wires import LEVELS, cut, pad
+from . import bitcell, cd_load, dl_load, hbt_sense, write_switch, y_switch
+from .column import close
+
+COLUMNS = 4
+
+
+@dataclass(frozen=True)
+class SliceSizes:
+    rows: int = 16
+
+
+SIZES = SliceSizes()
+
+# ROUTING (um; x is measured inside a column unless it names a slice place)
+CHANNEL_MARGIN = rules.METAL1_SPACE    # a bitcell's VDD rail touches its edge
+LINE = 0.26                            # select lines in the channels
+JUMPER = 0.24                          # Metal2 from a gate bar down to its select line
+JUMPER_X = {"Y_B": 2.6, "WS": 2.35}    # clear of the switches' track risers and the array's VSS line
+STRAP = 0.50                           # Metal5 supply straps, one pair a column
+VDD_X = 1.0
+VSS_X = 1.9
+JOIN = 0.30                            # Metal3 across a column edge, joining the cells' tracks
+RAIL_GAP = 0.12                        # under the array, so the DL loads' VDD rail clears the first row's (M1.e)
+ROW_GAP = 0.03                         # under the DL loads, so LOAD_B clears the Y switches' VDD rail (M1.e)
+
+
+def ports(sizes=SIZES):
+    rows = " ".join(f"WL{row}" for row in range(sizes.rows))
+    lines = " ".join(f"DL{column} DLB{column}" for column in range(COLUMNS))
+    selects = " ".join(f"Y_B{column}" for column in range(COLUMNS)) + " " + " ".join(
+        f"WS{column}" for column in range(COLUMNS))
+    return f"{rows} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VDD VSS"
+
+
+def pin_box(canvas, name):
+    """Pin shape of a child cell by its label, in the child's coordinates."""
+    for metal, (pin_name, label_name) in PIN_LAYERS.items():
+        pin_layer = canvas.layout.find_layer(*LAYERS[pin_name])
+        label_layer = canvas.layout.find_layer(*LAYERS[label_name])
+        if pin_layer is None or label_layer is None:
+            continue
+        for label in canvas.cell.shapes(label_layer).each():
+            if not label.is_text() or label.dtext.string != name:
+                continue
+            for shape in canvas.cell.shapes(pin_layer).each():
+                if shape.dbox.contains(label.dtext.position()):
+                    return metal, shape.dbox
+    raise ValueError(f"{canvas.cell.name} has no pin {name}")
+
+
+def tap(canvas, x, y, bottom="metal1"):
+    """Vias from a rail or line on bottom up to a Metal5 strap at (x, y), with pads between."""
+    for name, (lower, upper) in (("via1", ("metal1", "metal2")), ("via2", ("metal2", "metal3")),
+                                 ("via3", ("metal3", "metal4")), ("via4", ("metal4", "metal5"))):
+        if LEVELS.index(lower) < LEVELS.index(bottom):
+            continue
+        cut(canvas, x, y, name)
+        if upper != "metal5":
+            pad(canvas, upper, x, y)
+
+
+def draw(layout, sizes=SIZES, name="column_slice"):
+    """Four columns of bitcells over their read and write path, four bitcells wide.
+
+    From the bottom: hbt_sense, cd_load, the Y_B channel, the Y switches, the DL loads, the
+    array with its rows mirrored in pairs, the WS channel and the write switches. Each
+    channel holds one select line a column, which the column's gate bar reaches through a
+    Metal2 jumper. Metal5 straps join the supply rails of every row.
+    """
+    if sizes.rows < 2 or sizes.rows % 2:
+        raise ValueError(f"rows are mirrored in pairs, so {sizes.rows} rows will not do")
+    canvas = Canvas(layout, name)
+    pitch = bitcell.SIZES.cell_width
+    width = snap(COLUMNS * pitch)
+    cells = {module.__name__.rsplit(".", 1)[-1]: module.draw(layout)
+             for module in (bitcell, dl_load, y_switch, write_switch, cd_load, hbt_sense)}
+    heights = {cell: canvas_.cell.dbbox().height() for cell, canvas_ in cells.items()}
+    bit = cells["bitcell"]
+    bit_height = heights["bitcell"]
+    lines = {}
+
+    def row(cell, y):
+        for column in range(COLUMNS):
+            canvas.place(cells[cell], column * pitch, y)
+
+    # SENSE AMPLIFIER AND CD LOADS
+    y = 0.0
+    canvas.place(cells["hbt_sense"], 0, y)
+    hbt_y = y
+    y += heights["hbt_sense"]
+    canvas.place(cells["cd_load"], 0, y)
+    cd_y = y
+    y += heights["cd_load"]
+
+    # Y_B CHANNEL, Y SWITCHES AND DL LOADS
+    y_channel = y
+    y += channel_height()
+    ys_y = y
+    row("y_switch", y)
+    y += heights["y_switch"]
+    gap(canvas, y, ROW_GAP, width, pitch)
+    y += ROW_GAP
+    dl_y = y
+    row("dl_load", y)
+    y += heights["dl_load"]
+    gap(canvas, y, RAIL_GAP, width, pitch)
+    y += RAIL_GAP
+
+    # ARRAY, rows mirrored in pairs so that neighbours share a VDD rail or meet at their word lines
+    array_y = y
+    for index in range(sizes.rows):
+        bottom = array_y + index * bit_height
+        for column in range(COLUMNS):
+            if index % 2 == 0:
+                canvas.place(bit, column * pitch, bottom + bit_height, mirror_y=True)
+            else:
+                canvas.place(bit, column * pitch, bottom)
+    y = array_y + sizes.rows * bit_height
+
+    # WS CHANNEL AND WRITE SWITCHES
+    ws_channel = y
+    y += channel_height()
+    ws_y = y
+    row("write_switch", y)
+    y += heights["write_switch"]
+    height = snap(y)
+
+    # SELECT CHANNELS
+    selects = {}
+    for prefix, bottom, cell, above in (("Y_B", y_channel, "y_switch", ys_y), ("WS", ws_channel, "write_switch", ws_y)):
+        _, bar = pin_box(cells[cell], prefix)
+        selects.update(channel(canvas, bottom, prefix, above + bar.center().y, width, pitch))
+
+    # BIT LINES ACROSS THE WS CHANNEL
+    for column in range(COLUMNS):
+        for net, track in zip(("DL", "DLB"), bitcell.bitline_x()):
+            x = column * pitch + track
+            lines[f"{net}{column}"] = canvas.rect("metal2", x - bitcell.BITLINE_WIDTH / 2, ws_channel,
+                                                  x + bitcell.BITLINE_WIDTH / 2, ws_y)
+
+    # TRACKS ACROSS COLUMN EDGES
+    for cell, base in (("y_switch", ys_y), ("write_switch", ws_y)):
+        for net in (("CD", "CDB") if cell == "y_switch" else ("WD", "WDB")):
+            _, track = pin_box(cells[cell], net)
+            for column in range(1, COLUMNS):
+                edge = column * pitch
+                canvas.rect("metal3", edge - JOIN, base + track.bottom, edge + JOIN, base + track.top)
+
+    # CD AND CDB UP TO THEIR TRACKS
+    first = hbt_sense.unit_columns()[0]
+    buses = {net: snap(first + hbt_sense.BUS[net]) for net in ("CD", "CDB")}
+    _, cd_track = pin_box(cells["y_switch"], "CD")
+    _, cdb_track = pin_box(cells["y_switch"], "CDB")
+    half = hbt_sense.LINE / 2
+    x = buses["CD"]
+    canvas.rect("metal3", x - half, cd_y + heights["cd_load"] - 0.5, x + half, ys_y + cd_track.top)
+    x = buses["CDB"]
+    turn = snap(y_channel + channel_height() / 2)
+    canvas.rect("metal3", x - half, cd_y + heights["cd_load"] - 0.5, x + half, turn + pad_half())
+    cut(canvas, x, turn, "via3")
+    pad(canvas, "metal3", x, turn)
+    top = snap(ys_y + cdb_track.center().y)
+    canvas.rect("metal4", x - half, turn - pad_half(), x + half, top + rules.VIA_ENDCAP + rules.VIA2 / 2)
+    cut(canvas, x, top, "via3")
+
+    # SUPPLY STRAPS
+    _, ys_vdd = pin_box(cells["y_switch"], "VDD")
+    _, ws_vss = pin_box(cells["write_switch"], "VSS")
+    _, cd_vss = pin_box(cells["cd_load"], "VSS")
+    _, dl_vdd = pin_box(cells["dl_load"], "VDD")
+    vdd_rails = [hbt_y + heights["hbt_sense"], ys_y + ys_vdd.center().y, dl_y + dl_vdd.center().y, array_y + 0.13]
+    vdd_rails += [array_y + index * bit_height for index in range(2, sizes.rows, 2)]
+    vdd_rails.append(array_y + sizes.rows * bit_height - 0.13)
+    vss_rails = [(hbt_y + 0.20, range(1, COLUMNS)), (ws_y + ws_vss.center().y, range(COLUMNS)),
+                 (cd_y + cd_vss.center().y, range(2, COLUMNS))]
+    straps = {}
+    for column in range(COLUMNS):
+        left = column * pitch
+        straps[f"VDD{column}"] = canvas.vwire("metal5", 0, height, left + VDD_X, STRAP)
+        straps[f"VSS{column}"] = canvas.vwire("metal5", 0, height, left + VSS_X, STRAP)
+        for rail in vdd_rails:
+            tap(canvas, left + VDD_X, rail)
+        pad_span(canvas, left + VDD_X, dl_y + dl_vdd.center().y, array_y + 0.13)
+        for rail, columns in vss_rails:
+            if column in columns:
+                tap(canvas, left + VSS_X, rail)
+        for index in (0, sizes.rows - 1):
+            tap(canvas, left + VSS_X, array_y + (index + 0.5) * bit_height, bottom="metal2")
+
+    # PORTS, on paint of this cell over the children's lines
+    pins = []
+    for index in range(sizes.rows):
+        bottom = array_y + index * bit_height
+        _, wl = pin_box(bit, "WL")
+        low, high = (bottom + bit_height - wl.top, bottom + bit_height - wl.bottom) if index % 2 == 0 else (
+            bottom + wl.bottom, bottom + wl.top)
+        pins.append(("metal1", f"WL{index}", canvas.rect("metal1", 0, low, 1.0, high)))
+    for net, box in lines.items():
+        pins.append(("metal2", net, box))
+    pins += [("metal1", net, box) for net, box in selects.items()]
+    _, load_b = pin_box(cells["dl_load"], "LOAD_B")
+    pins.append(("metal1", "LOAD_B", canvas.rect("metal1", 0, dl_y + load_b.bottom, 1.0, dl_y + load_b.top)))
+    for net in ("CD", "CDB"):
+        _, bus = pin_box(cells["cd_load"], net)
+        pins.append(("metal3", net, canvas.rect("metal3", bus.left, cd_y + bus.bottom, bus.right, cd_y + bus.top)))
+    for net in ("SO", "SOB"):
+        _, bus = pin_box(cells["hbt_sense"], net)
+        pins.append(("metal3", net, canvas.rect("metal3", bus.left, hbt_y + bus.bottom, bus.right, hbt_y + bus.top)))
+    for net in ("RE", "NBIAS"):
+        _, line = pin_box(cells["hbt_sense"], net)
+        pins.append(("metal2", net, canvas.rect("metal2", 0, hbt_y + line.bottom, 1.0, hbt_y + line.top)))
+    pins.append(("metal5", "VDD", straps["VDD0"]))
+    pins.append(("metal5", "VSS", straps["VSS0"]))
+    return close(canvas, width, height, pins)
+
+
+def gap(canvas, y, height, width, pitch):
+    """A spacer between two rows of n-well cells: the n-well and the bit lines run across it."""
+    canvas.rect("nwell", 0, y, width, y + height)
+    for column in range(COLUMNS):
+        for track in bitcell.bitline_x():
+            x = column * pitch + track
+            canvas.rect("metal2", x - bitcell.BITLINE_WIDTH / 2, y, x + bitcell.BITLINE_WIDTH / 2, y + height)
+
+
+def pad_span(canvas, x, low, high):
+    """One pad on Metal2 to Metal4 over two taps that lie too close for pads of their own."""
+    half = pad_half()
+    for metal in ("metal2", "metal3", "metal4"):
+        canvas.rect(metal, x - half, low - half, x + half, high + half)
+
+
+def pad_half():
+    side = max(rules.VIA1 + 2 * rules.VIA_ENDCAP, rules.METAL_AREA ** 0.5)
+    return snap(-(-side / 2 // rules.GRID) * rules.GRID)
+
+
+def channel_height():
+    return snap(2 * CHANNEL_MARGIN + COLUMNS * LINE + (COLUMNS - 1) * rules.METAL1_SPACE)
+
+
+def channel(canvas, bottom, prefix, bar_y, width, pitch):
+    """Select lines PREFIX0 to PREFIX3 across the slice, the first nearest the gate bars above,
+    each joined to its column's bar by a Metal2 jumper."""
+    top = bottom + channel_height()
+    lines = {}
+    for column in range(COLUMNS):
+        line_top = top - CHANNEL_MARGIN - column * (LINE + rules.METAL1_SPACE)
+        lines[f"{prefix}{column}"] = canvas.rect("metal1", 0, line_top - LINE, width, line_top)
+        x = column * pitch + JUMPER_X[prefix]
+        low = line_top - LINE / 2
+        reach = rules.VIA1 / 2 + rules.VIA_ENDCAP
+        canvas.rect("metal2", x - JUMPER / 2, low - reach, x + JUMPER / 2, bar_y + reach)
+        cut(canvas, x, low, "via1")
+        cut(canvas, x, bar_y, "via1")
+    return lines
