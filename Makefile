@@ -1,5 +1,6 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+TILE ?= tiles/tile_16x16_m4.py
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME = build/xschem-home
 
@@ -18,8 +19,12 @@ all: gds netlists
 gds: $(GDS)
 netlists: $(NETLISTS)
 
-build/gds/%.gds: $(SOURCES)
-	$(PYTHON) -m buckle_rows.build --out build/gds $*
+build/gds/%.gds: $(SOURCES) $(TILE)
+	$(PYTHON) -m buckle_rows.build --tile $(TILE) --out build/gds $*
+
+# without this rule a missing description reads as a missing rule for the GDS
+$(TILE):
+	@echo "error: no tile description $@" >&2; exit 1
 
 # xschem wants a writable HOME with a .xschem folder, and undo kept in memory so that
 # several netlisting runs can start at once

@@ -3,23 +3,39 @@ import pathlib
 import sys
 
 from .cells import CELLS
+from .description import DEFAULT, DescriptionError, load
 from .primitives.draw import new_layout, write_gds
+
+PITCHED = ("dl_load", "y_switch", "write_switch")     # drawn to the description's bitcell
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m buckle_rows.build", description="Write the GDS of cells.")
     parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    parser.add_argument("--tile", default=str(DEFAULT), help="tile description (default: %(default)s)")
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     args = parser.parse_args(argv)
     names = args.cells or sorted(CELLS)
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; cells are {', '.join(sorted(CELLS))}")
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    try:
+        tile = load(args.tile)
+    except DescriptionError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Every cell is drawn before the first file is written, so that a cell that cannot be
+    # drawn leaves no half-built folder behind.
+    drawn = []
     for name in names:
         layout = new_layout()
-        canvas = CELLS[name].draw(layout)
+        options = {"bitcell": tile.sizes["bitcell"]} if name in PITCHED else {}
+        drawn.append((name, layout, CELLS[name].draw(layout, tile.sizes[name], **options)))
+
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, layout, canvas in drawn:
         write_gds(layout, canvas.cell, out / f"{name}.gds")
         box = canvas.cell.dbbox()
         print(f"{name}: {box.width():.3f} x {box.height():.3f} um -> {out / name}.gds")

@@ -1,17 +1,29 @@
-"""Types out dl_load.sch, y_switch.sch, write_switch.sch and cd_load.sch with the sizes the layouts use.
+"""Types out dl_load.sch, y_switch.sch, write_switch.sch and cd_load.sch with the sizes of a tile description.
 
-Writes beside itself, or into the folder given as its one argument.
+Writes beside itself, or into the folder given as its argument. --tile picks the description
+(default tiles/tile_16x16_m4.py).
 """
 
+import argparse
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from buckle_rows.cells import cd_load, dl_load, write_switch, y_switch  # noqa: E402
+from buckle_rows.description import DEFAULT, DescriptionError, load  # noqa: E402
 
 HEADER = "v {xschem version=3.4.8RC file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-OUT = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
+
+parser = argparse.ArgumentParser(description="Type out the schematics of the column cells.")
+parser.add_argument("out", nargs="?", default=str(pathlib.Path(__file__).parent), help="folder for CELL.sch")
+parser.add_argument("--tile", default=str(DEFAULT), help="tile description (default: %(default)s)")
+args = parser.parse_args()
+try:
+    TILE = load(args.tile)
+except DescriptionError as error:
+    sys.exit(f"error: {error}")
+OUT = pathlib.Path(args.out)
 
 
 def um(value):
@@ -51,20 +63,20 @@ def switch_pair(sizes, model, gate, bulk, tracks):
             for side, line, track in zip("AB", ("DL", "DLB"), tracks)]
 
 
-sizes = dl_load.SIZES
+sizes = TILE.sizes["dl_load"]
 schematic("dl_load", f"DL loads: sg13_lv_pmos {sizes.fingers} x {sizes.width:g}/{sizes.length:g} a side, gate LOAD_B",
           ["The end dummies of the A B B A strip share their drain with DL and have their gates on VDD."],
           load_pair(("DL", "DLB"), "LOAD_B", sizes), dl_load.PORTS)
 
-sizes = cd_load.SIZES
+sizes = TILE.sizes["cd_load"]
 schematic("cd_load", f"CD loads: sg13_lv_pmos {sizes.fingers} x {sizes.width:g}/{sizes.length:g} a side, gate on VSS",
           ["The end dummies of the A B B A strip share their drain with CD and have their gates on VDD."],
           load_pair(("CD", "CDB"), "VSS", sizes), cd_load.PORTS)
 
-sizes = y_switch.SIZES
+sizes = TILE.sizes["y_switch"]
 schematic("y_switch", f"Y switch: sg13_lv_pmos {sizes.width:g}/{sizes.length:g}, gate Y_B", [],
           switch_pair(sizes, "sg13_lv_pmos", "Y_B", "VDD", ("CD", "CDB")), y_switch.PORTS)
 
-sizes = write_switch.SIZES
+sizes = TILE.sizes["write_switch"]
 schematic("write_switch", f"Write switch: sg13_lv_nmos {sizes.width:g}/{sizes.length:g}, gate WS", [],
           switch_pair(sizes, "sg13_lv_nmos", "WS", "VSS", ("WD", "WDB")), write_switch.PORTS)

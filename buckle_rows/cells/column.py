@@ -1,5 +1,6 @@
 from ..primitives.marks import pitch
 from .bitcell import BITLINE_WIDTH, bitline_x
+from .bitcell import SIZES as BITCELL
 
 # VERTICAL FRAME OF THE CELLS UNDER THE ARRAY (um)
 EDGE = 0.10                 # Metal1 inside the top and bottom edges, so any cell can sit above or below
@@ -7,10 +8,10 @@ RAIL = 0.26
 TIE_HEIGHT = 0.30
 
 
-def bit_lines(canvas, height):
-    """DL and DLB on Metal2 over the bitcell's BL and BLB tracks, from edge to edge."""
+def bit_lines(canvas, height, bitcell=BITCELL):
+    """DL and DLB on Metal2 over the BL and BLB tracks of a bitcell of these sizes, from edge to edge."""
     return {net: canvas.rect("metal2", x - BITLINE_WIDTH / 2, 0, x + BITLINE_WIDTH / 2, height)
-            for net, x in zip(("DL", "DLB"), bitline_x())}
+            for net, x in zip(("DL", "DLB"), bitline_x(bitcell))}
 
 
 def close(canvas, width, height, pins):

@@ -22,7 +22,7 @@ SIZES = LoadSizes()
 STRIP_BOTTOM = 0.60         # clears LOAD_B and keeps the pMOS 0.31 inside the n-well edge
 
 
-def draw(layout, sizes=SIZES, name="dl_load"):
+def draw(layout, sizes=SIZES, name="dl_load", bitcell=BITCELL):
     """Static pMOS loads of DL and DLB, one bitcell wide, off while LOAD_B is high.
 
     The pair A B B A is drawn lying down in its own cell and stood upright, so that its gate
@@ -30,7 +30,7 @@ def draw(layout, sizes=SIZES, name="dl_load"):
     The drain tracks of the pair come out on Metal2 near the middle and turn out to DL and DLB.
     """
     canvas = Canvas(layout, name)
-    width = BITCELL.cell_width
+    width = bitcell.cell_width
 
     # PAIR
     core = Canvas(layout, f"{name}_pair")
@@ -57,7 +57,7 @@ def draw(layout, sizes=SIZES, name="dl_load"):
                 contacts[-1].right + rules.METAL1_ENDCAP, rail_bottom)
 
     # DRAIN TRACKS TURN OUT TO THE BIT LINES
-    lines = bit_lines(canvas, height)
+    lines = bit_lines(canvas, height, bitcell)
     for net in ("DL", "DLB"):
         track = trans * loads.drains[net][1]
         first = min((trans * box).center().y for box, node in zip(loads.columns, loads.nets) if node == net)

@@ -27,7 +27,7 @@ TIE_INSET = 0.60
 STRIP_START = max(rules.NWELL_OVER_PACTIV, rules.PSD_OVER_PACTIV_NWELL)
 
 
-def draw_switch(layout, name, sizes, kind, gate_net, rail_net, track_nets):
+def draw_switch(layout, name, sizes, kind, gate_net, rail_net, track_nets, bitcell=BITCELL):
     """Pass devices from DL and DLB to two tracks that run across the slice, one bitcell wide.
 
     Each device is one finger, DL on the left and DLB on the right, with its outer diffusion
@@ -37,7 +37,7 @@ def draw_switch(layout, name, sizes, kind, gate_net, rail_net, track_nets):
     The tie of the devices' well or substrate and its rail sit above.
     """
     canvas = Canvas(layout, name)
-    width = BITCELL.cell_width
+    width = bitcell.cell_width
 
     # DEVICES
     strip_bottom = snap(EDGE + BAR + BAR_GAP)
@@ -67,7 +67,7 @@ def draw_switch(layout, name, sizes, kind, gate_net, rail_net, track_nets):
     tie_bottom = snap(top + TIE_GAP)
     rail_bottom = snap(tie_bottom + TIE_HEIGHT + rules.METAL1_SPACE)
     height = snap(rail_bottom + RAIL + EDGE)
-    lines = bit_lines(canvas, height)
+    lines = bit_lines(canvas, height, bitcell)
     middle = strip_bottom + sizes.width / 2
     for net in ("DL", "DLB"):
         x = lines[net].center().x

@@ -1,0 +1,35 @@
+# Lengths and widths in um, widths per finger. Every field of every cell is given.
+
+TILE = dict(
+    name="tile_16x16_m4",
+    kit="ihp-sg13g2",
+    vdd=1.2,
+    rows=16,
+    columns=16,
+    mux=4,
+    sizes=dict(
+        # 6T cell; cell_width is the column pitch Wb
+        bitcell=dict(access_width=0.30, pulldown_width=0.54, pullup_width=0.30, length=0.13, cell_width=3.80),
+
+        # pMOS loads of DL and DLB, A B B A, fingers per side
+        dl_load=dict(width=1.0, length=0.30, fingers=2),
+
+        # pMOS Y switch from DL and DLB to CD and CDB
+        y_switch=dict(width=2.3, length=0.13),
+
+        # nMOS write switch from DL and DLB to WD and WDB
+        write_switch=dict(width=1.0, length=0.13),
+
+        # pMOS loads of CD and CDB, A B B A, fingers per side
+        cd_load=dict(width=1.0, length=0.30, fingers=2),
+
+        # npn13G2 pair: units per side, rppd collector loads, tail switch and mirror
+        hbt_sense=dict(rows=4, load_width=1.0, load_length=7.3, switch_width=5.0, switch_length=0.13,
+                       tail_width=5.0, tail_length=0.5),
+
+        # rppd reference, diode pair, PD switch and NBIAS pull-down
+        sense_bias=dict(switch_width=8.0, switch_fingers=4, switch_length=0.13, resistor_width=1.0,
+                        resistor_length=12.5, reference_width=5.0, reference_length=0.5, pulldown_width=0.5,
+                        pulldown_length=0.13),
+    ),
+)

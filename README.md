@@ -11,6 +11,11 @@ at seven corners.
     make            # GDS of every cell in build/gds, netlists of the schematics in build/netlist
     make check      # pytest, the geometry check, then signoff run signoff/tile.toml, then prints signoff/pending
 
+`make` draws every cell with the sizes of the tile description `tiles/tile_16x16_m4.py`, and `make TILE=FILE`
+draws from another description. The build checks the description against the kit's minimum sizes before it
+writes anything. Note that the netlists come from the committed schematics, which follow the default
+description only.
+
 The project needs these tools on PATH: `signoff` (the sign-off command), `xschem`, `ngspice` and KLayout's
 Python module, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs pytest and
 the Python modules and calls `make check`.
@@ -27,6 +32,7 @@ specification that is not built or not met yet.
 | `buckle_rows/cells` | one module per cell: `bitcell`, `dl_load`, `write_switch`, `y_switch`, `cd_load`, `hbt_sense`, `sense_bias` (`switch` draws both switches) |
 | `buckle_rows/analysis` | the SNM arithmetic behind the `snm` bench |
 | `buckle_rows/checks` | the geometry check (`make check-geometry`): guard rings, common centroids and the column pitch |
+| `tiles` | tile descriptions: kit, supply, rows, columns, mux ratio and the sizes of every cell (`tile_16x16_m4.py`) |
 | `schematics` | xschem schematics, netlisted by `make` for LVS (`hbt_sense.sch` is typed out by `hbt_sense.py`, and the loads' and switches' by `column_cells.py`) |
 | `benches` | ngspice decks run by signoff on the extracted cells |
 | `signoff` | `tile.toml`, the locked limits and the pending list |
