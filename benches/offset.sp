@@ -1,9 +1,10 @@
 Offset of the read path: column slice with equal read currents and a steered null
 * Typed out by benches/slice_benches.py.
-* Column 0 is selected and no word line is high. A reference bitcell, reading from a bit
-* line held at the data lines' level, sets the read current, which FDL and FDLB draw from
-* both data lines of the column. Steering current from DLB0 to DL0 then nulls SO - SOB. Half the CD differential at equal currents is the midpoint of a read of 0 and
-* a read of 1 (design review P2), so the offset is the null less that half.
+* Column 0 is selected and no word line is high. A read stack at the data lines' level sets
+* the read current, which BDL and BDLB draw from both data lines of the column. Current
+* steered from DLB0 to DL0 then nulls SO - SOB. Half the CD differential at equal currents
+* is the midpoint of a read of 0 and a read of 1 (design review P2), so the offset is the
+* null less that half.
 
 VDD vdd 0 {vdd}
 VLOAD load_b 0 0
@@ -23,14 +24,17 @@ XS3 cm cm so3 sob3 re nbias vdd 0 hbt_sense
 * One DC sweep of VSTEP walks through every case, so each point starts from the one before:
 * steps 0 to 40 move 1.25 uA steps from DLB0 to DL0 around equal currents (step 20),
 * step 41 reads from DL0 alone and step 42 from DLB0 alone.
-VREFWL refwl 0 {vdd}
+* The read current comes from the cell's read stack, its access and pull-down devices at the
+* bitcell's sizes with both gates high, because a whole cell with its word line high can
+* settle at its metastable point in an operating point.
 VREFBL refbl_s 0 {vdd-0.1}
 VREF refbl_s refbl 0
-XREF refbl vdd refwl vdd 0 bitcell
-.nodeset v(xref.q)=0 v(xref.qb)={vdd}
+XACCESS refbl vdd refq 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XPULLDOWN refq vdd 0 0 sg13_lv_nmos w=0.54u l=0.13u ng=1 m=1
 VSTEP step 0 0
 BDL dl0 0 I = i(vref) * (v(step) > 41.5 ? 0 : 1) - (v(step) < 40.5 ? (v(step) - 20) * 1.25u : 0)
-BDLB dlb0 0 I = i(vref) * ((v(step) > 40.5 && v(step) < 41.5) ? 0 : 1) + (v(step) < 40.5 ? (v(step) - 20) * 1.25u : 0)
+BDLB dlb0 0 I = i(vref) * ((v(step) > 40.5 && v(step) < 41.5) ? 0 : 1)
++ + (v(step) < 40.5 ? (v(step) - 20) * 1.25u : 0)
 
 * LONE TAIL DEVICE, one finger of the mirror with its gate on NBIAS, in saturation
 BLONEG lone_g 0 V = v(nbias)

@@ -9,20 +9,28 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from buckle_rows.cells import column_slice  # noqa: E402
+from buckle_rows.description import DEFAULT, load  # noqa: E402
 
 OUT = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
 COLUMNS = range(column_slice.COLUMNS)
-ROWS = range(column_slice.SIZES.rows)
+TILE = load(DEFAULT)
+ROWS = range(TILE.rows)
+CELL = TILE.sizes["bitcell"]
 
 
-def slice_line(name, wl, selected=0):
-    """The slice with every word line on wl, column `selected` switched to CD and no write."""
+def um(value):
+    return f"{value:g}u"
+
+
+def slice_line(name, wl, selected=0, vdd="vdd"):
+    """The slice with word line ROW on wl(ROW), column `selected` switched to CD and no write,
+    supplied from vdd."""
     nodes = {f"WL{row}": wl(row) for row in ROWS}
     nodes |= {f"{line}{column}": f"{line.lower()}{column}" for column in COLUMNS for line in ("DL", "DLB")}
     nodes |= {f"Y_B{column}": "0" if column == selected else "vdd" for column in COLUMNS}
     nodes |= {f"WS{column}": "0" for column in COLUMNS}
     nodes |= {"LOAD_B": "load_b", "CD": "cd", "CDB": "cdb", "SO": "so", "SOB": "sob", "RE": "re", "NBIAS": "nbias",
-              "VDD": "vdd", "VSS": "0"}
+              "SE": "se", "Q": "q", "D": "d", "WE": "we", "VDD": vdd, "VSS": "0"}
     return f"{name} " + " ".join(nodes[port] for port in column_slice.ports().split()) + " column_slice"
 
 
@@ -48,10 +56,11 @@ XS3 cm cm so3 sob3 re nbias vdd 0 hbt_sense"""
 OFFSET = f"""\
 Offset of the read path: column slice with equal read currents and a steered null
 * Typed out by benches/slice_benches.py.
-* Column 0 is selected and no word line is high. A reference bitcell, reading from a bit
-* line held at the data lines' level, sets the read current, which FDL and FDLB draw from
-* both data lines of the column. Steering current from DLB0 to DL0 then nulls SO - SOB. Half the CD differential at equal currents is the midpoint of a read of 0 and
-* a read of 1 (design review P2), so the offset is the null less that half.
+* Column 0 is selected and no word line is high. A read stack at the data lines' level sets
+* the read current, which BDL and BDLB draw from both data lines of the column. Current
+* steered from DLB0 to DL0 then nulls SO - SOB. Half the CD differential at equal currents
+* is the midpoint of a read of 0 and a read of 1 (design review P2), so the offset is the
+* null less that half.
 
 VDD vdd 0 {{vdd}}
 VLOAD load_b 0 0
@@ -67,14 +76,17 @@ XBIAS pd nbias vdd 0 sense_bias
 * One DC sweep of VSTEP walks through every case, so each point starts from the one before:
 * steps 0 to 40 move 1.25 uA steps from DLB0 to DL0 around equal currents (step 20),
 * step 41 reads from DL0 alone and step 42 from DLB0 alone.
-VREFWL refwl 0 {{vdd}}
+* The read current comes from the cell's read stack, its access and pull-down devices at the
+* bitcell's sizes with both gates high, because a whole cell with its word line high can
+* settle at its metastable point in an operating point.
 VREFBL refbl_s 0 {{vdd-0.1}}
 VREF refbl_s refbl 0
-XREF refbl vdd refwl vdd 0 bitcell
-.nodeset v(xref.q)=0 v(xref.qb)={{vdd}}
+XACCESS refbl vdd refq 0 sg13_lv_nmos w={um(CELL.access_width)} l={um(CELL.length)} ng=1 m=1
+XPULLDOWN refq vdd 0 0 sg13_lv_nmos w={um(CELL.pulldown_width)} l={um(CELL.length)} ng=1 m=1
 VSTEP step 0 0
 BDL dl0 0 I = i(vref) * (v(step) > 41.5 ? 0 : 1) - (v(step) < 40.5 ? (v(step) - 20) * 1.25u : 0)
-BDLB dlb0 0 I = i(vref) * ((v(step) > 40.5 && v(step) < 41.5) ? 0 : 1) + (v(step) < 40.5 ? (v(step) - 20) * 1.25u : 0)
+BDLB dlb0 0 I = i(vref) * ((v(step) > 40.5 && v(step) < 41.5) ? 0 : 1)
++ + (v(step) < 40.5 ? (v(step) - 20) * 1.25u : 0)
 
 * LONE TAIL DEVICE, one finger of the mirror with its gate on NBIAS, in saturation
 BLONEG lone_g 0 V = v(nbias)
@@ -111,4 +123,44 @@ echo "tail_headroom_mv = $&tail_headroom_mv"
 .end
 """
 
+CURRENT = f"""\
+Supply current of one column slice over a read cycle at 200 MHz
+* Typed out by benches/slice_benches.py.
+* The cells start written (Q low in every cell of row 0, alternating elsewhere). The cycle
+* starts at 0: RE turns the tail on at 0.1 ns, word line 0 rises at 0.2 ns, SE fires at
+* 1.0 ns, and the word line falls at the falling clock edge (2.5 ns), RE and SE 0.1 ns
+* later. VSLICE feeds the measured slice alone; the bias and the three other tails on its
+* NBIAS line have their own supply.
+
+VDD vdd 0 {{vdd}}
+VSLICE vdd vdd_slice 0
+VLOAD load_b 0 0
+VPD pd 0 0
+VRE re 0 PWL(0 0 0.1n 0 0.15n {{vdd}} 2.6n {{vdd}} 2.65n 0)
+VWL0 wl0 0 PWL(0 0 0.2n 0 0.25n {{vdd}} 2.5n {{vdd}} 2.55n 0)
+VWL wl 0 0
+VSE se 0 PWL(0 0 1.0n 0 1.05n {{vdd}} 2.6n {{vdd}} 2.65n 0)
+VD d 0 0
+VWE we 0 0
+XBIAS pd nbias vdd 0 sense_bias
+{slice_line("XDUT", lambda row: "wl0" if row == 0 else "wl", vdd="vdd_slice")}
+CQ q 0 5f
+
+{TAILS}
+
+{chr(10).join(line.replace(".nodeset", ".ic") for line in start(lambda row, column: 0 if row == 0 else (row + column) % 2))}
+
+.control
+tran 10p 5n
+let slice_ua = i(vslice) * 1e6
+meas tran average_ua avg slice_ua from=0 to=5n
+let slice_supply_ma = average_ua / 1e3
+echo "slice_supply_ma = $&slice_supply_ma"
+meas tran read_ua avg slice_ua from=1.5n to=2.4n
+meas tran idle_ua avg slice_ua from=4n to=5n
+.endc
+.end
+"""
+
 (OUT / "offset.sp").write_text(OFFSET)
+(OUT / "current.sp").write_text(CURRENT)

@@ -2,11 +2,9 @@ import argparse
 import pathlib
 import sys
 
-from .cells import CELLS
+from .cells import ASSEMBLIES, CELLS, draw_leaf
 from .description import DEFAULT, DescriptionError, load
 from .primitives.draw import new_layout, write_gds
-
-PITCHED = ("dl_load", "y_switch", "write_switch")     # drawn to the description's bitcell
 
 
 def main(argv=None):
@@ -15,10 +13,11 @@ def main(argv=None):
     parser.add_argument("--tile", default=str(DEFAULT), help="tile description (default: %(default)s)")
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     args = parser.parse_args(argv)
-    names = args.cells or sorted(CELLS)
-    unknown = [name for name in names if name not in CELLS]
+    known = sorted(CELLS) + sorted(ASSEMBLIES)
+    names = args.cells or known
+    unknown = [name for name in names if name not in known]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; cells are {', '.join(sorted(CELLS))}")
+        parser.error(f"unknown cell {', '.join(unknown)}; cells are {', '.join(known)}")
     try:
         tile = load(args.tile)
     except DescriptionError as error:
@@ -30,8 +29,11 @@ def main(argv=None):
     drawn = []
     for name in names:
         layout = new_layout()
-        options = {"bitcell": tile.sizes["bitcell"]} if name in PITCHED else {}
-        drawn.append((name, layout, CELLS[name].draw(layout, tile.sizes[name], **options)))
+        if name in ASSEMBLIES:
+            canvas = ASSEMBLIES[name].draw(layout, tile.sizes, rows=tile.rows)
+        else:
+            canvas = draw_leaf(name, layout, tile.sizes)
+        drawn.append((name, layout, canvas))
 
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

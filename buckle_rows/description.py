@@ -7,6 +7,7 @@ import types
 import typing
 
 from .cells import CELLS
+from .cells.column_slice import COLUMNS as SLICE_COLUMNS
 from .cells.bitcell import BitcellSizes
 from .cells.dl_load import LoadSizes
 from .cells.hbt_sense import SenseSizes
@@ -154,6 +155,8 @@ def load(path):
         fail(f"{values['rows']} is not a positive even number, as rows are mirrored in pairs", "rows")
     if values["mux"] < 1:
         fail(f"{values['mux']} is not a positive mux ratio", "mux")
+    if values["mux"] != SLICE_COLUMNS:
+        fail(f"mux {values['mux']} is not drawn: a column slice serves {SLICE_COLUMNS} columns", "mux")
     if values["columns"] < 1 or values["columns"] % values["mux"]:
         fail(f"{values['columns']} is not a positive multiple of the mux ratio {values['mux']}", "columns")
 

@@ -10,14 +10,15 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from buckle_rows.cells import column_slice  # noqa: E402
+from buckle_rows.description import DEFAULT, load  # noqa: E402
 
 OUT = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
 COLUMNS = range(column_slice.COLUMNS)
-ROWS = range(column_slice.SIZES.rows)
+ROWS = range(load(DEFAULT).rows)
 
 lines = ["* column_slice: four columns of bitcells over their read and write path,",
          "* typed out by schematics/column_slice.py",
-         f".subckt column_slice {column_slice.ports()}",
+         f".subckt column_slice {column_slice.ports(len(ROWS))}",
          "XSENSE CD CDB SO SOB RE NBIAS VDD VSS hbt_sense",
          "XCDLOAD CD CDB VDD VSS cd_load"]
 lines += [f"XY{column} DL{column} DLB{column} CD CDB Y_B{column} VDD y_switch" for column in COLUMNS]

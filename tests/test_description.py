@@ -82,9 +82,14 @@ LIMITS = [  # key, just past the limit, at the limit, words of the message
     ("rows", 0, 2, "0 is not a positive even number"),
     ("columns", 18, 20, "18 is not a positive multiple of the mux ratio 4"),
     ("columns", 0, 4, "0 is not a positive multiple"),
-    ("mux", 0, 1, "0 is not a positive mux ratio"),
+    ("mux", 0, 4, "0 is not a positive mux ratio"),
     ("vdd", 0.0, 0.1, "is not positive"),
 ]
+
+
+@pytest.mark.parametrize("mux", [2, 8])
+def test_mux_other_than_the_slice_fails(tmp_path, mux):
+    fails(variant(tmp_path, "mux", mux), "mux", "a column slice serves 4 columns")
 
 
 @pytest.mark.parametrize("key, past, at, words", LIMITS)

@@ -1,4 +1,4 @@
-from . import bitcell, cd_load, column_slice, dl_load, hbt_sense, sense_bias, write_switch, y_switch
+from . import column_slice
+from .leaves import CELLS, DEFAULT_SIZES, PITCHED, draw_leaf
 
-CELLS = {module.__name__.rsplit(".", 1)[-1]: module
-         for module in (bitcell, cd_load, column_slice, dl_load, hbt_sense, sense_bias, write_switch, y_switch)}
+ASSEMBLIES = {"column_slice": column_slice}

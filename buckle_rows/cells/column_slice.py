@@ -1,23 +1,14 @@
-from dataclasses import dataclass
-
-import klayout.db as db
-
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
 from ..primitives.layers import LAYERS, PIN_LAYERS
 from ..primitives.wires import LEVELS, cut, pad
-from . import bitcell, cd_load, dl_load, hbt_sense, write_switch, y_switch
+from . import bitcell, hbt_sense
 from .column import close
+from .leaves import DEFAULT_SIZES, draw_leaf
 
 COLUMNS = 4
-
-
-@dataclass(frozen=True)
-class SliceSizes:
-    rows: int = 16
-
-
-SIZES = SliceSizes()
+ROWS = 16
+LEAVES = ("bitcell", "dl_load", "y_switch", "write_switch", "cd_load", "hbt_sense")
 
 # ROUTING (um; x is measured inside a column unless it names a slice place)
 CHANNEL_MARGIN = rules.METAL1_SPACE    # a bitcell's VDD rail touches its edge
@@ -32,12 +23,12 @@ RAIL_GAP = 0.12                        # under the array, so the DL loads' VDD r
 ROW_GAP = 0.03                         # under the DL loads, so LOAD_B clears the Y switches' VDD rail (M1.e)
 
 
-def ports(sizes=SIZES):
-    rows = " ".join(f"WL{row}" for row in range(sizes.rows))
+def ports(rows=ROWS):
+    words = " ".join(f"WL{row}" for row in range(rows))
     lines = " ".join(f"DL{column} DLB{column}" for column in range(COLUMNS))
     selects = " ".join(f"Y_B{column}" for column in range(COLUMNS)) + " " + " ".join(
         f"WS{column}" for column in range(COLUMNS))
-    return f"{rows} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VDD VSS"
+    return f"{words} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VDD VSS"
 
 
 def pin_box(canvas, name):
@@ -67,7 +58,7 @@ def tap(canvas, x, y, bottom="metal1"):
             pad(canvas, upper, x, y)
 
 
-def draw(layout, sizes=SIZES, name="column_slice"):
+def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     """Four columns of bitcells over their read and write path, four bitcells wide.
 
     From the bottom: hbt_sense, cd_load, the Y_B channel, the Y switches, the DL loads, the
@@ -75,13 +66,12 @@ def draw(layout, sizes=SIZES, name="column_slice"):
     channel holds one select line a column, which the column's gate bar reaches through a
     Metal2 jumper. Metal5 straps join the supply rails of every row.
     """
-    if sizes.rows < 2 or sizes.rows % 2:
-        raise ValueError(f"rows are mirrored in pairs, so {sizes.rows} rows will not do")
+    if rows < 2 or rows % 2:
+        raise ValueError(f"rows are mirrored in pairs, so {rows} rows will not do")
     canvas = Canvas(layout, name)
-    pitch = bitcell.SIZES.cell_width
+    pitch = sizes["bitcell"].cell_width
     width = snap(COLUMNS * pitch)
-    cells = {module.__name__.rsplit(".", 1)[-1]: module.draw(layout)
-             for module in (bitcell, dl_load, y_switch, write_switch, cd_load, hbt_sense)}
+    cells = {cell: draw_leaf(cell, layout, sizes) for cell in LEAVES}
     heights = {cell: canvas_.cell.dbbox().height() for cell, canvas_ in cells.items()}
     bit = cells["bitcell"]
     bit_height = heights["bitcell"]
@@ -106,24 +96,24 @@ def draw(layout, sizes=SIZES, name="column_slice"):
     ys_y = y
     row("y_switch", y)
     y += heights["y_switch"]
-    gap(canvas, y, ROW_GAP, width, pitch)
+    gap(canvas, y, ROW_GAP, sizes["bitcell"])
     y += ROW_GAP
     dl_y = y
     row("dl_load", y)
     y += heights["dl_load"]
-    gap(canvas, y, RAIL_GAP, width, pitch)
+    gap(canvas, y, RAIL_GAP, sizes["bitcell"])
     y += RAIL_GAP
 
     # ARRAY, rows mirrored in pairs so that neighbours share a VDD rail or meet at their word lines
     array_y = y
-    for index in range(sizes.rows):
+    for index in range(rows):
         bottom = array_y + index * bit_height
         for column in range(COLUMNS):
             if index % 2 == 0:
                 canvas.place(bit, column * pitch, bottom + bit_height, mirror_y=True)
             else:
                 canvas.place(bit, column * pitch, bottom)
-    y = array_y + sizes.rows * bit_height
+    y = array_y + rows * bit_height
 
     # WS CHANNEL AND WRITE SWITCHES
     ws_channel = y
@@ -141,7 +131,7 @@ def draw(layout, sizes=SIZES, name="column_slice"):
 
     # BIT LINES ACROSS THE WS CHANNEL
     for column in range(COLUMNS):
-        for net, track in zip(("DL", "DLB"), bitcell.bitline_x()):
+        for net, track in zip(("DL", "DLB"), bitcell.bitline_x(sizes["bitcell"])):
             x = column * pitch + track
             lines[f"{net}{column}"] = canvas.rect("metal2", x - bitcell.BITLINE_WIDTH / 2, ws_channel,
                                                   x + bitcell.BITLINE_WIDTH / 2, ws_y)
@@ -177,8 +167,8 @@ def draw(layout, sizes=SIZES, name="column_slice"):
     _, cd_vss = pin_box(cells["cd_load"], "VSS")
     _, dl_vdd = pin_box(cells["dl_load"], "VDD")
     vdd_rails = [hbt_y + heights["hbt_sense"], ys_y + ys_vdd.center().y, dl_y + dl_vdd.center().y, array_y + 0.13]
-    vdd_rails += [array_y + index * bit_height for index in range(2, sizes.rows, 2)]
-    vdd_rails.append(array_y + sizes.rows * bit_height - 0.13)
+    vdd_rails += [array_y + index * bit_height for index in range(2, rows, 2)]
+    vdd_rails.append(array_y + rows * bit_height - 0.13)
     vss_rails = [(hbt_y + 0.20, range(1, COLUMNS)), (ws_y + ws_vss.center().y, range(COLUMNS)),
                  (cd_y + cd_vss.center().y, range(2, COLUMNS))]
     straps = {}
@@ -192,12 +182,12 @@ def draw(layout, sizes=SIZES, name="column_slice"):
         for rail, columns in vss_rails:
             if column in columns:
                 tap(canvas, left + VSS_X, rail)
-        for index in (0, sizes.rows - 1):
+        for index in (0, rows - 1):
             tap(canvas, left + VSS_X, array_y + (index + 0.5) * bit_height, bottom="metal2")
 
     # PORTS, on paint of this cell over the children's lines
     pins = []
-    for index in range(sizes.rows):
+    for index in range(rows):
         bottom = array_y + index * bit_height
         _, wl = pin_box(bit, "WL")
         low, high = (bottom + bit_height - wl.top, bottom + bit_height - wl.bottom) if index % 2 == 0 else (
@@ -222,11 +212,12 @@ def draw(layout, sizes=SIZES, name="column_slice"):
     return close(canvas, width, height, pins)
 
 
-def gap(canvas, y, height, width, pitch):
+def gap(canvas, y, height, cell_sizes):
     """A spacer between two rows of n-well cells: the n-well and the bit lines run across it."""
-    canvas.rect("nwell", 0, y, width, y + height)
+    pitch = cell_sizes.cell_width
+    canvas.rect("nwell", 0, y, COLUMNS * pitch, y + height)
     for column in range(COLUMNS):
-        for track in bitcell.bitline_x():
+        for track in bitcell.bitline_x(cell_sizes):
             x = column * pitch + track
             canvas.rect("metal2", x - bitcell.BITLINE_WIDTH / 2, y, x + bitcell.BITLINE_WIDTH / 2, y + height)
 
