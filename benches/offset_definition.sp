@@ -8,8 +8,8 @@ offset definition: CD differential at the null with and without the loads' error
 VDD vdd 0 {vdd}
 VPD pd 0 0
 VRE re 0 {vdd}
-XBIAS pd nbias vdd 0 sense_bias
-XS cd cdb so sob re nbias vdd 0 hbt_sense
+XBIAS pd nbias 0 vdd 0 sense_bias
+XS cd cdb so sob re nbias 0 vdd 0 hbt_sense
 
 * LOADS AND CELL CURRENTS
 VCD top_cd 0 {vdd}

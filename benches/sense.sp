@@ -1,11 +1,14 @@
 HBT sense amplifier slice on a bias line shared by four slices
 
 * SUPPLIES
-* The measured slice returns to ground through VTAIL and the bias cell draws through VIREF,
-* so both currents are read at ports and the deck runs unchanged on extracted cells.
+* The measured slice's tail returns to ground through VTAIL on its VSSA port and the bias cell
+* draws through VIREF, so both currents are read at ports and the deck runs unchanged on
+* extracted cells. VSLICE sets the measured slice's VSS. The bias cell's VSSA and VSS meet at
+* ground, as the tile joins them beside it.
 VDD vdd 0 {vdd}
 VIREF vdd vdd_ref 0
-VTAIL vss_dut 0 0
+VTAIL vssa_dut 0 0
+VSLICE vss_dut 0 0
 
 * CONTROLS
 * op and dc take the DC values (PD low, RE high). The transient wakes the bias with RE high,
@@ -40,11 +43,11 @@ CCD4 cd4 0 20f
 CCDB4 cdb4 0 20f
 
 * BIAS AND SLICES
-XBIAS pd nbias vdd_ref 0 sense_bias
-XS1 cd1 cdb1 so1 sob1 re nbias vdd vss_dut hbt_sense
-XS2 cd2 cdb2 so2 sob2 re nbias vdd 0 hbt_sense
-XS3 cd3 cdb3 so3 sob3 re nbias vdd 0 hbt_sense
-XS4 cd4 cdb4 so4 sob4 re nbias vdd 0 hbt_sense
+XBIAS pd nbias 0 vdd_ref 0 sense_bias
+XS1 cd1 cdb1 so1 sob1 re nbias vssa_dut vdd vss_dut hbt_sense
+XS2 cd2 cdb2 so2 sob2 re nbias 0 vdd 0 hbt_sense
+XS3 cd3 cdb3 so3 sob3 re nbias 0 vdd 0 hbt_sense
+XS4 cd4 cdb4 so4 sob4 re nbias 0 vdd 0 hbt_sense
 
 * LATCH INPUTS
 CSO1 so1 0 5f
@@ -77,14 +80,30 @@ echo "vgs_ref_v = $&vgs_ref_v"
 set tail_settled = $&i(vtail)
 set so_settled = $&so_diff
 
+* SLICE VSS 20 MV ABOVE THE BIAS
+* The quiet return stays at the bias cell's potential (design review F1).
+alter vslice dc = 0.02
+op
+let tail_rc_vss20_v = 2 * v(vdd) - v(so1) - v(sob1)
+echo "tail_rc_vss20_v = $&tail_rc_vss20_v"
+alter vslice dc = 0
+
+* QUIET RETURN OF THE FAR SLICE RAISED BY ITS LINE DROP
+* 1.7 mV is the hand estimate for four slices on the VSSA line (doc/sense_amplifier.rst).
+alter vtail dc = 1.7e-3
+op
+let tail_rc_vssa_drop_v = 2 * v(vdd) - v(so1) - v(sob1)
+echo "tail_rc_vssa_drop_v = $&tail_rc_vssa_drop_v"
+alter vtail dc = 0
+
 * OFFSET
 dc vin -25 25 0.1
 let so_diff = v(so1) - v(sob1)
 meas dc offset_mv when so_diff=0
 
 * WAKE-UP AND SETTLING
-* The tail current is read in the VSS lead, so it also carries the displacement current of
-* every capacitance to VSS in the cell. SO - SOB, which the latch reads, is timed as well.
+* The tail current is read in the VSSA lead, so it also carries the displacement current of
+* every capacitance to VSSA in the cell. SO - SOB, which the latch reads, is timed as well.
 tran 5p 6.5n
 let tail_fraction = i(vtail) / $tail_settled
 let after_pd_ns = time * 1e9 - 0.225

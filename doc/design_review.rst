@@ -29,15 +29,15 @@ built yet, the row says which part will carry it, and the item is on the pending
      - The reference and the mirror gate line stay biased while PD is low, and each slice switches its
        tail with a series NMOS.
      - ``sense_bias`` keeps the bias on while PD is low. The ``sense`` bench times the tail switch
-       (0.24 to 0.35 ns to settle within 10%) and the wake-up after PD falls (0.46 to 0.66 ns), run of
-       2026-12-23. The ``pattern`` bench's read after two idle cycles is not built yet.
+       (0.22 to 0.32 ns to settle within 10%) and the wake-up after PD falls (0.44 to 0.62 ns), run of
+       2026-12-24. The ``pattern`` bench's read after two idle cycles is not built yet.
    * - R3
      - At a tail current times Rc of 0.8 V the quarter-tail fault still reaches 100 mV of SO, and the
        read bench can only probe labelled nets.
      - serious
      - Tail current times Rc is held between 0.3 and 0.45 V, the read bench leaves no value when SO never
        crosses, and the tile labels its probed nets.
-     - The ``sense`` bench gives I Rc of 0.337 to 0.412 V (run of 2026-12-23), held by the own row
+     - The ``sense`` bench gives I Rc of 0.337 to 0.412 V (run of 2026-12-24), held by the own row
        ``sense_tail_times_rc``. The tile's labels and fault ``hbt_tail_quarter`` are not built yet.
    * - R4
      - The pattern fault simulates seven corners in turn and the CI time does not close.
@@ -99,7 +99,7 @@ it concerns is built yet, so each stands on the pending list with its rule.
      - SE crosses 50% only after SO - SOB has reached 100 mV at every corner. The ``read`` bench prints
        SO - SOB at SE and compares it with the latch's simulated offset.
      - The ``sense`` bench times the collectors: after CD - CDB reverses from 30 to -30 mV, SO - SOB
-       needs 0.23 to 0.35 ns to reach -100 mV (run of 2026-12-23), slowest at 125 C. A timing chain
+       needs 0.23 to 0.35 ns to reach -100 mV (run of 2026-12-24), slowest at 125 C. A timing chain
        that fires SE 0.25 ns after the word line would be early at most corners.
    * - S2
      - The offset bench nulls SO - SOB with the CD voltage, which measures the pair alone. The error
@@ -108,18 +108,18 @@ it concerns is built yet, so each stands on the pending list with its rule.
        on each sample, and reports the differential at the null minus that value.
      - ``benches/offset_definition.sp`` feeds the extracted slice through ideal loads with a 2%
        mismatch and 50 uA cell currents. On four mismatch samples at tt_125 (``signoff sim
-       signoff/tile.toml offset_definition --corner tt_125 --samples 4``, 2026-12-23) the null lies
-       at -0.14, 1.82, 1.56 and 2.62 mV whether CD is steered or forced, within 0.1 uV, while the
-       loads alone put 2.0 mV on CD at equal currents. Only the difference (-2.13, -0.18, -0.45 and
-       0.61 mV) holds the loads' error. The pair alone gives 2.59 mV of sigma at 125 C, so 3.5 mV of
-       load and switch error would take the path to 4.4 mV, past the 4 mV row, unseen.
+       signoff/tile.toml offset_definition --corner tt_125 --samples 4``, 2026-12-24) the null lies
+       at -0.54, 1.79, 1.65 and 2.62 mV whether CD is steered or forced, within 0.11 uV, while the
+       loads alone put 2.0 mV on CD at equal currents. Only the difference (-2.52, -0.21, -0.36 and
+       0.61 mV) holds the loads' error. The pair alone gives 2.54 mV of sigma at 125 C, so 3.5 mV of
+       load and switch error would take the path to 4.3 mV, past the 4 mV row, unseen.
    * - S3
      - If PD were sampled by CLK like the other inputs, the bias would start only at the first edge
        after wake-up, and the first read would sense with a partial tail.
      - PD bypasses the input flops and acts on ``sense_bias`` directly. A tile run lowers PD with CLK
        stopped, waits the datasheet's wake-up time and reads both data values.
-     - ``sense_bias`` takes PD directly. The ``sense`` bench gives 0.46 to 0.66 ns from PD falling to
-       90% of the tail current (run of 2026-12-23), which is the block's part of the wake-up time.
+     - ``sense_bias`` takes PD directly. The ``sense`` bench gives 0.44 to 0.62 ns from PD falling to
+       90% of the tail current (run of 2026-12-24), which is the block's part of the wake-up time.
 
 Review of the change
 --------------------
@@ -199,22 +199,28 @@ fault.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 46
+   :widths: 6 30 8 30 26
 
    * - item
      - failing case
      - severity
-     - rule or test for the part that carries it
+     - fix
+     - covered by
    * - F1
      - The tail current follows any VSS drop between a slice and ``sense_bias``. With the VSS of one
        ``hbt_sense`` raised by a swept source and CD at 1.17 V, I Rc at ss_m40 is 0.338 V and falls
        9.6% per 10 mV, so 11.9 mV takes it under the 0.30 V own row. A hand estimate for the landed
        0.40 um Metal1 rail, four slices and the array's read currents gives 17.6 mV at the far slice.
      - minor
-     - The tails and the reference return on a VSS line that carries no array current, or the bias
-       reaches each slice as a current into a local diode. The ``sense`` bench gains a case with the
-       far slice's VSS raised by the extracted drop. Carried by the column slice issue, which draws
-       the slice's rails.
+     - The sources of the tail mirror and of the reference diode return on VSSA, a 2.0 um Metal2 line
+       across both cells that carries only the tail currents, with the bulk still on VSS. The tile
+       joins VSSA to VSS once, beside ``sense_bias``. By hand the four tails drop 1.63 mV along the
+       line to the far slice.
+     - The ``sense`` bench's rows ``sense_tail_rc_vss20`` (slice VSS 20 mV up, 0.345 to 0.418 V)
+       and ``sense_tail_rc_vssa_drop`` (VSSA 1.7 mV up, 0.331 to 0.408 V), run of 2026-12-24, and
+       ``tests/test_sense_hand.py``. The old tails gave 0.274 to 0.367 V in the first case
+       (``signoff sim signoff/tile.toml sense`` before the change). The extracted drop of the
+       tile's VSSA line needs the tile and stands in ``signoff/pending``.
 
 Two observations of that run change what the loads and SE must do:
 

@@ -4,7 +4,8 @@ Sense amplifier and bias
 ``hbt_sense`` resolves the small differential on the common data lines. Its bases sit on CD and CDB,
 its rppd collector loads give SO and SOB, and a mirror device under a series switch sets its tail
 current. ``sense_bias`` holds the reference of that mirror and sits once in the control block, where
-it feeds the tails of all four slices on one NBIAS line.
+it feeds the tails of all four slices on one NBIAS line. The tail sources and the reference diode
+return on their own line, VSSA, which carries no array current (see Quiet return below).
 
 .. list-table:: Devices of hbt_sense
    :header-rows: 1
@@ -26,7 +27,7 @@ it feeds the tails of all four slices on one NBIAS line.
      - E to T, gate RE
    * - MT1, MT2
      - sg13_lv_nmos, 5 / 0.5 um each, with a dummy at each end
-     - T to VSS, gate NBIAS
+     - T to VSSA, gate NBIAS, bulk VSS
 
 .. list-table:: Devices of sense_bias
    :header-rows: 1
@@ -42,7 +43,7 @@ it feeds the tails of all four slices on one NBIAS line.
      - RT to NBIAS
    * - XMREF1, XMREF2
      - sg13_lv_nmos, 5 / 0.5 um each, diode-connected
-     - NBIAS to VSS
+     - NBIAS to VSSA, bulk VSS
    * - XMPDN
      - sg13_lv_nmos, 0.5 / 0.13 um
      - NBIAS to VSS, gate PD
@@ -51,6 +52,58 @@ The CD side drives SOB, so SO - SOB has the sign of CD - CDB. The reference is a
 (1:1), because a smaller reference recovers the NBIAS line too slowly after the tails switch on. Rc
 and Rref are both 1 um wide, so their ratio holds over the resistor corners and the product of tail
 current and Rc stays inside the 0.30 to 0.45 V window of design review R3.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - cell
+     - ports, in netlist order
+   * - hbt_sense
+     - CD CDB SO SOB RE NBIAS VSSA VDD VSS
+   * - sense_bias
+     - PD NBIAS VSSA VDD VSS
+
+Quiet return
+------------
+
+The tail mirror compares the gate-source voltage of each tail with that of the reference diode.
+With both sources on VSS, any VSS difference between a slice and ``sense_bias`` adds straight to
+the tail's VGS. The design review's hand estimate put the far slice 17.6 mV up on the slices'
+0.40 um Metal1 VSS rail during a read (finding F1), and at ss_m40 I Rc fell by about 10% per 10 mV. The tail sources and the
+reference diode therefore return on VSSA, a line that carries only the tail currents. The bulk of
+every device stays on VSS, the substrate, so a VSS step now reaches the tail only through the body
+effect. The tile joins VSSA to VSS at one point, beside ``sense_bias``, and nowhere else.
+
+We estimated the drop along VSSA by hand for four slices in a row, fed from the left edge of the
+first slice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - value
+   * - Metal2 sheet resistance
+     - 0.103 ohm/sq, the high-end corner of ``libs.tech/magic/ihp-sg13g2-extract.tech``
+       (``resist (allm2)/metal2 103`` in milliohm per square, 88 at the typical corner)
+   * - line width
+     - 2.0 um
+   * - slice pitch
+     - 15.20 um
+   * - tap of each slice
+     - 11.91 um from its left edge (middle of the via row on the tail's source bar)
+   * - tail current
+     - 228 uA, the largest of the seven corners (ff_125)
+
+The stretch up to the first tap carries four tails and each following pitch one tail fewer, so the
+far slice's VSSA sits at
+
+    V = (Rs / W) I (4 x 11.91 + (3 + 2 + 1) x 15.20) = 0.0515 x 228e-6 x 138.8 = 1.63 mV
+
+above the joint. The typical sheet gives 1.39 mV, and the ss_m40 tails (158 uA) 1.13 mV. The
+``sense`` bench raises the far slice's VSSA by 1.7 mV. Every 10 um of the same line between
+``sense_bias`` and the first slice adds 0.47 mV, so the tile must keep that feed short or wider.
+``tests/test_sense_hand.py`` repeats the estimate from the drawn cell and checks the bench's value
+against it.
 
 Layout
 ------
@@ -63,6 +116,44 @@ tracks, each on its own output bus, and the tail strips sit between the VSS rail
 lines, which run the full width so that slices abut. The nets E and T are labelled for benches.
 ``sense_bias`` is 7.60 x 15.60 um, two bitcells by six.
 
+.. list-table:: Horizontal lines across each cell (y from the bottom edge)
+   :header-rows: 1
+
+   * - net
+     - layer
+     - y (um)
+     - width (um)
+     - cell
+   * - VSS
+     - Metal1
+     - 0 to 0.40
+     - 0.40
+     - both
+   * - VSSA
+     - Metal2
+     - 0.20 to 2.20
+     - 2.00
+     - both
+   * - RE
+     - Metal2
+     - 6.23 to 6.47
+     - 0.24
+     - hbt_sense
+   * - NBIAS
+     - Metal2
+     - 6.83 to 7.07
+     - 0.24
+     - hbt_sense
+
+Each line runs the full cell width and carries its pin. In ``hbt_sense`` the tail strip starts at
+1.08 um, 0.08 um above the switch, so that its source bar clears the VSS rail by 0.22 um (M1.e).
+Nine Via1 cuts join the source bar to VSSA, and the T track moves up with the strip. In
+``sense_bias`` the diode pair, the pull-down, the PMOS switch and both bars moved up by 0.52 um for
+the same clearance, and the resistor stays where it was. Neither cell changed its size.
+
+``hbt_sense.draw``, ``hbt_sense.unit_columns`` and ``cd_load.draw`` take the bitcell's sizes
+(``bitcell=``, by default ``bitcell.SIZES``), and their width is four bitcell widths.
+
 Both cells pass the kit's DRC deck and LVS with device sizes. The geometry check
 (``make check-geometry``) finds the group inside its closed ring with coinciding centroids. The
 planted fault that deletes the ring is caught by that check.
@@ -72,7 +163,8 @@ Measured
 
 The ``sense`` bench runs the extracted ``sense_bias`` with four extracted ``hbt_sense`` slices on its
 NBIAS line. CD and CDB are driven from ideal sources through 1 kilohm and 20 fF, with 5 fF on SO and
-SOB. Figures from ``signoff run signoff/tile.toml`` on 2026-12-23:
+SOB. The measured slice's VSSA and VSS are brought out through their own sources. Figures from
+``signoff run signoff/tile.toml`` on 2026-12-24:
 
 .. list-table::
    :header-rows: 1
@@ -93,90 +185,158 @@ SOB. Figures from ``signoff run signoff/tile.toml`` on 2026-12-23:
      - 6.29
      - 188
      - 0.404
-     - 0.282
+     - 0.258
      - 0.212
      - 0.266
-     - 0.545
+     - 0.516
    * - tt_m40
      - 185
      - 0.362
-     - 7.39
+     - 7.40
      - 221
      - 0.333
-     - 0.259
+     - 0.234
      - 0.242
      - 0.251
-     - 0.537
+     - 0.507
    * - tt_125
      - 196
      - 0.392
      - 5.09
      - 152
      - 0.516
-     - 0.325
+     - 0.299
      - 0.187
      - 0.306
-     - 0.576
+     - 0.548
    * - ss_m40
      - 158
      - 0.337
      - 6.88
      - 206
      - 0.330
-     - 0.281
+     - 0.254
      - 0.246
      - 0.273
-     - 0.657
+     - 0.614
    * - ss_125
      - 169
      - 0.370
      - 4.79
      - 143
      - 0.510
-     - 0.351
-     - 0.199
+     - 0.321
+     - 0.198
      - 0.345
-     - 0.654
+     - 0.617
    * - ff_m40
      - 218
-     - 0.385
+     - 0.386
      - 7.90
      - 237
      - 0.335
-     - 0.238
+     - 0.216
      - 0.237
      - 0.232
-     - 0.460
+     - 0.439
    * - ff_125
      - 228
      - 0.412
      - 5.35
      - 160
      - 0.519
-     - 0.300
+     - 0.278
      - 0.175
      - 0.273
-     - 0.510
+     - 0.489
 
 I Rc is read as the sum of the two collector drops, so it includes the base current lost from the
 tail. The emitter sits at 0.330 V at ss_m40, which leaves the switch and the mirror device enough
-headroom for 90% of the reference current.
+headroom for 90% of the reference current. The tail current is read in the VSSA lead. That lead no
+longer carries the displacement current of the cell's capacitance to VSS, so the tail settles and
+wakes 0.02 to 0.04 ns sooner than when it was read in the VSS lead. SO - SOB settles as before.
+
+Two more cases hold I Rc inside its 0.30 to 0.45 V rows (``sense_tail_rc_vss20`` and
+``sense_tail_rc_vssa_drop``). In the first the measured slice's VSS is raised by 20 mV while its
+VSSA stays at the bias cell's potential, as a far slice sees the array's read currents. In the
+second its VSSA is raised by the 1.7 mV estimate above with VSS at the bias cell's potential, the
+lowest combination. Before the change the tail sources were on VSS, and the first case was run with
+``signoff sim signoff/tile.toml sense --samples 0`` on the unchanged cells (2026-12-24).
+
+.. list-table:: I Rc (V) with the VSS differences
+   :header-rows: 1
+
+   * - corner
+     - nominal
+     - VSS + 20 mV, tails on VSS (before)
+     - VSS + 20 mV, tails on VSSA
+     - VSSA + 1.7 mV
+   * - tt_27
+     - 0.376
+     - 0.320
+     - 0.384
+     - 0.371
+   * - tt_m40
+     - 0.362
+     - 0.297
+     - 0.370
+     - 0.355
+   * - tt_125
+     - 0.392
+     - 0.347
+     - 0.398
+     - 0.388
+   * - ss_m40
+     - 0.337
+     - 0.274
+     - 0.345
+     - 0.331
+   * - ss_125
+     - 0.370
+     - 0.325
+     - 0.376
+     - 0.365
+   * - ff_m40
+     - 0.386
+     - 0.320
+     - 0.394
+     - 0.379
+   * - ff_125
+     - 0.412
+     - 0.367
+     - 0.418
+     - 0.408
+
+With the tails on VSS, 20 mV took I Rc below 0.30 V at tt_m40 and ss_m40. On VSSA the same step
+raises it by 1.5 to 2.3%, because the forward-biased bulk lowers the tail's threshold, and the
+line's own drop lowers it by 1.1 to 1.9%.
 
 The input offset of the pair, with its loads and tail, is the CD differential that nulls SO - SOB.
-Its sigma over 40 mismatch samples (``signoff run signoff/tile.toml``, 2026-12-23) is 1.93 mV at
-tt_27, 1.49 to 1.50 mV at -40 C and 2.58 to 2.59 mV at 125 C. These are the pair's own figures. The
-binding offset row of the specification also holds the loads and the Y switch, and waits for the
+Its sigma over 40 mismatch samples (``signoff run signoff/tile.toml``, 2026-12-24) is 1.89 mV at
+tt_27, 1.46 to 1.47 mV at -40 C and 2.53 to 2.54 mV at 125 C. The run of 2026-12-23 gave 1.93,
+1.49 to 1.50 and 2.58 to 2.59 mV. The extracted netlist now lists the tail devices in another order,
+so the fixed seeds give every instance another draw. These are the pair's own figures. The binding
+offset row of the specification also holds the loads and the Y switch, and waits for the
 ``offset`` bench on ``column_slice``.
 
 Hand checks
 -----------
 
-``tests/test_sense_hand.py`` compares the bench's figures of 2026-12-23 with hand calculations at every
-corner. The gain at 30 mV is compared with I Rc tanh(Vin / 2 VT) / Vin, where I is the simulated tail
-current, Rc comes from the rppd sheet and head resistance of the kit's model and VT from the corner
-temperature. The simulated gain lies 3 to 5% below it. The reference current is compared with
-(VDD - VGS) / Rref and lies 1 to 4% below, the drop of the PD switch and the resistor's temperature
-drift being left out of the hand value. Both tests allow 15%, which catches a factor of 2.
+``tests/test_sense_hand.py`` compares the bench's figures of 2026-12-24 (``tests/cases/sense_figures.csv``)
+with hand calculations at every corner:
+
+- The gain at 30 mV is compared with I Rc tanh(Vin / 2 VT) / Vin, where I is the simulated tail
+  current, Rc comes from the rppd sheet and head resistance of the kit's model and VT from the corner
+  temperature. The simulated gain lies 2.3 to 3.1% below it.
+- I Rc is compared with the simulated tail current times that Rc and lies 0.2 to 2.9% above it, the
+  resistor's temperature drift being left out of the hand value.
+- Both VSS cases are compared with the same product, and each must also lie within 5% of the
+  nominal I Rc. The VSS case of the old tails (19% low at ss_m40) would have failed both.
+- The reference current is compared with (VDD - VGS) / Rref and lies 1.5 to 4.5% below, the drop of the
+  PD switch and the resistor's temperature drift being left out of the hand value.
+- The bench's VSSA step must be at least the line-drop estimate and within 10% of it.
+
+The comparisons with hand values allow 15%, which catches a factor of 2.
 
 Open points
 -----------
@@ -189,5 +349,5 @@ Open points
   keeps the tail current flowing while PD is low. It changes the topology,
   so it waits for the column slice and its current bench.
 - The design review expected 2.4 mV of offset sigma at 125 C for four units a side, and the extracted
-  cell gives 2.59 mV. Six units a side gave 2.17 mV in the sizing study's 40-sample run, but need a
+  cell gives 2.54 mV. Six units a side gave 2.17 mV in the sizing study's 40-sample run, but need a
   2 by 6 group.

@@ -2,7 +2,7 @@
 
 import pathlib
 
-PORTS = "CD CDB SO SOB RE NBIAS VDD VSS"
+PORTS = "CD CDB SO SOB RE NBIAS VSSA VDD VSS"
 HEADER = "v {xschem version=3.4.8RC file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 lines = ["T {npn13G2 sense amplifier, typed out by schematics/hbt_sense.py} -420 -360 0 0 0.4 0.4 {}"]
@@ -45,12 +45,12 @@ for index in range(4):
 rppd("RA", -400, -200, "VDD", "SOB", "1e-6", "7.3e-6")
 rppd("RB", 200, -200, "VDD", "SO", "1e-6", "7.3e-6")
 
-# TAIL
+# TAIL: sources on the quiet return, bulk on VSS
 nmos("MSW", -400, 200, "E", "RE", "T", "10u", "0.13u", 2)
-nmos("MT1", -200, 200, "T", "NBIAS", "VSS", "5u", "0.5u")
-nmos("MT2", -80, 200, "T", "NBIAS", "VSS", "5u", "0.5u")
-nmos("MTD1", 100, 200, "VSS", "VSS", "VSS", "5u", "0.5u")
-nmos("MTD2", 220, 200, "VSS", "VSS", "VSS", "5u", "0.5u")
+nmos("MT1", -200, 200, "T", "NBIAS", "VSSA", "5u", "0.5u")
+nmos("MT2", -80, 200, "T", "NBIAS", "VSSA", "5u", "0.5u")
+nmos("MTD1", 100, 200, "VSSA", "VSSA", "VSSA", "5u", "0.5u")
+nmos("MTD2", 220, 200, "VSSA", "VSSA", "VSSA", "5u", "0.5u")
 
 for index, port in enumerate(PORTS.split()):
     lines.append(f"C {{devices/iopin.sym}} -600 {-300 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}")

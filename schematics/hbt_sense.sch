@@ -121,7 +121,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -180 170 0 1 {name=l53 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l54 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} -180 230 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 230 0 1 {name=l55 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 200 0 0 {name=MT2
 l=0.5u
@@ -133,7 +133,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -60 170 0 1 {name=l58 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} -100 200 0 0 {name=l59 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} -60 230 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -60 230 0 1 {name=l60 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -60 200 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MTD1
 l=0.5u
@@ -143,9 +143,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 170 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l63 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l64 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l65 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 200 0 0 {name=MTD2
 l=0.5u
@@ -155,9 +155,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 170 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 200 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 230 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 170 0 1 {name=l68 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 200 200 0 0 {name=l69 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 240 230 0 1 {name=l70 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 240 200 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=CD}
 C {devices/iopin.sym} -600 -280 0 0 {name=p2 lab=CDB}
@@ -165,5 +165,6 @@ C {devices/iopin.sym} -600 -260 0 0 {name=p3 lab=SO}
 C {devices/iopin.sym} -600 -240 0 0 {name=p4 lab=SOB}
 C {devices/iopin.sym} -600 -220 0 0 {name=p5 lab=RE}
 C {devices/iopin.sym} -600 -200 0 0 {name=p6 lab=NBIAS}
-C {devices/iopin.sym} -600 -180 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -600 -160 0 0 {name=p8 lab=VSS}
+C {devices/iopin.sym} -600 -180 0 0 {name=p7 lab=VSSA}
+C {devices/iopin.sym} -600 -160 0 0 {name=p8 lab=VDD}
+C {devices/iopin.sym} -600 -140 0 0 {name=p9 lab=VSS}

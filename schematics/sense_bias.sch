@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Sense bias: XMPS 4 x 8/0.13, XRREF 1/12.5, XMREF1 and XMREF2 5/0.5, XMPDN 0.5/0.13} -260 -440 0 0 0.4 0.4 {}
-T {The two dummies of the XMREF strip have every terminal on VSS. LVS drops them, so they are not drawn here.} -260 -410 0 0 0.3 0.3 {}
+T {XMREF1 and XMREF2 return on the quiet line VSSA, with their bulk on VSS. The two dummies of their strip have drain, gate and source on VSSA. LVS drops them, so they are not drawn here.} -260 -410 0 0 0.3 0.3 {}
 N 20 -280 20 -310 {lab=VDD}
 N 20 -220 20 -190 {lab=RT}
 N -20 -250 -50 -250 {lab=PD}
@@ -13,11 +13,11 @@ N 20 -250 50 -250 {lab=VDD}
 N 200 -280 200 -310 {lab=RT}
 N 200 -220 200 -190 {lab=NBIAS}
 N 20 -80 20 -110 {lab=NBIAS}
-N 20 -20 20 10 {lab=VSS}
+N 20 -20 20 10 {lab=VSSA}
 N -20 -50 -50 -50 {lab=NBIAS}
 N 20 -50 50 -50 {lab=VSS}
 N 180 -80 180 -110 {lab=NBIAS}
-N 180 -20 180 10 {lab=VSS}
+N 180 -20 180 10 {lab=VSSA}
 N 140 -50 110 -50 {lab=NBIAS}
 N 180 -50 210 -50 {lab=VSS}
 N 340 -80 340 -110 {lab=NBIAS}
@@ -56,7 +56,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -110 3 1 {name=l7 lab=NBIAS}
-C {devices/lab_pin.sym} 20 10 1 0 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 20 10 1 0 {name=l8 lab=VSSA}
 C {devices/lab_pin.sym} -50 -50 0 0 {name=l9 lab=NBIAS}
 C {devices/lab_pin.sym} 50 -50 0 1 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -50 0 0 {name=MREF2
@@ -68,7 +68,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 180 -110 3 1 {name=l11 lab=NBIAS}
-C {devices/lab_pin.sym} 180 10 1 0 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 180 10 1 0 {name=l12 lab=VSSA}
 C {devices/lab_pin.sym} 110 -50 0 0 {name=l13 lab=NBIAS}
 C {devices/lab_pin.sym} 210 -50 0 1 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -50 0 0 {name=MPDN
@@ -85,5 +85,6 @@ C {devices/lab_pin.sym} 270 -50 0 0 {name=l17 lab=PD}
 C {devices/lab_pin.sym} 370 -50 0 1 {name=l18 lab=VSS}
 C {devices/iopin.sym} -240 -360 0 0 {name=p1 lab=PD}
 C {devices/iopin.sym} -240 -340 0 0 {name=p2 lab=NBIAS}
-C {devices/iopin.sym} -240 -320 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} -240 -300 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -240 -320 0 0 {name=p3 lab=VSSA}
+C {devices/iopin.sym} -240 -300 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -240 -280 0 0 {name=p5 lab=VSS}

@@ -5,6 +5,7 @@ from buckle_rows.primitives import rules
 from buckle_rows.primitives.draw import Canvas, new_layout, snap
 from buckle_rows.primitives.mos import column, contact_columns, strip
 from buckle_rows.primitives.ties import tie
+from buckle_rows.primitives.wires import cut_row
 
 
 @pytest.fixture
@@ -126,3 +127,15 @@ def test_transposed_child_stands_upright(canvas):
 def test_transposed_child_takes_no_mirror(canvas):
     with pytest.raises(ValueError, match="no mirror"):
         canvas.place(Canvas(canvas.layout, "child"), transpose=True, mirror_x=True)
+
+
+# One cut needs 0.29 um of bar, and each more 0.41 um.
+@pytest.mark.parametrize("width, count", [(0.29, 1), (0.695, 1), (0.70, 2), (1.11, 3), (3.68, 9)])
+def test_cut_row_fills_the_bar_at_via_spacing(canvas, width, count):
+    bar = db.DBox(1.0, 0.0, 1.0 + width, 0.30)
+    cuts = cut_row(canvas, bar)
+    assert len(cuts) == count
+    assert min(cut.left for cut in cuts) >= bar.left + rules.VIA_ENDCAP - 1e-9
+    assert max(cut.right for cut in cuts) <= bar.right - rules.VIA_ENDCAP + 1e-9
+    gaps = [right.left - left.right for left, right in zip(cuts, cuts[1:])]
+    assert all(gap >= rules.VIA1_SPACE - 1e-9 for gap in gaps)

@@ -3,9 +3,13 @@ import pathlib
 import re
 import subprocess
 
+import klayout.db as db
 import pytest
 
+from buckle_rows.cells import hbt_sense
 from buckle_rows.primitives import rppd
+from buckle_rows.primitives.draw import new_layout
+from buckle_rows.primitives.layers import LAYERS
 import figures as figures_file
 from conftest import CASES
 from figures import FiguresError
@@ -19,7 +23,11 @@ TOLERANCE = 0.15
 INPUT = 0.030                            # V, the bench's settled CD - CDB
 LOAD = (1.0, 7.3)                        # um, rppd w and l
 REFERENCE = (1.0, 12.5)
-COLUMNS = ("tail_ua", "gain_30mv", "so_30mv_mv", "emitter_v", "settle_ns", "offset_mv", "wake_ns", "ref_ua", "vgs_ref_v")
+COLUMNS = ("tail_ua", "gain_30mv", "so_30mv_mv", "emitter_v", "tail_rc_v", "tail_rc_vss20_v", "tail_rc_vssa_drop_v",
+           "settle_ns", "offset_mv", "wake_ns", "ref_ua", "vgs_ref_v")
+METAL2_SHEET = 0.103                     # ohm/sq, high-end corner of libs.tech/magic/ihp-sg13g2-extract.tech
+SLICES = 4
+FOLLOWING = 0.05                         # largest change of I Rc that a VSS step may cause
 
 
 # HAND ARITHMETIC
@@ -43,6 +51,17 @@ def large_signal_gain(tail, load, temp_c, vin):
 def reference_current(vdd, vgs, resistance):
     """Current of the reference resistor when the PMOS switch drops nothing."""
     return (vdd - vgs) / resistance
+
+
+def line_drop(sheet, width, tail, tap, slices=SLICES, pitch=None):
+    """Drop along a return line fed from its left end, at the tap of the farthest slice.
+
+    Every slice returns tail at tap um from its own left edge, so the stretch before slice k
+    carries the tails of slice k and all beyond it.
+    """
+    pitch = hbt_sense.slice_width() if pitch is None else pitch
+    lengths = [tap] + [pitch] * (slices - 1)
+    return sheet / width * tail * sum(length * (slices - index) for index, length in enumerate(lengths))
 
 
 def agrees(simulated, hand, tolerance=TOLERANCE):
@@ -78,6 +97,44 @@ def test_gain_at_30mv_matches_pair(figures, name):
 
 
 @pytest.mark.parametrize("name", CORNERS)
+def test_tail_times_rc_matches_tail_current(figures, name):
+    figure = figures[name]
+    hand = figure["tail_ua"] * 1e-6 * rppd.resistance(*LOAD, CORNERS[name]["res"])
+    assert agrees(figure["tail_rc_v"], hand)
+
+
+# On VSSA a VSS step reaches the tails only through their bulk, so I Rc stays within a few
+# percent of its nominal value. The tails on VSS lost 19% at ss_m40 in the 20 mV case.
+@pytest.mark.parametrize("case", ["tail_rc_vss20_v", "tail_rc_vssa_drop_v"])
+@pytest.mark.parametrize("name", CORNERS)
+def test_tail_does_not_follow_vss(figures, name, case):
+    figure = figures[name]
+    hand = figure["tail_ua"] * 1e-6 * rppd.resistance(*LOAD, CORNERS[name]["res"])
+    assert agrees(figure[case], hand)
+    assert agrees(figure[case], figure["tail_rc_v"], FOLLOWING)
+
+
+def quiet_taps():
+    """Width of the VSSA line and the mean x of the via cuts that feed it, from the drawn cell."""
+    layout = new_layout()
+    cell = hbt_sense.draw(layout).cell
+    line = db.DBox(0, hbt_sense.QUIET_BOTTOM, hbt_sense.slice_width(), hbt_sense.QUIET_TOP).to_itype(layout.dbu)
+    cuts = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["via1"]))) & db.Region(line)
+    centres = [polygon.bbox().center().x * layout.dbu for polygon in cuts.each()]
+    return hbt_sense.QUIET_TOP - hbt_sense.QUIET_BOTTOM, sum(centres) / len(centres)
+
+
+def test_bench_raises_the_far_quiet_return_by_the_line_drop(figures):
+    width, tap = quiet_taps()
+    tail = max(figure["tail_ua"] for figure in figures.values()) * 1e-6
+    hand = line_drop(METAL2_SHEET, width, tail, tap)
+    section = control_section("QUIET RETURN OF THE FAR SLICE RAISED BY ITS LINE DROP")
+    raised = [float(line.split("=")[1]) for line in section if line.startswith("alter vtail dc")]
+    assert raised[0] >= hand and agrees(raised[0], hand, 0.10)
+    assert raised[-1] == 0
+
+
+@pytest.mark.parametrize("name", CORNERS)
 def test_reference_matches_resistor(figures, name):
     corner, figure = CORNERS[name], figures[name]
     hand = reference_current(corner["vdd"], figure["vgs_ref_v"], rppd.resistance(*REFERENCE, corner["res"]))
@@ -104,6 +161,13 @@ def test_large_signal_gain_limits():
 
 def test_reference_current_by_hand():
     assert reference_current(1.2, 0.5, 3500) == pytest.approx(200e-6)
+
+
+def test_line_drop_by_hand():
+    # 0.1 ohm/sq, 1 um wide, 1 mA a slice: 5 um carrying 2 mA, then 10 um carrying 1 mA
+    assert line_drop(0.1, 1.0, 1e-3, 5.0, slices=2, pitch=10.0) == pytest.approx(2e-3)
+    assert line_drop(0.1, 1.0, 1e-3, 5.0, slices=1, pitch=10.0) == pytest.approx(0.5e-3)
+    assert line_drop(0.1, 2.0, 1e-3, 5.0, slices=2, pitch=10.0) == pytest.approx(1e-3)
 
 
 @pytest.mark.parametrize("ratio, inside", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])

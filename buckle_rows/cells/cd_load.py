@@ -4,6 +4,7 @@ from ..primitives.mirror import BAR, BAR_GAP, pair
 from ..primitives.mos import column
 from ..primitives.wires import cut
 from . import hbt_sense
+from .bitcell import SIZES as BITCELL
 from .column import EDGE, RAIL, close
 from .dl_load import LoadSizes
 
@@ -15,7 +16,7 @@ TIE_GAP = rules.PSD_OVER_PACTIV_NWELL + rules.PSD_TO_NACTIV
 TIE_WIDTH = rules.CONT + 2 * rules.CONT_IN_ACTIV
 
 
-def draw(layout, sizes=SIZES, name="cd_load"):
+def draw(layout, sizes=SIZES, name="cd_load", bitcell=BITCELL):
     """Static pMOS loads of CD and CDB with their gates on VSS, four bitcells wide.
 
     The pair A B B A lies between the CD and CDB buses of hbt_sense, which run up through the
@@ -23,8 +24,8 @@ def draw(layout, sizes=SIZES, name="cd_load"):
     sits on the VDD rail at the bottom edge and the gate bar rises to the VSS rail at the top.
     """
     canvas = Canvas(layout, name)
-    width = hbt_sense.WIDTH
-    first = hbt_sense.unit_columns()[0]
+    width = hbt_sense.slice_width(bitcell)
+    first = hbt_sense.unit_columns(bitcell)[0]
     buses = {net: snap(first + hbt_sense.BUS[net]) for net in ("CD", "CDB")}
 
     # PAIR, drawn in its own cell and placed midway between the buses

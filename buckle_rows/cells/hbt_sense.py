@@ -6,14 +6,14 @@ from ..primitives import rules
 from ..primitives.draw import Canvas, new_layout, snap
 from ..primitives.guard_ring import guard_ring
 from ..primitives.marks import mark, pitch
-from ..primitives.mirror import mirror
+from ..primitives.mirror import BAR, BAR_GAP, mirror
 from ..primitives.mos import column, poly_contact, strip
 from ..primitives.npn import extent, npn13g2
 from ..primitives.rppd import rppd
-from ..primitives.wires import cut, stack
+from ..primitives.wires import cut, cut_row, stack
 from .bitcell import SIZES as BITCELL
 
-PORTS = "CD CDB SO SOB RE NBIAS VDD VSS"
+PORTS = "CD CDB SO SOB RE NBIAS VSSA VDD VSS"
 
 
 @dataclass(frozen=True)
@@ -28,7 +28,6 @@ class SenseSizes:
 
 
 SIZES = SenseSizes()
-WIDTH = 4 * BITCELL.cell_width
 
 # BUSES: Metal3 lines over each column of units, at these offsets from the emitter
 BUS = {"SOB": -2.6, "CD": -1.9, "E": 0.0, "CDB": 1.9, "SO": 2.6}
@@ -43,6 +42,8 @@ COLLECTOR_PIN_Y, BASE_PIN_Y = 1.14, -1.15      # vias on the npn13G2 pins, from 
 
 # VERTICAL STACK OF THE TAIL (um from the bottom edge)
 STRIP_BOTTOM = 1.0
+TAIL_BOTTOM = snap(RAIL + rules.METAL1_WIDE_SPACE + BAR + BAR_GAP)     # source bar clear of the VSS rail
+QUIET_BOTTOM, QUIET_TOP = 0.20, 2.20        # VSSA on Metal2 under the strips
 E_TRACK = 4.5
 GATE_ROW_ABOVE = 0.35           # poly contacts above the tail strips
 NBIAS_ABOVE_RE = 0.60
@@ -63,14 +64,18 @@ def centre(span):
     return (span[0] + span[1]) / 2
 
 
-def unit_columns():
+def slice_width(bitcell=BITCELL):
+    return snap(4 * bitcell.cell_width)
+
+
+def unit_columns(bitcell=BITCELL):
     """Emitter x of the two columns of units; the buses of the first column run to the top edge."""
     frame = extent(new_layout())
-    group_left = snap((WIDTH - 2 * frame.width()) / 2)
+    group_left = snap((slice_width(bitcell) - 2 * frame.width()) / 2)
     return [snap(group_left - frame.left + place * frame.width()) for place in range(2)]
 
 
-def draw(layout, sizes=SIZES, name="hbt_sense"):
+def draw(layout, sizes=SIZES, name="hbt_sense", bitcell=BITCELL):
     """npn13G2 pair with rppd loads and a switched mirror tail, four bitcells wide.
 
     The units sit two abreast in a common-centroid pattern, A B over B A, inside one
@@ -79,9 +84,9 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
     tail (emitters).
     """
     canvas = Canvas(layout, name)
-    cell_width = snap(WIDTH)
+    cell_width = slice_width(bitcell)
 
-    # TAIL: switch E-T with gate RE, mirror T-VSS with gate NBIAS and a dummy at each end
+    # TAIL: switch E-T with gate RE, mirror T-VSSA with gate NBIAS and a dummy at each end
     top = STRIP_BOTTOM + max(sizes.switch_width, sizes.tail_width)
     gate_row = snap(top + GATE_ROW_ABOVE)
     pad_reach = rules.CONT / 2 + rules.CONT_IN_POLY
@@ -92,11 +97,15 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
         line = column(canvas, x0, STRIP_BOTTOM, switch.top, first=switch.contact_y[0])
         middle = line.center().x
         switch_lines.append(canvas.rect("metal1", middle - STRAP / 2, line.bottom, middle + STRAP / 2, line.top))
-    tail = mirror(canvas, TAIL_X, STRIP_BOTTOM, ["T", "T"], sizes.tail_width, sizes.tail_length)
+    tail = mirror(canvas, TAIL_X, TAIL_BOTTOM, ["T", "T"], sizes.tail_width, sizes.tail_length, source="VSSA")
     if max(box.right for box in tail.strip.activ) > cell_width - 1.0:
         raise ValueError("the tail strip runs into the ring's VSS strap")
-    source_bar = tail.source[1]
-    canvas.rect("metal1", source_bar.left, 0, source_bar.right, source_bar.top)
+
+    # QUIET RETURN
+    # The tail returns on VSSA, which carries no array current, so that it does not follow
+    # the VSS drop between this slice and sense_bias. The bulk stays on VSS.
+    quiet_line = canvas.rect("metal2", 0, QUIET_BOTTOM, cell_width, QUIET_TOP)
+    cut_row(canvas, tail.source[1])
 
     re_y, nbias_y = gate_row, snap(gate_row + NBIAS_ABOVE_RE)
     for gate in switch.gates:
@@ -124,7 +133,7 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
     unit_width, unit_height = frame.width(), frame.height()
     group_left = snap((cell_width - 2 * unit_width) / 2)
     group_bottom = snap(nbias_y + 0.3 + RING_CLEARANCE + RING_WIDTH + 0.45)
-    columns = unit_columns()
+    columns = unit_columns(bitcell)
     rows = [snap(group_bottom - frame.bottom + row * unit_height) for row in range(sizes.rows)]
     group = db.DBox(group_left, group_bottom, group_left + 2 * unit_width, group_bottom + sizes.rows * unit_height)
 
@@ -195,6 +204,7 @@ def draw(layout, sizes=SIZES, name="hbt_sense"):
         canvas.pin("metal3", net, box)
     canvas.pin("metal2", "RE", re_line)
     canvas.pin("metal2", "NBIAS", nbias_line)
+    canvas.pin("metal2", "VSSA", quiet_line)
     canvas.pin("metal1", "VDD", vdd)
     canvas.pin("metal1", "VSS", vss)
     canvas.label("metal2", "E", e_line.center().x, E_TRACK)

@@ -7,8 +7,9 @@ from ..primitives.mos import column, poly_contact, strip
 from ..primitives.rppd import extent as rppd_extent
 from ..primitives.rppd import rppd
 from ..primitives.ties import tie
+from ..primitives.wires import cut_row
 
-PORTS = "PD NBIAS VDD VSS"
+PORTS = "PD NBIAS VSSA VDD VSS"
 
 
 @dataclass(frozen=True)
@@ -35,15 +36,17 @@ RESISTOR_BOTTOM = 1.40      # clears the tie implant (EXTB.c) and sets the far h
 RESISTOR_CLEARANCE = 0.40   # resistor extent to the devices beside it
 PULLDOWN_GAP = 0.30         # Activ of the mirror to the pull-down
 BAR_SPACE = 0.22            # NBIAS bar to PD bar, at M1.e in case either grows past 0.3 um
+QUIET_BOTTOM, QUIET_TOP = 0.20, 2.20        # VSSA on Metal2, as in hbt_sense
 
 
 def draw(layout, sizes=SIZES, name="sense_bias"):
     """Bias reference: XMPS switches VDD onto RT, XRREF feeds the diode pair XMREF1 and XMREF2
     that sets NBIAS, and XMPDN holds NBIAS low while PD is high.
 
-    The resistor runs up the left edge. The NMOS pair sits on the VSS rail with its gate bar
-    (NBIAS) over it, and the PMOS switch hangs from the VDD rail in its own n-well with its
-    gate bar (PD) under it. Both bars run right to the pull-down, which sits beside the pair.
+    The resistor runs up the left edge. The NMOS pair stands just above the VSS rail with its
+    sources on the VSSA line and its gate bar (NBIAS) over it, and the PMOS switch hangs from
+    the VDD rail in its own n-well with its gate bar (PD) under it. Both bars run right to the
+    pull-down, which sits beside the pair.
     """
     canvas = Canvas(layout, name)
 
@@ -54,11 +57,15 @@ def draw(layout, sizes=SIZES, name="sense_bias"):
                                          sizes.resistor_length)
     resistor_box = rppd_extent(resistor_x, resistor_y, sizes.resistor_width, sizes.resistor_length)
 
-    # DIODE PAIR ON THE VSS RAIL
+    # DIODE PAIR ON THE QUIET RETURN
+    # The reference returns on VSSA like the tails, so the mirror compares source with source
+    # whatever the VSS drop. Its source bar keeps clear of the VSS rail, and the bulk stays on VSS.
     pair_x = snap(resistor_box.right + RESISTOR_CLEARANCE)
-    pair_y = snap(RAIL + BAR_GAP)
+    pair_y = snap(RAIL + rules.METAL1_WIDE_SPACE + BAR + BAR_GAP)
     pair = mirror(canvas, pair_x, pair_y, ["NBIAS", "NBIAS"], sizes.reference_width, sizes.reference_length,
-                  diode=("NBIAS",))
+                  source="VSSA", diode=("NBIAS",))
+    quiet_line = canvas.rect("metal2", 0, QUIET_BOTTOM, WIDTH, QUIET_TOP)
+    cut_row(canvas, pair.source[1])
     pair_right = max(box.right for box in pair.strip.activ)
     nbias_bar = pair.gate[1]
 
@@ -133,6 +140,7 @@ def draw(layout, sizes=SIZES, name="sense_bias"):
     canvas.pin("metal1", "VSS", vss)
     canvas.pin("metal1", "VDD", vdd)
     canvas.pin("metal1", "NBIAS", nbias)
+    canvas.pin("metal2", "VSSA", quiet_line)
     canvas.pin("metal1", "PD", pd)
     canvas.label("metal2", "RT", (rt.left + rt.right) / 2, row)
     return canvas

@@ -22,6 +22,7 @@ CONT_TO_GATE = 0.11         # Cnt.f
 
 METAL1_WIDTH = 0.16         # M1.a
 METAL1_SPACE = 0.18         # M1.b
+METAL1_WIDE_SPACE = 0.22    # M1.e, beside a line over 0.30 um wide
 METAL1_ENDCAP = 0.05        # M1.c1, V1.c1
 METAL1_AREA = 0.09          # M1.d
 
@@ -37,6 +38,7 @@ METALN_SPACE = 0.21         # Mn.b
 
 VIA1 = 0.19                 # V1.a
 VIA2 = 0.19                 # V2.a, and Vn.a for Via3 and Via4
+VIA1_SPACE = 0.22           # V1.b
 VIA_ENDCAP = 0.05           # M1.c1 to M3.c1, V1.c1, V2.c1
 METAL_AREA = 0.144          # Mn.d, Metal2 to Metal5
 VIA1_IN_METAL = 0.01        # V1.c, M2.c rounded up

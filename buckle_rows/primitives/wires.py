@@ -13,6 +13,14 @@ def cut(canvas, x, y, name):
     return canvas.rect(name, x - half, y - half, x + half, y + half)
 
 
+def cut_row(canvas, bar, name="via1"):
+    """As many cuts as fit along the middle of a horizontal bar, at the via spacing and endcap."""
+    pitch = rules.VIA1 + rules.VIA1_SPACE
+    count = int((bar.width() - 2 * (rules.VIA1 / 2 + rules.VIA_ENDCAP)) / pitch + 1e-9) + 1
+    first = bar.center().x - (count - 1) * pitch / 2
+    return [cut(canvas, first + index * pitch, bar.center().y, name) for index in range(count)]
+
+
 def via(canvas, x, y, name):
     """One via centred at (x, y) with a square pad on the metal above and below it."""
     cut(canvas, x, y, name)
