@@ -3,7 +3,7 @@ import itertools
 import klayout.db as db
 import pytest
 
-from buckle_rows.cells import bitcell, cd_load, dl_load, hbt_sense, write_switch, y_switch
+from buckle_rows.cells import bitcell, cd_load, dl_load, hbt_sense, write_driver, write_switch, y_switch
 from buckle_rows.checks import geometry
 from buckle_rows.primitives import marks
 from buckle_rows.primitives.draw import Canvas, new_layout, write_gds
@@ -378,12 +378,14 @@ def test_unreadable_file_among_pitch_files_fails(tmp_path, capsys, unreadable):
 
 
 def test_drawn_cells_match_the_pitch(tmp_path):
-    files = [single(module.draw) for module in (bitcell, dl_load, write_switch, y_switch, cd_load, hbt_sense)]
+    modules = (bitcell, dl_load, write_switch, y_switch, cd_load, hbt_sense, write_driver)
+    files = [single(module.draw) for module in modules]
     assert pitch(*files) == []
     assert geometry.main([save(tmp_path, file) for file in reversed(files)]) == 0
 
 
-@pytest.mark.parametrize("module, count", [(dl_load, 1), (write_switch, 1), (y_switch, 1), (cd_load, 4)])
+@pytest.mark.parametrize("module, count", [(dl_load, 1), (write_switch, 1), (y_switch, 1), (cd_load, 4),
+                                           (write_driver, 4)])
 def test_column_cells_are_marked_and_as_wide_as_their_bitcells(module, count):
     _, layout = single(module.draw)
     marked, problems = geometry.pitch_marks(layout)
