@@ -16,15 +16,15 @@ VWL wl 0 0
 VSE se 0 PWL(0 0 1.0n 0 1.05n {vdd} 2.6n {vdd} 2.65n 0)
 VD d 0 0
 VWE we 0 0
-XBIAS pd nbias vdd 0 sense_bias
-XDUT wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias vdd_slice 0 column_slice
+XBIAS pd nbias 0 vdd 0 sense_bias
+XDUT wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we vdd_slice 0 column_slice
 CQ q 0 5f
 
 * THREE MORE TAILS ON THE BIAS LINE, their bases at the read level
 VCM cm 0 {vdd-0.07}
-XS1 cm cm so1 sob1 re nbias vdd 0 hbt_sense
-XS2 cm cm so2 sob2 re nbias vdd 0 hbt_sense
-XS3 cm cm so3 sob3 re nbias vdd 0 hbt_sense
+XS1 cm cm so1 sob1 re nbias 0 vdd 0 hbt_sense
+XS2 cm cm so2 sob2 re nbias 0 vdd 0 hbt_sense
+XS3 cm cm so3 sob3 re nbias 0 vdd 0 hbt_sense
 
 .ic v(xdut.xb0_0.q)=0 v(xdut.xb0_0.qb)={vdd}
 .ic v(xdut.xb0_1.q)=0 v(xdut.xb0_1.qb)={vdd}

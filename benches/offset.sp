@@ -11,14 +11,14 @@ VLOAD load_b 0 0
 VRE re 0 {vdd}
 VPD pd 0 0
 VWL wl 0 0
-XBIAS pd nbias vdd 0 sense_bias
-XDUT wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias vdd 0 column_slice
+XBIAS pd nbias 0 vdd 0 sense_bias
+XDUT wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we vdd 0 column_slice
 
 * THREE MORE TAILS ON THE BIAS LINE, their bases at the read level
 VCM cm 0 {vdd-0.07}
-XS1 cm cm so1 sob1 re nbias vdd 0 hbt_sense
-XS2 cm cm so2 sob2 re nbias vdd 0 hbt_sense
-XS3 cm cm so3 sob3 re nbias vdd 0 hbt_sense
+XS1 cm cm so1 sob1 re nbias 0 vdd 0 hbt_sense
+XS2 cm cm so2 sob2 re nbias 0 vdd 0 hbt_sense
+XS3 cm cm so3 sob3 re nbias 0 vdd 0 hbt_sense
 
 * READ CURRENT AND ITS STEERING
 * One DC sweep of VSTEP walks through every case, so each point starts from the one before:

@@ -30,7 +30,7 @@ def slice_line(name, wl, selected=0, vdd="vdd"):
     nodes |= {f"Y_B{column}": "0" if column == selected else "vdd" for column in COLUMNS}
     nodes |= {f"WS{column}": "0" for column in COLUMNS}
     nodes |= {"LOAD_B": "load_b", "CD": "cd", "CDB": "cdb", "SO": "so", "SOB": "sob", "RE": "re", "NBIAS": "nbias",
-              "SE": "se", "Q": "q", "D": "d", "WE": "we", "VDD": vdd, "VSS": "0"}
+              "SE": "se", "Q": "q", "D": "d", "WE": "we", "VSSA": "0", "VDD": vdd, "VSS": "0"}
     return f"{name} " + " ".join(nodes[port] for port in column_slice.ports().split()) + " column_slice"
 
 
@@ -49,9 +49,9 @@ def start(stored):
 TAILS = """\
 * THREE MORE TAILS ON THE BIAS LINE, their bases at the read level
 VCM cm 0 {vdd-0.07}
-XS1 cm cm so1 sob1 re nbias vdd 0 hbt_sense
-XS2 cm cm so2 sob2 re nbias vdd 0 hbt_sense
-XS3 cm cm so3 sob3 re nbias vdd 0 hbt_sense"""
+XS1 cm cm so1 sob1 re nbias 0 vdd 0 hbt_sense
+XS2 cm cm so2 sob2 re nbias 0 vdd 0 hbt_sense
+XS3 cm cm so3 sob3 re nbias 0 vdd 0 hbt_sense"""
 
 OFFSET = f"""\
 Offset of the read path: column slice with equal read currents and a steered null
@@ -67,7 +67,7 @@ VLOAD load_b 0 0
 VRE re 0 {{vdd}}
 VPD pd 0 0
 VWL wl 0 0
-XBIAS pd nbias vdd 0 sense_bias
+XBIAS pd nbias 0 vdd 0 sense_bias
 {slice_line("XDUT", lambda row: "wl")}
 
 {TAILS}
@@ -142,7 +142,7 @@ VWL wl 0 0
 VSE se 0 PWL(0 0 1.0n 0 1.05n {{vdd}} 2.6n {{vdd}} 2.65n 0)
 VD d 0 0
 VWE we 0 0
-XBIAS pd nbias vdd 0 sense_bias
+XBIAS pd nbias 0 vdd 0 sense_bias
 {slice_line("XDUT", lambda row: "wl0" if row == 0 else "wl", vdd="vdd_slice")}
 CQ q 0 5f
 

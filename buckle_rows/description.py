@@ -13,6 +13,7 @@ from .cells.dl_load import LoadSizes
 from .cells.hbt_sense import SenseSizes
 from .cells.sense_bias import BiasSizes
 from .cells.switch import SwitchSizes
+from .cells.write_driver import DriverSizes
 from .primitives import rppd, rules
 
 DEFAULT = pathlib.Path(__file__).resolve().parents[1] / "tiles" / "tile_16x16_m4.py"
@@ -64,6 +65,8 @@ FIELDS = {
     BiasSizes: dict(switch_width=MOS_WIDTH, switch_fingers=FINGERS, switch_length=MOS_LENGTH,
                     resistor_width=RPPD_WIDTH, resistor_length=RPPD_LENGTH, reference_width=MOS_WIDTH,
                     reference_length=MOS_LENGTH, pulldown_width=MOS_WIDTH, pulldown_length=MOS_LENGTH),
+    DriverSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, stacks=FINGERS, inverter_nmos=MOS_WIDTH,
+                      inverter_pmos=MOS_WIDTH, length=MOS_LENGTH),
 }
 
 TILE_KEYS = dict(name=str, kit=str, vdd=float, rows=int, columns=int, mux=int, sizes=dict)

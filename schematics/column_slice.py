@@ -19,11 +19,11 @@ ROWS = range(load(DEFAULT).rows)
 lines = ["* column_slice: four columns of bitcells over their read and write path,",
          "* typed out by schematics/column_slice.py",
          f".subckt column_slice {column_slice.ports(len(ROWS))}",
-         "XSENSE CD CDB SO SOB RE NBIAS VDD VSS hbt_sense",
+         "XSENSE CD CDB SO SOB RE NBIAS VSSA VDD VSS hbt_sense",
          "XCDLOAD CD CDB VDD VSS cd_load"]
 lines += [f"XY{column} DL{column} DLB{column} CD CDB Y_B{column} VDD y_switch" for column in COLUMNS]
 lines += [f"XDL{column} DL{column} DLB{column} LOAD_B VDD dl_load" for column in COLUMNS]
 lines += [f"XB{row}_{column} DL{column} DLB{column} WL{row} VDD VSS bitcell" for row in ROWS for column in COLUMNS]
 lines += [f"XW{column} DL{column} DLB{column} WD WDB WS{column} VSS write_switch" for column in COLUMNS]
-lines += [".ends"]
+lines += ["XDRIVER D WE WD WDB VDD VSS write_driver", ".ends"]
 (OUT / "column_slice.spice").write_text("\n".join(lines) + "\n")

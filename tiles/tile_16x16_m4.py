@@ -31,5 +31,9 @@ TILE = dict(
         sense_bias=dict(switch_width=8.0, switch_fingers=4, switch_length=0.13, resistor_width=1.0,
                         resistor_length=12.5, reference_width=5.0, reference_length=0.5, pulldown_width=0.5,
                         pulldown_length=0.13),
+
+        # write driver: NAND2 pull-downs and pull-ups in fingers, and the D inverter
+        write_driver=dict(nmos_width=0.50, pmos_width=0.30, stacks=4, inverter_nmos=0.50, inverter_pmos=0.30,
+                          length=0.13),
     ),
 )

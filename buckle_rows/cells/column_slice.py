@@ -1,3 +1,5 @@
+import klayout.db as db
+
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
 from ..primitives.layers import LAYERS, PIN_LAYERS
@@ -8,7 +10,7 @@ from .leaves import DEFAULT_SIZES, draw_leaf
 
 COLUMNS = 4
 ROWS = 16
-LEAVES = ("bitcell", "dl_load", "y_switch", "write_switch", "cd_load", "hbt_sense")
+LEAVES = ("bitcell", "dl_load", "y_switch", "write_switch", "cd_load", "hbt_sense", "write_driver")
 
 # ROUTING (um; x is measured inside a column unless it names a slice place)
 CHANNEL_MARGIN = rules.METAL1_SPACE    # a bitcell's VDD rail touches its edge
@@ -19,6 +21,9 @@ STRAP = 0.50                           # Metal5 supply straps, one pair a column
 VDD_X = 1.0
 VSS_X = 1.9
 JOIN = 0.30                            # Metal3 across a column edge, joining the cells' tracks
+FOOT = 0.40                            # VSS rail under the sense amplifier
+D_X = 7.4                              # slice place of D on Metal4, clear of SO and the CDB jumper
+CLEAR = 0.55                           # a tap's pads from a route at the same height
 RAIL_GAP = 0.12                        # under the array, so the DL loads' VDD rail clears the first row's (M1.e)
 ROW_GAP = 0.03                         # under the DL loads, so LOAD_B clears the Y switches' VDD rail (M1.e)
 
@@ -28,7 +33,7 @@ def ports(rows=ROWS):
     lines = " ".join(f"DL{column} DLB{column}" for column in range(COLUMNS))
     selects = " ".join(f"Y_B{column}" for column in range(COLUMNS)) + " " + " ".join(
         f"WS{column}" for column in range(COLUMNS))
-    return f"{words} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VDD VSS"
+    return f"{words} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VSSA D WE VDD VSS"
 
 
 def pin_box(canvas, name):
@@ -48,14 +53,41 @@ def pin_box(canvas, name):
 
 
 def tap(canvas, x, y, bottom="metal1"):
-    """Vias from a rail or line on bottom up to a Metal5 strap at (x, y), with pads between."""
-    for name, (lower, upper) in (("via1", ("metal1", "metal2")), ("via2", ("metal2", "metal3")),
-                                 ("via3", ("metal3", "metal4")), ("via4", ("metal4", "metal5"))):
-        if LEVELS.index(lower) < LEVELS.index(bottom):
-            continue
-        cut(canvas, x, y, name)
-        if upper != "metal5":
-            pad(canvas, upper, x, y)
+    """Via cuts from a rail or line on bottom up to a Metal5 strap at (x, y); pad_span draws the pads."""
+    for name, (lower, _) in (("via1", ("metal1", "metal2")), ("via2", ("metal2", "metal3")),
+                             ("via3", ("metal3", "metal4")), ("via4", ("metal4", "metal5"))):
+        if LEVELS.index(lower) >= LEVELS.index(bottom):
+            cut(canvas, x, y, name)
+
+
+def groups(places):
+    """Taps (y, bottom metal), in order of y, gathered where their pads would lie too close."""
+    found = []
+    for place in places:
+        if found and place[0] - found[-1][-1][0] < 2 * pad_half() + rules.METALN_SPACE:
+            found[-1].append(place)
+        else:
+            found.append([place])
+    return found
+
+
+def pad_metals(group):
+    lowest = min(LEVELS.index(bottom) for _, bottom in group)
+    return [metal for metal in ("metal2", "metal3", "metal4") if LEVELS.index(metal) > lowest]
+
+
+def pad_box(x, group):
+    half = pad_half()
+    return db.DBox(x - half, group[0][0] - half, x + half, group[-1][0] + half)
+
+
+def clear(drawn, x, group):
+    """Whether the group's pads keep the metal spacing to everything drawn on their metals."""
+    unit = 1000
+    box = pad_box(x, group).enlarged(rules.METALN_SPACE - 0.001, rules.METALN_SPACE - 0.001)
+    probe = db.Region(db.Box(round(box.left * unit), round(box.bottom * unit), round(box.right * unit),
+                             round(box.top * unit)))
+    return all(drawn[metal].interacting(probe).is_empty() for metal in pad_metals(group))
 
 
 def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
@@ -82,7 +114,10 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
             canvas.place(cells[cell], column * pitch, y)
 
     # SENSE AMPLIFIER AND CD LOADS
-    y = 0.0
+    # The sense amplifier's VSS rail is reached from below, because its VSSA line lies just
+    # above it on Metal2.
+    foot = canvas.rect("metal1", 0, 0, width, FOOT)
+    y = FOOT
     canvas.place(cells["hbt_sense"], 0, y)
     hbt_y = y
     y += heights["hbt_sense"]
@@ -120,7 +155,12 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     y += channel_height()
     ws_y = y
     row("write_switch", y)
-    y += heights["write_switch"]
+    y += heights["write_switch"] + ROW_GAP
+
+    # WRITE DRIVER
+    drv_y = y
+    canvas.place(cells["write_driver"], 0, y)
+    y += heights["write_driver"]
     height = snap(y)
 
     # SELECT CHANNELS
@@ -161,29 +201,61 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     canvas.rect("metal4", x - half, turn - pad_half(), x + half, top + rules.VIA_ENDCAP + rules.VIA2 / 2)
     cut(canvas, x, top, "via3")
 
+    # WRITE LINES AND D
+    # WDB falls on Metal3 to the upper track; WD crosses it on Metal4 to the lower one.
+    _, wd_track = pin_box(cells["write_switch"], "WD")
+    _, wdb_track = pin_box(cells["write_switch"], "WDB")
+    _, wdb_pin = pin_box(cells["write_driver"], "WDB")
+    _, wd_pin = pin_box(cells["write_driver"], "WD")
+    _, d_pin = pin_box(cells["write_driver"], "D")
+    x = wdb_pin.center().x
+    canvas.rect("metal3", x - half, ws_y + wdb_track.bottom, x + half, drv_y + wdb_pin.top)
+    x = wd_pin.center().x
+    stub = snap(drv_y + wd_pin.bottom + pad_half())
+    track = snap(ws_y + wd_track.center().y)
+    cut(canvas, x, stub, "via3")
+    cut(canvas, x, track, "via3")
+    canvas.rect("metal4", x - half, track - pad_half(), x + half, stub + pad_half())
+    x = d_pin.center().x
+    stub = snap(drv_y + d_pin.bottom + pad_half())
+    cut(canvas, x, stub, "via3")
+    canvas.rect("metal4", x - pad_half(), stub - half, D_X + half, stub + pad_half())
+    d_line = canvas.rect("metal4", D_X - half, 0, D_X + half, stub + pad_half())
+
     # SUPPLY STRAPS
+    # A Metal5 strap pair runs up every column. Each rail is tapped wherever the pads on
+    # Metal2 to Metal4 keep their spacing to what is drawn there; taps closer than a pad
+    # apart share one pad.
     _, ys_vdd = pin_box(cells["y_switch"], "VDD")
     _, ws_vss = pin_box(cells["write_switch"], "VSS")
     _, cd_vss = pin_box(cells["cd_load"], "VSS")
     _, dl_vdd = pin_box(cells["dl_load"], "VDD")
-    vdd_rails = [hbt_y + heights["hbt_sense"], ys_y + ys_vdd.center().y, dl_y + dl_vdd.center().y, array_y + 0.13]
-    vdd_rails += [array_y + index * bit_height for index in range(2, rows, 2)]
-    vdd_rails.append(array_y + rows * bit_height - 0.13)
-    vss_rails = [(hbt_y + 0.20, range(1, COLUMNS)), (ws_y + ws_vss.center().y, range(COLUMNS)),
-                 (cd_y + cd_vss.center().y, range(2, COLUMNS))]
+    _, drv_vdd = pin_box(cells["write_driver"], "VDD")
+    _, drv_vss = pin_box(cells["write_driver"], "VSS")
+    rails = {"VDD": [hbt_y + heights["hbt_sense"], ys_y + ys_vdd.center().y, dl_y + dl_vdd.center().y,
+                     array_y + 0.13, array_y + rows * bit_height - 0.13, drv_y + drv_vdd.center().y]
+                    + [array_y + index * bit_height for index in range(2, rows, 2)],
+             "VSS": [foot.center().y, ws_y + ws_vss.center().y, cd_y + cd_vss.center().y, drv_y + drv_vss.center().y]}
+    lines_m2 = {"VSS": [array_y + (index + 0.5) * bit_height for index in (0, rows - 1)]}
+    drawn = {metal: db.Region(canvas.cell.begin_shapes_rec(canvas.layer(metal))).merged()
+             for metal in ("metal2", "metal3", "metal4")}
     straps = {}
+    tapped = {net: set() for net in rails}
     for column in range(COLUMNS):
         left = column * pitch
-        straps[f"VDD{column}"] = canvas.vwire("metal5", 0, height, left + VDD_X, STRAP)
-        straps[f"VSS{column}"] = canvas.vwire("metal5", 0, height, left + VSS_X, STRAP)
-        for rail in vdd_rails:
-            tap(canvas, left + VDD_X, rail)
-        pad_span(canvas, left + VDD_X, dl_y + dl_vdd.center().y, array_y + 0.13)
-        for rail, columns in vss_rails:
-            if column in columns:
-                tap(canvas, left + VSS_X, rail)
-        for index in (0, rows - 1):
-            tap(canvas, left + VSS_X, array_y + (index + 0.5) * bit_height, bottom="metal2")
+        for net, x in (("VDD", left + VDD_X), ("VSS", left + VSS_X)):
+            straps[f"{net}{column}"] = canvas.vwire("metal5", 0, height, x, STRAP)
+            places = [(y, "metal1") for y in rails[net]] + [(y, "metal2") for y in lines_m2.get(net, [])]
+            for group in groups(sorted(places)):
+                if clear(drawn, x, group):
+                    for y, bottom in group:
+                        tap(canvas, x, y, bottom)
+                        tapped[net].add(y)
+                    pad_span(canvas, x, group)
+    for net, ys in rails.items():
+        for y in ys:
+            if y not in tapped[net]:
+                raise RuntimeError(f"{name}: the {net} rail at y = {y:.3f} um has no tap clear of the routes")
 
     # PORTS, on paint of this cell over the children's lines
     pins = []
@@ -207,6 +279,11 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     for net in ("RE", "NBIAS"):
         _, line = pin_box(cells["hbt_sense"], net)
         pins.append(("metal2", net, canvas.rect("metal2", 0, hbt_y + line.bottom, 1.0, hbt_y + line.top)))
+    _, vssa = pin_box(cells["hbt_sense"], "VSSA")
+    pins.append(("metal2", "VSSA", canvas.rect("metal2", 0, hbt_y + vssa.bottom, 1.0, hbt_y + vssa.top)))
+    _, we = pin_box(cells["write_driver"], "WE")
+    pins.append(("metal2", "WE", canvas.rect("metal2", 0, drv_y + we.bottom, 1.0, drv_y + we.top)))
+    pins.append(("metal4", "D", canvas.rect("metal4", D_X - half, 0, D_X + half, 1.0)))
     pins.append(("metal5", "VDD", straps["VDD0"]))
     pins.append(("metal5", "VSS", straps["VSS0"]))
     return close(canvas, width, height, pins)
@@ -222,11 +299,11 @@ def gap(canvas, y, height, cell_sizes):
             canvas.rect("metal2", x - bitcell.BITLINE_WIDTH / 2, y, x + bitcell.BITLINE_WIDTH / 2, y + height)
 
 
-def pad_span(canvas, x, low, high):
-    """One pad on Metal2 to Metal4 over two taps that lie too close for pads of their own."""
-    half = pad_half()
-    for metal in ("metal2", "metal3", "metal4"):
-        canvas.rect(metal, x - half, low - half, x + half, high + half)
+def pad_span(canvas, x, group):
+    """One pad on each metal between the group's bottom metal and Metal5, over all its taps."""
+    box = pad_box(x, group)
+    for metal in pad_metals(group):
+        canvas.rect(metal, box.left, box.bottom, box.right, box.top)
 
 
 def pad_half():
