@@ -96,6 +96,9 @@ XS3 cm cm so3 sob3 re nbias 0 vdd 0 hbt_sense
 .ic v(dl3)={vdd-0.1} v(dlb3)={vdd-0.1}
 .ic v(cd)={vdd-0.07} v(cdb)={vdd-0.07} v(so)={vdd-0.2} v(sob)={vdd-0.2}
 
+* A gigohm from every node to ground, as in the offset bench, for the operating point.
+.options rshunt=1e9
+
 .control
 tran 10p 5n
 let slice_ua = i(vslice) * 1e6

@@ -111,6 +111,11 @@ XLONE lone_d lone_g 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 .nodeset v(dl3)={vdd-0.1} v(dlb3)={vdd-0.1}
 .nodeset v(cd)={vdd-0.07} v(cdb)={vdd-0.07} v(so)={vdd-0.2} v(sob)={vdd-0.2}
 
+* A gigohm from every node to ground lets the operating point of 64 bistable cells converge
+* in a few dozen iterations; without it some samples took thousands. It draws about 1 nA a
+* node, equal on CD and CDB.
+.options rshunt=1e9
+
 .control
 save all @n.xlone.nsg13_lv_nmos[vdss]
 dc vstep 0 42 1

@@ -95,6 +95,11 @@ XLONE lone_d lone_g 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 
 {chr(10).join(start(lambda row, column: 0))}
 
+* A gigohm from every node to ground lets the operating point of 64 bistable cells converge
+* in a few dozen iterations; without it some samples took thousands. It draws about 1 nA a
+* node, equal on CD and CDB.
+.options rshunt=1e9
+
 .control
 save all @n.xlone.nsg13_lv_nmos[vdss]
 dc vstep 0 42 1
@@ -149,6 +154,9 @@ CQ q 0 5f
 {TAILS}
 
 {chr(10).join(line.replace(".nodeset", ".ic") for line in start(lambda row, column: 0 if row == 0 else (row + column) % 2))}
+
+* A gigohm from every node to ground, as in the offset bench, for the operating point.
+.options rshunt=1e9
 
 .control
 tran 10p 5n
