@@ -1,0 +1,210 @@
+Column slice
+============
+
+``column_slice`` holds four columns of the array over the read and write path that they share. It
+is exactly four bitcells wide (15.20 um), and the tile places one slice for each bit of the word.
+The cells stack from the bottom as follows.
+
+.. list-table:: Stack, from the bottom
+   :header-rows: 1
+
+   * - part
+     - height (um)
+     - notes
+   * - VSS foot rail
+     - 0.40
+     - Metal1, reached by the supply straps. The sense amplifier's VSSA line lies just above its
+       own VSS rail on Metal2, so that rail is tapped from below.
+   * - ``hbt_sense``
+     - 49.12
+     - bases on CD and CDB, outputs SO and SOB on Metal3 at its top
+   * - ``cd_load``
+     - 2.86
+     - shares the VDD rail at the top of ``hbt_sense``
+   * - Y_B channel
+     - 1.94
+     - select lines Y_B0 to Y_B3 on Metal1
+   * - ``y_switch`` x 4
+     - 4.18
+     - CD and CDB tracks on Metal3 across the slice
+   * - gap
+     - 0.03
+     - keeps LOAD_B 0.22 um from the Y switches' VDD rail (M1.e)
+   * - ``dl_load`` x 4
+     - 6.18
+     - LOAD_B on Metal1 across the slice
+   * - gap
+     - 0.12
+     - keeps the loads' VDD rail 0.22 um from the first row's (M1.e)
+   * - ``bitcell``, 16 rows x 4
+     - 41.60
+     - rows mirrored in pairs: the first row has its VDD rail at the bottom
+   * - WS channel
+     - 1.94
+     - select lines WS0 to WS3 on Metal1
+   * - ``write_switch`` x 4
+     - 2.88
+     - WD and WDB tracks on Metal3 across the slice
+   * - gap
+     - 0.03
+     - as under the DL loads
+   * - ``write_driver``
+     - 2.835
+     - D and WE to WD and WDB
+
+The write path sits at the far end of the bit lines, so the read path from the array to the
+latch is as short as the stack allows, and D is the only line that runs the whole height (on
+Metal4 at x = 7.4 um). Each column's Y switch and write switch have their own gate bar. A Metal2
+jumper takes each bar to its own line in the channel below it. The other routes are:
+
+- CD rises on Metal3 from the bus of ``cd_load`` to the lower track of the Y switches.
+- CDB crosses that track on Metal4 to the upper one.
+- WDB falls on Metal3 from the driver to the upper track of the write switches.
+- WD crosses that track on Metal4 to the lower one.
+- A pair of Metal5 straps (VDD at x = 1.0 um, VSS at x = 1.9 um in each column) runs the whole
+  height. It is tapped on every rail wherever the Metal2 to Metal4 pads keep their spacing to what
+  lies there. The array's VSS lines on Metal2 are tapped in the first and last rows.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - function
+   * - WL0 to WL15
+     - word lines, on the bitcells' Metal1
+   * - DL0 to DL3, DLB0 to DLB3
+     - data lines, brought out for the benches on Metal2 in the WS channel
+   * - LOAD_B, Y_B0 to Y_B3, WS0 to WS3
+     - DL loads on when low; column select of the Y switches (low) and of the write switches (high)
+   * - CD, CDB, SO, SOB
+     - common data lines and sense outputs, brought out for the benches
+   * - RE, NBIAS, VSSA
+     - tail switch, bias line and quiet return of the sense amplifier
+   * - D, WE
+     - write data and write enable of the driver
+   * - VDD, VSS
+     - on the Metal5 straps
+
+The slice passes drc, lvs (with device sizes, every leaf cell flattened) and pex, and the geometry
+check. ``sense_latch`` is not in the stack yet, so the slice has no SE or Q. This is listed in
+``signoff/pending``.
+
+Extraction
+----------
+
+The slice is extracted with wire capacitance and no wire resistance (``parasitics = "c"``). With
+resistance, one operating point of the offset bench took 26 s (44 s with mismatch). Of the 27.6 s
+of analysis, 20.4 s went into matrix factorization, because the resistor pieces of every net are
+also joined by coupling capacitances. Without resistance it took 4.9 s. The 280 runs of the
+offset bench would have taken about an hour on eight cores. The wire resistance of the read path
+is held in the leaf cells' own benches. The ``loads`` bench runs with resistance and shows 0.10
+to 0.17 mV of systematic offset from it, and the VSSA drop has its own sense-bench case.
+
+Offset
+------
+
+The ``offset`` bench selects column 0 with no word line high and draws the same read current from
+DL0 and DLB0. That current comes from a read stack of the bitcell's access and pull-down devices
+at the data lines' level, because a whole cell with its word line high can settle at its
+metastable point in an operating point. One DC sweep then steps a steering current from DLB0 to
+DL0 in 1.25 uA steps over plus and minus 25 uA. That is at least 37 mV of CD differential each way
+at every corner. The offset is the CD differential where SO - SOB crosses zero, less half the one
+at equal currents. A sample whose output keeps its sign over the sweep has no value. The last two
+steps of the sweep read from DL0 alone and from DLB0 alone. The null less the midpoint of those
+two reads is the second method.
+
+Every node carries 1 Gohm to ground (``.options rshunt=1e9``), which lets the operating point of
+the 64 bistable cells converge in a few dozen iterations. Without it some samples took thousands
+of iterations, or up to two minutes. The shunts draw about 0.5 uA of the slice's supply.
+
+.. list-table:: Offset bench, ``signoff sim signoff/tile.toml offset`` of 2026-12-24, 40 samples
+   :header-rows: 1
+
+   * - corner
+     - offset sigma (mV)
+     - second method (mV)
+     - CD level (V)
+     - tail headroom (mV)
+   * - tt_27
+     - 1.98
+     - 1.99
+     - 1.128
+     - 117
+   * - tt_m40
+     - 1.54
+     - 1.55
+     - 1.137
+     - 98
+   * - tt_125
+     - 2.63
+     - 2.64
+     - 1.122
+     - 143
+   * - ss_m40
+     - 1.52
+     - 1.53
+     - 1.147
+     - 115
+   * - ss_125
+     - 2.61
+     - 2.61
+     - 1.132
+     - 156
+   * - ff_m40
+     - 1.57
+     - 1.57
+     - 1.128
+     - 81
+   * - ff_125
+     - 2.65
+     - 2.66
+     - 1.115
+     - 128
+
+Every row meets the 4 mV limit, and the worst is 2.65 mV at ff_125. On each of the 280 samples the
+two methods agree within 0.011 mV. ``tests/test_slice_hand.py`` holds them to 0.02 mV plus 5%,
+with the values in ``tests/cases/offset_samples.csv``. The tail headroom is the mirror's drain
+voltage less the Vdsat of a lone finger of the mirror at the same gate voltage, at equal read
+currents. It is at least 81 mV (ff_m40) against the 50 mV own row.
+
+Current
+-------
+
+The ``current`` bench starts from written cells (``.ic`` on every storage node and line) and runs
+one 5 ns cycle. RE rises at 0.1 ns, word line 0 at 0.2 ns and SE at 1.0 ns. The word line falls at
+2.5 ns, and RE and SE follow 0.1 ns later. Three more ``hbt_sense`` share the bias line. The
+slice's VDD current is averaged over the cycle.
+
+.. list-table:: Current bench, ``signoff sim signoff/tile.toml current`` of 2026-12-24
+   :header-rows: 1
+
+   * - corner
+     - average (mA)
+     - during the read (uA)
+   * - tt_27
+     - 0.246
+     - 504
+   * - tt_m40
+     - 0.247
+     - 508
+   * - tt_125
+     - 0.237
+     - 481
+   * - ss_m40
+     - 0.205
+     - 420
+   * - ss_125
+     - 0.199
+     - 401
+   * - ff_m40
+     - 0.297
+     - 612
+   * - ff_125
+     - 0.279
+     - 567
+
+The slice draws at most 0.297 mA (ff_m40), against the 1.5 mA limit. By hand, the four cells of
+the row (the ``loads`` bench's cell current) and the tail (the ``sense`` bench's) give the current
+during the read within 0.1 to 0.8%. Each taken for the time it flows gives the average 2.7 to 4.2%
+under the bench, whose edges and recovery add charge. ``tests/test_slice_hand.py`` holds both
+within 15% at every corner. These figures have no latch in them.
