@@ -18,7 +18,7 @@ VD d 0 0
 VWE we 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
 XDUT wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we vdd_slice 0 column_slice
-CQ q 0 5f
+* no latch yet, so no Q
 
 * THREE MORE TAILS ON THE BIAS LINE, their bases at the read level
 VCM cm 0 {vdd-0.07}
@@ -95,9 +95,6 @@ XS3 cm cm so3 sob3 re nbias 0 vdd 0 hbt_sense
 .ic v(dl2)={vdd-0.1} v(dlb2)={vdd-0.1}
 .ic v(dl3)={vdd-0.1} v(dlb3)={vdd-0.1}
 .ic v(cd)={vdd-0.07} v(cdb)={vdd-0.07} v(so)={vdd-0.2} v(sob)={vdd-0.2}
-
-* A gigohm from every node to ground, as in the offset bench, for the operating point.
-.options rshunt=1e9
 
 .control
 tran 10p 5n

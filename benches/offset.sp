@@ -11,6 +11,8 @@ VLOAD load_b 0 0
 VRE re 0 {vdd}
 VPD pd 0 0
 VWL wl 0 0
+VD d 0 0
+VWE we 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
 XDUT wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we vdd 0 column_slice
 
@@ -110,11 +112,6 @@ XLONE lone_d lone_g 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 .nodeset v(dl2)={vdd-0.1} v(dlb2)={vdd-0.1}
 .nodeset v(dl3)={vdd-0.1} v(dlb3)={vdd-0.1}
 .nodeset v(cd)={vdd-0.07} v(cdb)={vdd-0.07} v(so)={vdd-0.2} v(sob)={vdd-0.2}
-
-* A gigohm from every node to ground lets the operating point of 64 bistable cells converge
-* in a few dozen iterations; without it some samples took thousands. It draws about 1 nA a
-* node, equal on CD and CDB.
-.options rshunt=1e9
 
 .control
 save all @n.xlone.nsg13_lv_nmos[vdss]

@@ -67,6 +67,8 @@ VLOAD load_b 0 0
 VRE re 0 {{vdd}}
 VPD pd 0 0
 VWL wl 0 0
+VD d 0 0
+VWE we 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
 {slice_line("XDUT", lambda row: "wl")}
 
@@ -94,11 +96,6 @@ VLONED lone_d 0 0.2
 XLONE lone_d lone_g 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 
 {chr(10).join(start(lambda row, column: 0))}
-
-* A gigohm from every node to ground lets the operating point of 64 bistable cells converge
-* in a few dozen iterations; without it some samples took thousands. It draws about 1 nA a
-* node, equal on CD and CDB.
-.options rshunt=1e9
 
 .control
 save all @n.xlone.nsg13_lv_nmos[vdss]
@@ -149,14 +146,11 @@ VD d 0 0
 VWE we 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
 {slice_line("XDUT", lambda row: "wl0" if row == 0 else "wl", vdd="vdd_slice")}
-CQ q 0 5f
+{"CQ q 0 5f" if "Q" in column_slice.ports().split() else "* no latch yet, so no Q"}
 
 {TAILS}
 
 {chr(10).join(line.replace(".nodeset", ".ic") for line in start(lambda row, column: 0 if row == 0 else (row + column) % 2))}
-
-* A gigohm from every node to ground, as in the offset bench, for the operating point.
-.options rshunt=1e9
 
 .control
 tran 10p 5n

@@ -92,13 +92,14 @@ check. ``sense_latch`` is not in the stack yet, so the slice has no SE or Q. Thi
 Extraction
 ----------
 
-The slice is extracted with wire capacitance and no wire resistance (``parasitics = "c"``). With
-resistance, one operating point of the offset bench took 26 s (44 s with mismatch). Of the 27.6 s
-of analysis, 20.4 s went into matrix factorization, because the resistor pieces of every net are
-also joined by coupling capacitances. Without resistance it took 4.9 s. The 280 runs of the
-offset bench would have taken about an hour on eight cores. The wire resistance of the read path
-is held in the leaf cells' own benches. The ``loads`` bench runs with resistance and shows 0.10
-to 0.17 mV of systematic offset from it, and the VSSA drop has its own sense-bench case.
+The slice is extracted with wire capacitance and no wire resistance (``parasitics = "c"``). In the
+review of the slice, the offset bench's sweep ran about five times slower with resistance (14.6
+against 3.1 s for 9 DC points and 2 operating points at tt_27), and the current bench 18 times
+slower (106 against 6 s at ff_m40), which would put the 280 offset runs at about half an hour on
+eight cores. The figures moved little: CD level 1.1245 against 1.1278 V, read swing 71.94 against
+71.77 mV, slice current 0.2884 against 0.2960 mA at ff_m40. The wires of the read path measure 23
+to 55 ohm against kilohm devices. The leaf cells' own benches run with resistance, and the VSSA
+drop has its own sense-bench case.
 
 Offset
 ------
@@ -113,9 +114,8 @@ at equal currents. A sample whose output keeps its sign over the sweep has no va
 steps of the sweep read from DL0 alone and from DLB0 alone. The null less the midpoint of those
 two reads is the second method.
 
-Every node carries 1 Gohm to ground (``.options rshunt=1e9``), which lets the operating point of
-the 64 bistable cells converge in a few dozen iterations. Without it some samples took thousands
-of iterations, or up to two minutes. The shunts draw about 0.5 uA of the slice's supply.
+Every input of the slice is driven, D and WE included. A floating input left the operating point
+without convergence at three corners in the review, and a test now checks every deck for it.
 
 .. list-table:: Offset bench, ``signoff sim signoff/tile.toml offset`` of 2026-12-24, 40 samples
    :header-rows: 1

@@ -85,3 +85,40 @@ def test_a_rail_left_without_a_tap_fails(monkeypatch):
     monkeypatch.setattr(column_slice, "clear", lambda drawn, x, group: False)
     with pytest.raises(RuntimeError, match="has no tap"):
         column_slice.draw(new_layout())
+
+
+# BENCH DECKS
+
+LINES = ("DL", "DLB", "CD", "CDB", "SO", "SOB", "Q", "QB")    # ports the slice itself drives
+
+
+def driven_nodes(deck):
+    """Nodes that a source, a subcircuit other than the slice, or ground holds."""
+    nodes = {"0"}
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.+" or words[0].upper() == "XDUT":
+            continue
+        if words[0][0] in "VvBb":
+            nodes.update(words[1:3])
+        elif words[0][0] in "Xx" and words[-1] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            nodes.update(words[1:-1])
+    return nodes
+
+
+@pytest.mark.parametrize("deck", ["offset.sp", "current.sp"])
+def test_every_input_of_the_slice_meets_a_source(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    [line] = [line for line in text.splitlines() if line.startswith("XDUT ")]
+    nodes = line.split()[1:-1]
+    ports = column_slice.ports().split()
+    assert len(nodes) == len(ports)
+    driven = driven_nodes(text)
+    floating = [port for port, node in zip(ports, nodes)
+                if node not in driven and not port.rstrip("0123456789") in LINES]
+    assert floating == []
+
+
+def test_a_floating_input_is_found():
+    deck = "VA a 0 1\nXDUT a b column_slice\n"
+    assert "b" not in driven_nodes(deck) and "a" in driven_nodes(deck)
