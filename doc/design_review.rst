@@ -232,3 +232,75 @@ Two observations of that run change what the loads and SE must do:
 
 The same run found that with the loads on during a write the cell did not flip at five of seven
 corners, so LOAD_B is high during writes.
+
+Review of the column slice
+--------------------------
+
+The column slice, its offset and current benches, the quiet VSSA return, the write driver and the
+tile description went through a design review by one reviewer who had no part in them and got the
+requirements and the change. The reviewer built and simulated the slice in a copy of the project;
+the figures below come from those runs. ``sense_latch`` was not in the slice yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - item
+     - failing case
+     - severity
+     - fix, or the rule for the part that carries it
+   * - C1
+     - The offset deck left the slice's D and WE inputs floating. The operating point then failed
+       at ss_m40, ss_125 and ff_m40 after about 2.4 min each, so offset_sigma and tail_headroom had
+       no value there.
+     - serious
+     - Fixed: every deck of the slice drives every input, and ``tests/test_column_slice.py`` fails
+       a deck with an input that meets no source.
+   * - C2
+     - The current deck put 5 fF on Q, which no device reached without the latch, and the matrix
+       was singular at four corners.
+     - serious
+     - Fixed: the deck loads Q only when the slice has a Q port.
+   * - C3
+     - The second offset method shares the null and the current sources with the first, so it
+       checks only the factor of one half (2.6336 against 2.6365 mV at tt_125).
+     - minor
+     - Listed in ``signoff/pending``: once, on a few samples, a transient read of a written
+       far-row cell holding 0 and then 1 for the midpoint, and a null forced in series with the
+       bases, as the sense bench does.
+   * - C4
+     - The recorded reason for extracting the slice without wire resistance did not hold: the slow
+       operating points came from floating nodes.
+     - minor
+     - The reason is now the measured cost (five times on the offset sweep, 18 times on the
+       current bench) against figures that move by under 3%.
+   * - C5
+     - D runs on Metal4 at x = 7.4 um, off the sense amplifier's centre. It couples 0.35 fF to CDB
+       and 0.12 fF to CD, and a D edge during a settled read moved CD - CDB by 3.0 mV.
+     - minor
+     - Listed: D may change only at the clock edge, before the word line rises, and the tile's
+       read bench includes a D edge; a balanced route is for the tile's floorplan.
+   * - C6
+     - Neighbouring data lines couple 8.2 fF, about half of each line's 16 fF. The time to 30 mV of
+       CD changed from 120 to 134 ps with the neighbour's pattern, and in a write the floating line
+       next to the written one dipped to 0.853 V.
+     - minor
+     - Listed: the tile's read and pattern benches use the pattern in which the adjacent line
+       falls, and the edge columns of a slice see the next slice.
+   * - C7
+     - The base buses of ``hbt_sense`` run 0.7 um from their own collector buses, 5.5 fF that the
+       gain multiplies. Grounding them took CD to 30 mV 21 ps sooner.
+     - minor
+     - Listed: space or shield the base buses from the collector buses, without coupling a base
+       to the other side's collector.
+   * - C8
+     - The pending list was out of date for the slice, and did not say that the slice has no latch
+       or output driver.
+     - minor
+     - Fixed in ``signoff/pending``.
+
+The review found these holding: drc, lvs (479 devices, 44 ports) and pex of the slice; the offset
+search bracket of 38 to 60 mV each way with nulls inside plus and minus 5.3 mV; the tail headroom
+of 81 to 156 mV, a lower bound since the on-side base sits higher in a real read; the current
+bench's start, which adds about 1% against a second cycle; the F1 cases at all seven corners; and
+the write of the far row, 0.22 to 0.35 ns after the word line.
