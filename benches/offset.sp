@@ -128,7 +128,8 @@ echo "cd_offset_mv = $&cd_offset_mv"
 * SECOND METHOD: the null less the midpoint of a read on each line
 meas dc read_dl_mv find cd_diff_mv at=41
 meas dc read_dlb_mv find cd_diff_mv at=42
-let cd_offset_mid_mv = cd_null_mv - (read_dl_mv + read_dlb_mv) / 2
+let midpoint_mv = (read_dl_mv + read_dlb_mv) / 2
+let cd_offset_mid_mv = cd_null_mv - midpoint_mv
 echo "cd_offset_mid_mv = $&cd_offset_mid_mv"
 
 * CD LEVEL AND TAIL HEADROOM AT EQUAL CURRENTS (design review T6)

@@ -112,7 +112,8 @@ echo "cd_offset_mv = $&cd_offset_mv"
 * SECOND METHOD: the null less the midpoint of a read on each line
 meas dc read_dl_mv find cd_diff_mv at=41
 meas dc read_dlb_mv find cd_diff_mv at=42
-let cd_offset_mid_mv = cd_null_mv - (read_dl_mv + read_dlb_mv) / 2
+let midpoint_mv = (read_dl_mv + read_dlb_mv) / 2
+let cd_offset_mid_mv = cd_null_mv - midpoint_mv
 echo "cd_offset_mid_mv = $&cd_offset_mid_mv"
 
 * CD LEVEL AND TAIL HEADROOM AT EQUAL CURRENTS (design review T6)
@@ -164,5 +165,29 @@ meas tran idle_ua avg slice_ua from=4n to=5n
 .end
 """
 
+# The check of the offset bench finds the null a second way, with the current steered between
+# CD and CDB at equal read currents, so that it shares no source with the first null.
+CHECK = OFFSET.replace(
+    "Offset of the read path: column slice with equal read currents and a steered null",
+    "Offset of the read path, checked: the null found again by current steered on CD").replace(
+    ".control\n", """* NULL BY CD
+ISTEERCD cdb cd DC 0
+
+.control
+""").replace(
+    ".endc", """
+* NULL BY CD, at equal read currents
+set null_dl = $&cd_null_mv
+set midpoint = $&midpoint_mv
+alter vstep dc = 20
+dc isteercd -25u 25u 1.25u
+let cd_diff_mv = (v(cd) - v(cdb)) * 1e3
+let so_diff = v(so) - v(sob)
+meas dc cd_null_cd_mv find cd_diff_mv when so_diff=0
+let cd_offset_cd_mv = cd_null_cd_mv - $midpoint
+echo "cd_offset_cd_mv = $&cd_offset_cd_mv"
+.endc""")
+
 (OUT / "offset.sp").write_text(OFFSET)
+(OUT / "offset_check.sp").write_text(CHECK)
 (OUT / "current.sp").write_text(CURRENT)

@@ -10,6 +10,7 @@ FIGURES = CASES / "slice_figures.csv"
 LOADS = CASES / "loads_figures.csv"          # the cell's read current at the data lines' level
 SENSE = CASES / "sense_figures.csv"          # the tail current, four tails on one bias line
 SAMPLES = CASES / "offset_samples.csv"
+CHECK = CASES / "offset_check.csv"           # the null found by current steered on CD instead
 TOLERANCE = 0.15
 PERIOD = 5.0                 # ns, 200 MHz
 WORD_LINE = 2.3              # ns at 50%, 0.225 to 2.525 in the current bench
@@ -86,6 +87,18 @@ def test_both_offset_methods_agree_on_every_sample():
     assert len({corner for corner, *_ in samples}) >= 3
     for corner, sample, first, second in samples:
         assert same_offset(first, second), f"{corner} sample {sample}: {first} and {second} mV"
+
+
+def test_null_steered_on_cd_gives_the_same_offset():
+    rows = [line.split(",") for line in CHECK.read_text().splitlines() if line and not line.startswith("#")]
+    assert rows[0] == ["corner", "sample", "cd_offset_mv", "cd_offset_cd_mv", "read_dl_mv", "read_dlb_mv"]
+    loads = figures_file.read_figures(LOADS, CORNERS, ("swing_mv",))
+    assert len({row[0] for row in rows[1:]}) >= 3
+    for corner, sample, first, second, read_dl, read_dlb in rows[1:]:
+        assert same_offset(float(first), float(second)), f"{corner} sample {sample}"
+        # Each one-sided read swings CD by about the loads bench's read swing, the right way.
+        assert figures_file.agrees(-float(read_dl), loads[corner]["swing_mv"], TOLERANCE)
+        assert figures_file.agrees(float(read_dlb), loads[corner]["swing_mv"], TOLERANCE)
 
 
 # ARITHMETIC
