@@ -29,11 +29,11 @@ specification that is not built or not met yet.
 | folder | holds |
 |---|---|
 | `buckle_rows/primitives` | MOS strips, mirrors and common-centroid pairs, ties, guard rings, rppd, npn13G2 placement, vias, group and pitch marks |
-| `buckle_rows/cells` | one module per cell: `bitcell`, `dl_load`, `write_switch`, `y_switch`, `cd_load`, `hbt_sense`, `sense_bias`, `write_driver` (`switch` draws both switches), and `column_slice`, which stacks them |
+| `buckle_rows/cells` | one module per cell: `bitcell`, `dl_load`, `write_switch`, `y_switch`, `cd_load`, `hbt_sense`, `sense_bias`, `write_driver`, `sense_latch` (`switch` draws both switches), and `column_slice`, which stacks them |
 | `buckle_rows/analysis` | the SNM arithmetic behind the `snm` bench |
 | `buckle_rows/checks` | the geometry check (`make check-geometry`): guard rings, common centroids and the column pitch |
 | `tiles` | tile descriptions: kit, supply, rows, columns, mux ratio and the sizes of every cell (`tile_16x16_m4.py`) |
-| `schematics` | xschem schematics, netlisted by `make` for LVS (`hbt_sense.sch` is typed out by `hbt_sense.py`, the loads' and switches' by `column_cells.py`, `write_driver.sch` by `write_driver.py`, and the slice's instance netlist `column_slice.spice` by `column_slice.py`) |
+| `schematics` | xschem schematics, netlisted by `make` for LVS (`hbt_sense.sch` is typed out by `hbt_sense.py`, the loads' and switches' by `column_cells.py`, `write_driver.sch` by `write_driver.py`, `sense_latch.sch` by `sense_latch.py`, and the slice's instance netlist `column_slice.spice` by `column_slice.py`) |
 | `benches` | ngspice decks run by signoff on the extracted cells (`offset.sp` and `current.sp` are typed out by `slice_benches.py`) |
 | `signoff` | `tile.toml`, the locked limits and the pending list |
 | `tests` | pytest, with `cases/` (own inputs) and `faults/` (planted bugs) |
