@@ -17,8 +17,8 @@ VSE se 0 PWL(0 0 1.0n 0 1.05n {vdd} 2.6n {vdd} 2.65n 0)
 VD d 0 0
 VWE we 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
-XDUT wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we vdd_slice 0 column_slice
-* no latch yet, so no Q
+XDUT wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we se q vdd_slice 0 column_slice
+CQ q 0 5f
 
 * THREE MORE TAILS ON THE BIAS LINE, their bases at the read level
 VCM cm 0 {vdd-0.07}

@@ -13,8 +13,9 @@ VPD pd 0 0
 VWL wl 0 0
 VD d 0 0
 VWE we 0 0
+VSE se 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
-XDUT wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we vdd 0 column_slice
+XDUT wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we se q vdd 0 column_slice
 
 * THREE MORE TAILS ON THE BIAS LINE, their bases at the read level
 VCM cm 0 {vdd-0.07}

@@ -69,6 +69,7 @@ VPD pd 0 0
 VWL wl 0 0
 VD d 0 0
 VWE we 0 0
+VSE se 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
 {slice_line("XDUT", lambda row: "wl")}
 

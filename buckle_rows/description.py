@@ -12,6 +12,7 @@ from .cells.bitcell import BitcellSizes
 from .cells.dl_load import LoadSizes
 from .cells.hbt_sense import SenseSizes
 from .cells.sense_bias import BiasSizes
+from .cells.sense_latch import LatchSizes
 from .cells.switch import SwitchSizes
 from .cells.write_driver import DriverSizes
 from .primitives import rppd, rules
@@ -65,6 +66,10 @@ FIELDS = {
     BiasSizes: dict(switch_width=MOS_WIDTH, switch_fingers=FINGERS, switch_length=MOS_LENGTH,
                     resistor_width=RPPD_WIDTH, resistor_length=RPPD_LENGTH, reference_width=MOS_WIDTH,
                     reference_length=MOS_LENGTH, pulldown_width=MOS_WIDTH, pulldown_length=MOS_LENGTH),
+    LatchSizes: dict(input_width=MOS_WIDTH, input_length=MOS_LENGTH, input_fingers=PAIR_FINGERS, tail_width=MOS_WIDTH,
+                     tail_length=MOS_LENGTH, precharge_width=MOS_WIDTH, reset_width=MOS_WIDTH, cross_n_width=MOS_WIDTH,
+                     cross_p_width=MOS_WIDTH, switch_width=MOS_WIDTH, latch_length=MOS_LENGTH, logic_n_width=MOS_WIDTH,
+                     logic_p_width=MOS_WIDTH, logic_length=MOS_LENGTH),
     DriverSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, stacks=FINGERS, inverter_nmos=MOS_WIDTH,
                       inverter_pmos=MOS_WIDTH, length=MOS_LENGTH),
 }

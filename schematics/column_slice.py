@@ -25,5 +25,5 @@ lines += [f"XY{column} DL{column} DLB{column} CD CDB Y_B{column} VDD y_switch" f
 lines += [f"XDL{column} DL{column} DLB{column} LOAD_B VDD dl_load" for column in COLUMNS]
 lines += [f"XB{row}_{column} DL{column} DLB{column} WL{row} VDD VSS bitcell" for row in ROWS for column in COLUMNS]
 lines += [f"XW{column} DL{column} DLB{column} WD WDB WS{column} VSS write_switch" for column in COLUMNS]
-lines += ["XDRIVER D WE WD WDB VDD VSS write_driver", ".ends"]
+lines += ["XDRIVER D WE WD WDB VDD VSS write_driver", "XLATCH SO SOB SE Q QB VDD VSS sense_latch", ".ends"]
 (OUT / "column_slice.spice").write_text("\n".join(lines) + "\n")

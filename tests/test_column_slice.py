@@ -81,8 +81,17 @@ def test_tap_from_metal2_ignores_metal2():
     assert half > 0.15          # the pad would overlap the line
 
 
-def test_a_rail_left_without_a_tap_fails(monkeypatch):
+def test_a_strap_that_meets_no_rail_fails(monkeypatch):
     monkeypatch.setattr(column_slice, "clear", lambda drawn, x, group: False)
+    with pytest.raises(RuntimeError, match="meets no rail"):
+        column_slice.draw(new_layout())
+
+
+def test_a_rail_left_without_a_tap_fails(monkeypatch):
+    # Taps above 130 um, the write driver's rails, are refused; the straps still meet lower rails.
+    real = column_slice.clear
+    monkeypatch.setattr(column_slice, "clear", lambda drawn, x, group: real(drawn, x, group)
+                        and max(y for y, _ in group) < 130.0)
     with pytest.raises(RuntimeError, match="has no tap"):
         column_slice.draw(new_layout())
 

@@ -32,6 +32,11 @@ TILE = dict(
                         resistor_length=12.5, reference_width=5.0, reference_length=0.5, pulldown_width=0.5,
                         pulldown_length=0.13),
 
+        # sense latch: nMOS input pair A A B B B B A A, double-tail second stage, NAND2 output latch
+        sense_latch=dict(input_width=1.0, input_length=0.5, input_fingers=4, tail_width=0.5, tail_length=0.4,
+                         precharge_width=1.0, reset_width=2.0, cross_n_width=1.0, cross_p_width=3.0, switch_width=3.0,
+                         latch_length=0.26, logic_n_width=0.5, logic_p_width=1.0, logic_length=0.13),
+
         # write driver: NAND2 pull-downs and pull-ups in fingers, and the D inverter
         write_driver=dict(nmos_width=0.50, pmos_width=0.30, stacks=4, inverter_nmos=0.50, inverter_pmos=0.30,
                           length=0.13),

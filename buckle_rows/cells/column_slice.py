@@ -10,7 +10,7 @@ from .leaves import DEFAULT_SIZES, draw_leaf
 
 COLUMNS = 4
 ROWS = 16
-LEAVES = ("bitcell", "dl_load", "y_switch", "write_switch", "cd_load", "hbt_sense", "write_driver")
+LEAVES = ("bitcell", "dl_load", "y_switch", "write_switch", "cd_load", "hbt_sense", "write_driver", "sense_latch")
 
 # ROUTING (um; x is measured inside a column unless it names a slice place)
 CHANNEL_MARGIN = rules.METAL1_SPACE    # a bitcell's VDD rail touches its edge
@@ -21,9 +21,9 @@ STRAP = 0.50                           # Metal5 supply straps, one pair a column
 VDD_X = 1.0
 VSS_X = 1.9
 JOIN = 0.30                            # Metal3 across a column edge, joining the cells' tracks
-FOOT = 0.40                            # VSS rail under the sense amplifier
+SOB_VIA, SO_VIA = 13.2, 20.3           # up the sense amplifier, on its SOB and SO buses
 D_X = 7.4                              # slice place of D on Metal4, clear of SO and the CDB jumper
-CLEAR = 0.55                           # a tap's pads from a route at the same height
+TAP_OFFSETS = {"VDD": (0.0,), "VSS": (0.0, 0.6, 1.0, 1.4)}    # along a rail, short of the next VDD strap
 RAIL_GAP = 0.12                        # under the array, so the DL loads' VDD rail clears the first row's (M1.e)
 ROW_GAP = 0.03                         # under the DL loads, so LOAD_B clears the Y switches' VDD rail (M1.e)
 
@@ -33,7 +33,7 @@ def ports(rows=ROWS):
     lines = " ".join(f"DL{column} DLB{column}" for column in range(COLUMNS))
     selects = " ".join(f"Y_B{column}" for column in range(COLUMNS)) + " " + " ".join(
         f"WS{column}" for column in range(COLUMNS))
-    return f"{words} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VSSA D WE VDD VSS"
+    return f"{words} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VSSA D WE SE Q VDD VSS"
 
 
 def pin_box(canvas, name):
@@ -93,7 +93,7 @@ def clear(drawn, x, group):
 def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     """Four columns of bitcells over their read and write path, four bitcells wide.
 
-    From the bottom: hbt_sense, cd_load, the Y_B channel, the Y switches, the DL loads, the
+    From the bottom: sense_latch, hbt_sense, cd_load, the Y_B channel, the Y switches, the DL loads, the
     array with its rows mirrored in pairs, the WS channel and the write switches. Each
     channel holds one select line a column, which the column's gate bar reaches through a
     Metal2 jumper. Metal5 straps join the supply rails of every row.
@@ -113,11 +113,12 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
         for column in range(COLUMNS):
             canvas.place(cells[cell], column * pitch, y)
 
-    # SENSE AMPLIFIER AND CD LOADS
-    # The sense amplifier's VSS rail is reached from below, because its VSSA line lies just
-    # above it on Metal2.
-    foot = canvas.rect("metal1", 0, 0, width, FOOT)
-    y = FOOT
+    # LATCH, SENSE AMPLIFIER AND CD LOADS
+    # The sense amplifier's VSS rail is tapped through the latch's, which it meets, because
+    # its VSSA line lies just above it on Metal2.
+    latch_y = 0.0
+    canvas.place(cells["sense_latch"], 0, latch_y)
+    y = latch_y + heights["sense_latch"]
     canvas.place(cells["hbt_sense"], 0, y)
     hbt_y = y
     y += heights["hbt_sense"]
@@ -201,6 +202,19 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     canvas.rect("metal4", x - half, turn - pad_half(), x + half, top + rules.VIA_ENDCAP + rules.VIA2 / 2)
     cut(canvas, x, top, "via3")
 
+    # SO AND SOB DOWN TO THE LATCH, on Metal4 from where their buses begin
+    for net, start in (("SOB", SOB_VIA), ("SO", SO_VIA)):
+        _, bus = pin_box(cells["hbt_sense"], net)
+        _, pin = pin_box(cells["sense_latch"], net)
+        x = bus.center().x
+        if abs(pin.center().x - x) > 1e-6:
+            raise RuntimeError(f"{name}: the latch's {net} input is not under its bus")
+        high = snap(hbt_y + start)
+        low = snap(latch_y + pin.top - pad_half())
+        cut(canvas, x, high, "via3")
+        cut(canvas, x, low, "via3")
+        canvas.rect("metal4", x - half, low - pad_half(), x + half, high + pad_half())
+
     # WRITE LINES AND D
     # WDB falls on Metal3 to the upper track; WD crosses it on Metal4 to the lower one.
     _, wd_track = pin_box(cells["write_switch"], "WD")
@@ -232,10 +246,14 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     _, dl_vdd = pin_box(cells["dl_load"], "VDD")
     _, drv_vdd = pin_box(cells["write_driver"], "VDD")
     _, drv_vss = pin_box(cells["write_driver"], "VSS")
-    rails = {"VDD": [hbt_y + heights["hbt_sense"], ys_y + ys_vdd.center().y, dl_y + dl_vdd.center().y,
+    _, latch_vdd = pin_box(cells["sense_latch"], "VDD")
+    _, latch_vss = pin_box(cells["sense_latch"], "VSS")
+    rails = {"VDD": [latch_y + latch_vdd.center().y, hbt_y + heights["hbt_sense"], ys_y + ys_vdd.center().y,
+                     dl_y + dl_vdd.center().y,
                      array_y + 0.13, array_y + rows * bit_height - 0.13, drv_y + drv_vdd.center().y]
                     + [array_y + index * bit_height for index in range(2, rows, 2)],
-             "VSS": [foot.center().y, ws_y + ws_vss.center().y, cd_y + cd_vss.center().y, drv_y + drv_vss.center().y]}
+             "VSS": [hbt_y - latch_vss.height() / 2, ws_y + ws_vss.center().y, cd_y + cd_vss.center().y,
+                     drv_y + drv_vss.center().y]}
     lines_m2 = {"VSS": [array_y + (index + 0.5) * bit_height for index in (0, rows - 1)]}
     drawn = {metal: db.Region(canvas.cell.begin_shapes_rec(canvas.layer(metal))).merged()
              for metal in ("metal2", "metal3", "metal4")}
@@ -246,12 +264,24 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
         for net, x in (("VDD", left + VDD_X), ("VSS", left + VSS_X)):
             straps[f"{net}{column}"] = canvas.vwire("metal5", 0, height, x, STRAP)
             places = [(y, "metal1") for y in rails[net]] + [(y, "metal2") for y in lines_m2.get(net, [])]
+            on_rail = False
             for group in groups(sorted(places)):
-                if clear(drawn, x, group):
-                    for y, bottom in group:
-                        tap(canvas, x, y, bottom)
-                        tapped[net].add(y)
-                    pad_span(canvas, x, group)
+                # A rail may be tapped beside the strap, reached by a Metal5 stub; a line on
+                # Metal2 only under it.
+                offsets = TAP_OFFSETS[net] if all(bottom == "metal1" for _, bottom in group) else (0.0,)
+                place = next((x + offset for offset in offsets if clear(drawn, x + offset, group)), None)
+                if place is None:
+                    continue
+                for y, bottom in group:
+                    tap(canvas, place, y, bottom)
+                    tapped[net].add(y)
+                    on_rail |= bottom == "metal1"
+                pad_span(canvas, place, group)
+                if place != x:
+                    box = pad_box(place, group)
+                    canvas.rect("metal5", x, box.bottom, place + STRAP / 2, box.top)
+            if not on_rail:
+                raise RuntimeError(f"{name}: the {net} strap at x = {x:.3f} um meets no rail")
     for net, ys in rails.items():
         for y in ys:
             if y not in tapped[net]:
@@ -284,6 +314,10 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     _, we = pin_box(cells["write_driver"], "WE")
     pins.append(("metal2", "WE", canvas.rect("metal2", 0, drv_y + we.bottom, 1.0, drv_y + we.top)))
     pins.append(("metal4", "D", canvas.rect("metal4", D_X - half, 0, D_X + half, 1.0)))
+    _, se = pin_box(cells["sense_latch"], "SE")
+    pins.append(("metal2", "SE", canvas.rect("metal2", 0, latch_y + se.bottom, 1.0, latch_y + se.top)))
+    _, q = pin_box(cells["sense_latch"], "Q")
+    pins.append(("metal3", "Q", canvas.rect("metal3", q.left, latch_y + q.bottom, q.right, latch_y + q.top)))
     pins.append(("metal5", "VDD", straps["VDD0"]))
     pins.append(("metal5", "VSS", straps["VSS0"]))
     return close(canvas, width, height, pins)

@@ -38,7 +38,12 @@ SIZES = LatchSizes()
 RAIL = 0.40
 PIN = 0.24                      # Metal3 pins and risers
 PIN_LENGTH = 1.0
-INPUT_X = {net: snap(hbt_sense.unit_columns()[0] + hbt_sense.BUS[net]) for net in ("SOB", "SO")}
+def input_x(bitcell=bitcell.SIZES):
+    """x of the SOB and SO inputs, under the buses of hbt_sense's first column of units."""
+    return {net: snap(hbt_sense.unit_columns(bitcell)[0] + hbt_sense.BUS[net]) for net in ("SOB", "SO")}
+
+
+INPUT_X = input_x()
 EDGE = 0.10                     # routing metal inside the side edges
 WIDE_SPACE = 0.22               # M1.e, source bar to the VSS rail
 
@@ -320,8 +325,9 @@ def draw(layout, sizes=SIZES, name="sense_latch", bitcell=bitcell.SIZES):
     """
     canvas = Canvas(layout, name)
     width = snap(4 * bitcell.cell_width)
-    if abs(width - hbt_sense.WIDTH) > 1e-6:
+    if abs(width - hbt_sense.slice_width(bitcell)) > 1e-6:
         raise ValueError(f"four bitcells of {bitcell.cell_width} um do not match hbt_sense")
+    inputs = input_x(bitcell)
 
     # CHANNEL CONTENTS, by x
     upper, middle_n = Channel("upper", gates_below=True), Channel("middle_n")
@@ -340,7 +346,7 @@ def draw(layout, sizes=SIZES, name="sense_latch", bitcell=bitcell.SIZES):
     tail_x = snap(pair_x + pair["right"] + 0.60)
     tail_columns, tail_gates = places(tail_x, 1, sizes.tail_length)
     upper.above = [Stub(net, x) for net, x, _ in bars] + [Stub("SE", tail_gates[0])]
-    upper.extra = {net: [x] for net, x in INPUT_X.items()}
+    upper.extra = {net: [x] for net, x in inputs.items()}
 
     # RISERS: each meets every channel that holds its net
     where = {}
@@ -442,7 +448,7 @@ def draw(layout, sizes=SIZES, name="sense_latch", bitcell=bitcell.SIZES):
             cut(canvas, stub.x, channel.track_y(stub.net), "via1")
 
     # INPUT PINS from the top edge down to their tracks
-    for net, x in INPUT_X.items():
+    for net, x in inputs.items():
         y = upper.track_y(net)
         line = canvas.vwire("metal3", y - VIA_REACH / 2, height, x, PIN)
         cut(canvas, x, y, "via2")
