@@ -46,6 +46,15 @@ echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "delay_ns = $&delay_ns"
 
+* SUPPLY while SE is high, from 0.45 to 1.35 ns after it rises, as in the current bench's
+* read window
+let latch_ua = -i(vdd) * 1e6
+meas tran supply_ua avg latch_ua from=0.575n to=1.475n
+* and the charge of one whole strobe, SE rising and falling and the precharge after it
+meas tran strobe_charge integ latch_ua from=0 to=4n
+let charge_fc = strobe_charge * 1e9
+echo "charge_fc = $&charge_fc"
+
 * OFFSET SEARCH
 * Every run starts from Q low and strobes once, and Q at 2.5 ns is the decision. The ends of
 * the bracket must decide 1 and 0; a sample that decides alike at both has no offset.

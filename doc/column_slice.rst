@@ -11,10 +11,10 @@ The cells stack from the bottom as follows.
    * - part
      - height (um)
      - notes
-   * - VSS foot rail
-     - 0.40
-     - Metal1, reached by the supply straps. The sense amplifier's VSSA line lies just above its
-       own VSS rail on Metal2, so that rail is tapped from below.
+   * - ``sense_latch``
+     - 24.36
+     - its VSS rail meets that of ``hbt_sense``, which is tapped through it, because the sense
+       amplifier's VSSA line lies just above its own rail on Metal2
    * - ``hbt_sense``
      - 49.12
      - bases on CD and CDB, outputs SO and SOB on Metal3 at its top
@@ -52,18 +52,21 @@ The cells stack from the bottom as follows.
      - 2.835
      - D and WE to WD and WDB
 
-The write path sits at the far end of the bit lines, so the read path from the array to the
-latch is as short as the stack allows, and D is the only line that runs the whole height (on
-Metal4 at x = 7.4 um). Each column's Y switch and write switch have their own gate bar. A Metal2
+The slice is 138.075 um high. The write path sits at the far end of the bit lines, so the read
+path from the array to the latch is as short as the stack allows, and D is the only line that
+runs the whole height (on Metal4 at x = 7.4 um). Each column's Y switch and write switch have their own gate bar. A Metal2
 jumper takes each bar to its own line in the channel below it. The other routes are:
 
+- SO and SOB fall on Metal4 from where their buses begin in ``hbt_sense`` to the latch's inputs.
 - CD rises on Metal3 from the bus of ``cd_load`` to the lower track of the Y switches.
 - CDB crosses that track on Metal4 to the upper one.
 - WDB falls on Metal3 from the driver to the upper track of the write switches.
 - WD crosses that track on Metal4 to the lower one.
 - A pair of Metal5 straps (VDD at x = 1.0 um, VSS at x = 1.9 um in each column) runs the whole
   height. It is tapped on every rail wherever the Metal2 to Metal4 pads keep their spacing to what
-  lies there. The array's VSS lines on Metal2 are tapped in the first and last rows.
+  lies there; a VSS tap may sit up to 1.4 um beside its strap on a Metal5 stub. The array's VSS
+  lines on Metal2 are tapped in the first and last rows. The drawing fails if a rail has no tap
+  or a strap meets no rail.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -82,12 +85,13 @@ jumper takes each bar to its own line in the channel below it. The other routes 
      - tail switch, bias line and quiet return of the sense amplifier
    * - D, WE
      - write data and write enable of the driver
+   * - SE, Q
+     - strobe and output of the latch
    * - VDD, VSS
      - on the Metal5 straps
 
 The slice passes drc, lvs (with device sizes, every leaf cell flattened) and pex, and the geometry
-check. ``sense_latch`` is not in the stack yet, so the slice has no SE or Q. This is listed in
-``signoff/pending``.
+check. The output driver of Q is not drawn yet and is listed in ``signoff/pending``.
 
 Extraction
 ----------
@@ -126,43 +130,43 @@ without convergence at three corners in the review, and a test now checks every 
      - CD level (V)
      - tail headroom (mV)
    * - tt_27
-     - 1.98
-     - 1.99
+     - 1.87
+     - 1.87
      - 1.128
      - 117
    * - tt_m40
-     - 1.54
-     - 1.55
+     - 1.46
+     - 1.46
      - 1.137
      - 98
    * - tt_125
-     - 2.63
-     - 2.64
+     - 2.48
+     - 2.48
      - 1.122
      - 143
    * - ss_m40
-     - 1.52
-     - 1.53
+     - 1.45
+     - 1.45
      - 1.147
      - 115
    * - ss_125
-     - 2.61
-     - 2.61
+     - 2.47
+     - 2.47
      - 1.132
      - 156
    * - ff_m40
-     - 1.57
-     - 1.57
+     - 1.47
+     - 1.47
      - 1.128
      - 81
    * - ff_125
-     - 2.65
-     - 2.66
+     - 2.49
+     - 2.49
      - 1.115
      - 128
 
-Every row meets the 4 mV limit, and the worst is 2.65 mV at ff_125. On each of the 280 samples the
-two methods agree within 0.011 mV. ``tests/test_slice_hand.py`` holds them to 0.02 mV plus 5%,
+Every row meets the 4 mV limit, and the worst is 2.49 mV at ff_125. On each of the 280 samples the
+two methods agree within 0.012 mV. ``tests/test_slice_hand.py`` holds them to 0.02 mV plus 5%,
 with the values in ``tests/cases/offset_samples.csv``. The two share the null, so the
 ``offset_check`` bench finds the null again with the current steered between CD and CDB, which
 shares no source with the first, and takes the midpoint of the one-sided reads from it. It is run
@@ -188,29 +192,31 @@ slice's VDD current is averaged over the cycle.
      - average (mA)
      - during the read (uA)
    * - tt_27
-     - 0.246
-     - 504
+     - 0.292
+     - 540
    * - tt_m40
-     - 0.247
-     - 508
+     - 0.290
+     - 534
    * - tt_125
-     - 0.237
-     - 481
+     - 0.288
+     - 541
    * - ss_m40
-     - 0.205
-     - 420
+     - 0.241
+     - 455
    * - ss_125
-     - 0.199
-     - 401
+     - 0.245
+     - 463
    * - ff_m40
-     - 0.297
-     - 612
+     - 0.342
+     - 633
    * - ff_125
-     - 0.279
-     - 567
+     - 0.335
+     - 625
 
-The slice draws at most 0.297 mA (ff_m40), against the 1.5 mA limit. By hand, the four cells of
-the row (the ``loads`` bench's cell current) and the tail (the ``sense`` bench's) give the current
-during the read within 0.1 to 0.8%. Each taken for the time it flows gives the average 2.7 to 4.2%
+The slice draws at most 0.342 mA (ff_m40), against the 1.5 mA limit. By hand, the four cells of
+the row (the ``loads`` bench's cell current), the tail (the ``sense`` bench's) and the latch with
+SE high (its ``latch_supply`` row, 15 to 56 uA) give the current during the read within 0.6 to
+1.5%. Over the cycle, the cells and the tail each taken for the time they flow, and the charge of
+one strobe of the latch (its ``latch_charge`` row, 184 to 245 fC), give the average 2.8 to 5.2%
 under the bench, whose edges and recovery add charge. ``tests/test_slice_hand.py`` holds both
-within 15% at every corner. These figures have no latch in them.
+within 15% at every corner, with the figures in ``tests/cases/slice_figures.csv``.

@@ -17,20 +17,22 @@ WORD_LINE = 2.3              # ns at 50%, 0.225 to 2.525 in the current bench
 TAIL = 2.5                   # ns at 50%, RE from 0.125 to 2.625
 CELLS = 4                    # the selected row's cells in one slice, each reading
 SAME = (0.02, 0.05)          # mV and fraction: the two offset methods on one sample
-COLUMNS = ("read_ua", "slice_supply_ma")
+COLUMNS = ("read_ua", "slice_supply_ma", "latch_ua", "latch_fc")
 CORNERS = list(figures_file.load_corners())
 
 
 # HAND ARITHMETIC
 
-def read_current(cell, tail):
-    """Slice supply while the word line is high and the tail on: every cell of the row reads."""
-    return CELLS * cell + tail
+def read_current(cell, tail, latch):
+    """Slice supply while the word line is high, the tail on and SE high: every cell of the row
+    reads, and the latch draws what its own bench draws with SE high."""
+    return CELLS * cell + tail + latch
 
 
-def average_current(cell, tail):
-    """The same currents over one cycle, each for the time it flows."""
-    return (CELLS * cell * WORD_LINE + tail * TAIL) / PERIOD
+def average_current(cell, tail, charge):
+    """The cells and the tail over one cycle, each for the time it flows, and the charge of one
+    strobe of the latch (fC over ns is uA)."""
+    return (CELLS * cell * WORD_LINE + tail * TAIL + charge) / PERIOD
 
 
 def same_offset(first, second, limit=SAME):
@@ -72,13 +74,14 @@ def figures():
 @pytest.mark.parametrize("name", CORNERS)
 def test_read_current_is_the_row_and_the_tail(figures, name):
     figure = figures[name]
-    assert figures_file.agrees(figure["read_ua"], read_current(figure["cell_ua"], figure["tail_ua"]), TOLERANCE)
+    hand = read_current(figure["cell_ua"], figure["tail_ua"], figure["latch_ua"])
+    assert figures_file.agrees(figure["read_ua"], hand, TOLERANCE)
 
 
 @pytest.mark.parametrize("name", CORNERS)
 def test_average_is_each_current_for_its_time(figures, name):
     figure = figures[name]
-    hand = average_current(figure["cell_ua"], figure["tail_ua"]) / 1e3
+    hand = average_current(figure["cell_ua"], figure["tail_ua"], figure["latch_fc"]) / 1e3
     assert figures_file.agrees(figure["slice_supply_ma"], hand, TOLERANCE)
 
 
@@ -104,8 +107,8 @@ def test_null_steered_on_cd_gives_the_same_offset():
 # ARITHMETIC
 
 def test_currents_by_hand():
-    assert read_current(80, 200) == 520
-    assert average_current(80, 200) == pytest.approx((320 * 2.3 + 200 * 2.5) / 5)
+    assert read_current(80, 200, 30) == 550
+    assert average_current(80, 200, 150) == pytest.approx((320 * 2.3 + 200 * 2.5 + 150) / 5)
 
 
 # The bound is 0.02 mV + 5% of the larger, so 1.0 mV meets up to 1.0737 mV, and 0 up to 0.02105 mV.
