@@ -171,8 +171,8 @@ with the values in ``tests/cases/offset_samples.csv``. The two share the null, s
 ``offset_check`` bench finds the null again with the current steered between CD and CDB, which
 shares no source with the first, and takes the midpoint of the one-sided reads from it. It is run
 outside CI (``signoff sim signoff/tile.toml offset_check --corner C --samples 6`` at tt_125, ss_m40
-and ff_125). On those 18 samples it agrees with the offset bench within 0.006 mV, and each
-one-sided read swings CD the right way by 47 to 86 mV, within 15% of the ``loads`` bench's swing
+and ff_125). On those 18 samples it agrees with the offset bench within 0.010 mV, and each
+one-sided read swings CD the right way by 46 to 88 mV, within 15% of the ``loads`` bench's swing
 (``tests/cases/offset_check.csv``). The tail headroom is the mirror's drain
 voltage less the Vdsat of a lone finger of the mirror at the same gate voltage, at equal read
 currents. It is at least 81 mV (ff_m40) against the 50 mV own row.

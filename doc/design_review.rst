@@ -266,7 +266,7 @@ the figures below come from those runs. ``sense_latch`` was not in the slice yet
        checks only the factor of one half (2.6336 against 2.6365 mV at tt_125).
      - minor
      - The ``offset_check`` bench finds the null again by current steered on CD, which shares no
-       source with the first, and agrees within 0.006 mV on 18 samples at three corners. The
+       source with the first, and agrees within 0.010 mV on 18 samples at three corners. The
        transient read of a written far-row cell is listed in ``signoff/pending``; note that a read
        of 0 and a read of 1 use different halves of the cell, so their midpoint also holds the
        cell's own current mismatch. A null forced in series with the bases cannot be drawn on the
