@@ -187,8 +187,8 @@ current of the HBT pair, which is under 1 uA. The ``offset`` bench on
 Layout
 ------
 
-The cells stack in a slice from the array down as ``dl_load``, ``write_switch``, ``y_switch``,
-``cd_load`` and ``hbt_sense``. DL and DLB run on Metal2 over the bitcell's BL and BLB tracks through
+The cells stack in a slice from the array down as ``dl_load``, ``y_switch``, ``cd_load`` and
+``hbt_sense``, with ``write_switch`` at the far end of the bit lines (see the column slice note). DL and DLB run on Metal2 over the bitcell's BL and BLB tracks through
 every one-bitcell cell, from edge to edge. Metal1 keeps 0.10 um inside the top and bottom edges,
 so any of these cells can sit above or below another. The Y switch outputs and the write lines run
 across the slice on Metal3 tracks, 0.24 um tall and inset 0.105 um from the side edges, and the
