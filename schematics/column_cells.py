@@ -12,8 +12,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from buckle_rows.cells import cd_load, dl_load, write_switch, y_switch  # noqa: E402
 from buckle_rows.description import DEFAULT, DescriptionError, load  # noqa: E402
+import typed  # noqa: E402
 
-HEADER = "v {xschem version=3.4.8RC file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 parser = argparse.ArgumentParser(description="Type out the schematics of the column cells.")
 parser.add_argument("out", nargs="?", default=str(pathlib.Path(__file__).parent), help="folder for CELL.sch")
@@ -26,25 +26,8 @@ except DescriptionError as error:
 OUT = pathlib.Path(args.out)
 
 
-def um(value):
-    return f"{value:g}u"
-
-
 def schematic(name, title, notes, devices, ports):
-    """Each device gets a label on every pin; devices are (name, model, drain, gate, source, bulk, w, l)."""
-    lines = [f"T {{{title}, typed out by schematics/column_cells.py}} -260 -440 0 0 0.4 0.4 {{}}"]
-    lines += [f"T {{{note}}} -260 {-410 + 30 * index} 0 0 0.3 0.3 {{}}" for index, note in enumerate(notes)]
-    for index, (device, model, drain, gate, source, bulk, width, length) in enumerate(devices):
-        x, y = -100 + 220 * (index % 4), -180 + 200 * (index // 4)
-        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={device}\nl={um(length)}\nw={um(width)}\n"
-                     f"ng=1\nm=1\nmodel={model}\nspiceprefix=X\n}}")
-        top, bottom = (source, drain) if model.endswith("pmos") else (drain, source)  # the kit symbols' pins
-        for pin_x, pin_y, turn, flip, net in ((x + 20, y - 30, 3, 1, top), (x + 20, y + 30, 1, 0, bottom),
-                                              (x - 20, y, 0, 0, gate), (x + 20, y, 0, 1, bulk)):
-            lines.append(f"C {{devices/lab_pin.sym}} {pin_x} {pin_y} {turn} {flip} {{name=l{len(lines)} lab={net}}}")
-    for index, port in enumerate(ports.split()):
-        lines.append(f"C {{devices/iopin.sym}} -240 {-300 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}")
-    (OUT / f"{name}.sch").write_text(HEADER + "\n".join(lines) + "\n")
+    (OUT / f"{name}.sch").write_text(typed.text(f"{title}, typed out by schematics/column_cells.py", notes, devices, ports))
 
 
 def load_pair(sides, gate, sizes):

@@ -9,14 +9,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from buckle_rows.cells import sense_latch  # noqa: E402
+import typed  # noqa: E402
 
-HEADER = "v {xschem version=3.4.8RC file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 OUT = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-
-
-def um(value):
-    return f"{value:g}u"
 
 
 def devices(sizes):
@@ -56,20 +52,8 @@ def devices(sizes):
 
 
 def schematic(title, notes, parts, ports):
-    """Each device gets a label on every pin."""
-    lines = [f"T {{{title}, typed out by schematics/sense_latch.py}} -260 -440 0 0 0.4 0.4 {{}}"]
-    lines += [f"T {{{note}}} -260 {-410 + 30 * index} 0 0 0.3 0.3 {{}}" for index, note in enumerate(notes)]
-    for index, (device, model, drain, gate, source, bulk, width, length) in enumerate(parts):
-        x, y = -100 + 220 * (index % 6), -180 + 200 * (index // 6)
-        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={device}\nl={um(length)}\nw={um(width)}\n"
-                     f"ng=1\nm=1\nmodel={model}\nspiceprefix=X\n}}")
-        top, bottom = (source, drain) if model.endswith("pmos") else (drain, source)  # the kit symbols' pins
-        for pin_x, pin_y, turn, flip, net in ((x + 20, y - 30, 3, 1, top), (x + 20, y + 30, 1, 0, bottom),
-                                              (x - 20, y, 0, 0, gate), (x + 20, y, 0, 1, bulk)):
-            lines.append(f"C {{devices/lab_pin.sym}} {pin_x} {pin_y} {turn} {flip} {{name=l{len(lines)} lab={net}}}")
-    for index, port in enumerate(ports.split()):
-        lines.append(f"C {{devices/iopin.sym}} -240 {-300 + 20 * index} 0 0 {{name=p{index + 1} lab={port}}}")
-    (OUT / "sense_latch.sch").write_text(HEADER + "\n".join(lines) + "\n")
+    title = f"{title}, typed out by schematics/sense_latch.py"
+    (OUT / "sense_latch.sch").write_text(typed.text(title, notes, parts, ports, per_row=6))
 
 
 sizes = sense_latch.SIZES

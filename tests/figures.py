@@ -24,6 +24,13 @@ def agrees(simulated, hand, tolerance):
     return abs(simulated / hand - 1) <= tolerance
 
 
+def within(simulated, hand, band):
+    """Whether simulated over hand lies inside band, a (low, high) pair of ratios."""
+    if not (math.isfinite(simulated) and math.isfinite(hand)) or hand <= 0:
+        raise FiguresError(f"can't compare {simulated} with {hand}")
+    return band[0] <= simulated / hand <= band[1]
+
+
 def read_figures(path, corners, columns):
     """{corner: {figure: value}} from a CSV of a bench's figures, one row for each corner."""
     lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]

@@ -31,9 +31,7 @@ def pair_sigma(width, length, fingers, avt=AVT_NMOS):
 
 
 def within(simulated, hand, band):
-    if not (math.isfinite(simulated) and math.isfinite(hand)) or hand <= 0:
-        raise FiguresError(f"can't compare {simulated} with {hand}")
-    return band[0] <= simulated / hand <= band[1]
+    return figures_file.within(simulated, hand, band)
 
 
 # FIGURES FILE

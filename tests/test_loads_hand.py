@@ -65,9 +65,7 @@ def agrees(simulated, hand, tolerance=TOLERANCE):
 
 
 def within(simulated, hand, band=SIGMA_BAND):
-    if not (math.isfinite(simulated) and math.isfinite(hand)) or hand <= 0:
-        raise FiguresError(f"can't compare {simulated} with {hand}")
-    return band[0] <= simulated / hand <= band[1]
+    return figures_file.within(simulated, hand, band)
 
 
 # FIGURES FILE
