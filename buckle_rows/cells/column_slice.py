@@ -3,7 +3,7 @@ import klayout.db as db
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
 from ..primitives.layers import LAYERS, PIN_LAYERS
-from ..primitives.wires import LEVELS, cut, pad
+from ..primitives.wires import LEVELS, cut, pad, pad_half
 from . import bitcell, hbt_sense
 from .column import close
 from .leaves import DEFAULT_SIZES, draw_leaf
@@ -338,11 +338,6 @@ def pad_span(canvas, x, group):
     box = pad_box(x, group)
     for metal in pad_metals(group):
         canvas.rect(metal, box.left, box.bottom, box.right, box.top)
-
-
-def pad_half():
-    side = max(rules.VIA1 + 2 * rules.VIA_ENDCAP, rules.METAL_AREA ** 0.5)
-    return snap(-(-side / 2 // rules.GRID) * rules.GRID)
 
 
 def channel_height():

@@ -28,10 +28,15 @@ def via(canvas, x, y, name):
         pad(canvas, metal, x, y)
 
 
-def pad(canvas, metal, x, y):
-    """Square landing pad on metal, large enough for the via endcaps and the metal area rule."""
+def pad_half():
+    """Half the side of a square landing pad, large enough for the via endcaps and the metal area rule."""
     side = max(rules.VIA1 + 2 * rules.VIA_ENDCAP, math.sqrt(rules.METAL_AREA))
-    half = math.ceil(side / 2 / rules.GRID) * rules.GRID
+    return math.ceil(side / 2 / rules.GRID) * rules.GRID
+
+
+def pad(canvas, metal, x, y):
+    """Square landing pad on metal, centred at (x, y)."""
+    half = pad_half()
     return canvas.rect(metal, x - half, y - half, x + half, y + half)
 
 
