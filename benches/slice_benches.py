@@ -1,8 +1,11 @@
-"""Types out the column-slice benches (offset.sp), whose start holds a line for every storage node.
+"""Types out the read-path benches: the loads bench and the column-slice benches, whose start
+holds a line for every storage node, and whose lone devices take the tile's sizes.
 
-Writes beside itself, or into the folder given as its one argument.
+Writes beside itself, or into the folder given as its first argument; --tile names another
+tile description.
 """
 
+import argparse
 import pathlib
 import sys
 
@@ -11,11 +14,21 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from buckle_rows.cells import column_slice  # noqa: E402
 from buckle_rows.description import DEFAULT, load  # noqa: E402
 
-OUT = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
+ARGUMENTS = argparse.ArgumentParser()
+ARGUMENTS.add_argument("out", nargs="?", type=pathlib.Path, default=pathlib.Path(__file__).parent)
+ARGUMENTS.add_argument("--tile", type=pathlib.Path, default=DEFAULT)
+OPTIONS = ARGUMENTS.parse_args()
+OUT = OPTIONS.out
 COLUMNS = range(column_slice.COLUMNS)
-TILE = load(DEFAULT)
+TILE = load(OPTIONS.tile)
 ROWS = range(TILE.rows)
 CELL = TILE.sizes["bitcell"]
+DL_LOAD = TILE.sizes["dl_load"]
+Y_SWITCH = TILE.sizes["y_switch"]
+WRITE_SWITCH = TILE.sizes["write_switch"]
+CD_LOAD = TILE.sizes["cd_load"]
+SENSE = TILE.sizes["hbt_sense"]
+DIFFERENTIAL = 5e-3         # V, the CD differential that the swing bench times
 
 
 def um(value):
@@ -189,6 +202,153 @@ let cd_offset_cd_mv = cd_null_cd_mv - $midpoint
 echo "cd_offset_cd_mv = $&cd_offset_cd_mv"
 .endc""")
 
+
+def lone(name, count, drain, gate, source, bulk, kind, width, length):
+    """Repeated lone kit devices, one line each."""
+    return [f"X{name}{index} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={um(width)} l={um(length)} ng=1 m=1"
+            for index in range(1, count + 1)]
+
+
+def read_network(prefix):
+    """The loads bench's read: an extracted bitcell reads 0 into DL through the extracted loads,
+    Y switch and write switch, and VCELL and VYS give the chord resistances."""
+    p = prefix
+    return f"""\
+VWL{p} {p}wl 0 {{vdd}}
+VYB{p} {p}y_b 0 0
+VWS{p} {p}ws 0 0
+VWD{p} {p}wd 0 {{vdd}}
+VCELL{p} {p}dl {p}bl 0
+VCELLB{p} {p}dlb {p}blb 0
+VYS{p} {p}cd {p}cd_y 0
+VYSB{p} {p}cdb {p}cdb_y 0
+XC{p} {p}bl {p}blb {p}wl vdd 0 bitcell
+XDL{p} {p}dl {p}dlb load_b vdd dl_load
+XY{p} {p}dl {p}dlb {p}cd_y {p}cdb_y {p}y_b vdd y_switch
+XW{p} {p}dl {p}dlb {p}wd {p}wd {p}ws 0 write_switch
+XCD{p} {p}cd {p}cdb vdd 0 cd_load
+.nodeset v(xc{p}.q)=0 v(xc{p}.qb)={{vdd}}"""
+
+
+def device_loads():
+    """Lone kit devices as the read finds them on DL0 and on CD, each group on its own AC source.
+    The npn13G2 units come twice: with the collector held, and with it following the base, so
+    that their base-collector part can be told from the base-emitter part."""
+    lines = ["VCDL c_dl 0 DC {vdd-0.1} AC 1", "VCCD c_cd 0 DC {vdd-0.07} AC 1", "VCDLEVEL c_dl_level 0 {vdd-0.1}",
+             "VCCDLEVEL c_cd_level 0 {vdd-0.07}", "VCQ c_q 0 0.13", "VCSO c_so 0 {vdd-0.2}"]
+    lines += ["* on DL0: the read cell's access device, the others off, the loads and their dummies, the Y",
+              "* switch on and the write switch off"]
+    lines += lone("DACCESSON", 1, "c_dl", "vdd", "c_q", "0", "nmos", CELL.access_width, CELL.length)
+    lines += lone("DACCESS", TILE.rows - 1, "c_dl", "0", "0", "0", "nmos", CELL.access_width, CELL.length)
+    lines += lone("DLOAD", DL_LOAD.fingers, "c_dl", "0", "vdd", "vdd", "pmos", DL_LOAD.width, DL_LOAD.length)
+    lines += lone("DDUMMY", 2, "c_dl", "vdd", "vdd", "vdd", "pmos", DL_LOAD.width, DL_LOAD.length)
+    lines += lone("DY", 1, "c_dl", "0", "c_cd_level", "vdd", "pmos", Y_SWITCH.width, Y_SWITCH.length)
+    lines += lone("DWRITE", 1, "c_dl", "0", "vdd", "0", "nmos", WRITE_SWITCH.width, WRITE_SWITCH.length)
+    lines += ["* on CD: the selected Y switch and three off, the loads and their dummies, and the bases"]
+    lines += lone("CYON", 1, "c_cd", "0", "c_dl_level", "vdd", "pmos", Y_SWITCH.width, Y_SWITCH.length)
+    lines += lone("CY", column_slice.COLUMNS - 1, "c_cd", "vdd", "c_dl_level", "vdd", "pmos", Y_SWITCH.width,
+                  Y_SWITCH.length)
+    lines += lone("CLOAD", CD_LOAD.fingers, "c_cd", "0", "vdd", "vdd", "pmos", CD_LOAD.width, CD_LOAD.length)
+    lines += lone("CDUMMY", 2, "c_cd", "vdd", "vdd", "vdd", "pmos", CD_LOAD.width, CD_LOAD.length)
+    lines += ["* the bases, on their own AC sources; the emitters sit on an AC ground fed by a round share",
+              "* of the tail, 190 uA over the units",
+              "VCHELD c_held 0 DC {vdd-0.07} AC 1", f"IHBT c_e 0 {190 / (2 * SENSE.rows):.4g}u", "CHBT c_e 0 1n",
+              "VCFOLLOW c_follow 0 DC {vdd-0.07} AC 1", "VCFOLLOWC c_follow c_colf 0.13",
+              f"IHBTF c_ef 0 {190 / (2 * SENSE.rows):.4g}u", "CHBTF c_ef 0 1n"]
+    lines += [f"XQHELD{index} c_so c_held c_e 0 npn13G2 Nx=1" for index in range(1, SENSE.rows + 1)]
+    lines += [f"XQFOLLOW{index} c_colf c_follow c_ef 0 npn13G2 Nx=1" for index in range(1, SENSE.rows + 1)]
+    return "\n".join(lines)
+
+
+SWING = f"""\
+Read step on the common data line: a read from rest and a read of opposite data, column slice
+* Typed out by benches/slice_benches.py.
+* Column 0 is selected and the tail is on. Row 0 holds 0 and row 15 holds 1 in every column.
+* Word line 0 rises at 1 ns, from rest. At 4 ns it falls as word line 15 rises: the read of
+* opposite data of the Hitachi paper (A 7 ns/350 mW 16Kb Hi-BiCMOS Static RAM, section 3,
+* Fig. 4). Each delay runs from the rising word line at 50% to a CD differential of
+* {DIFFERENTIAL * 1e3:g} mV of the new data, the signal that the paper's sense amplifier detects.
+* The word lines switch in 10 ps, so that the delay is the CD network's and not the edge's.
+* The post step feeds the CD model with R1, R2, R3 and I of the loads bench's read network,
+* the device capacitances of lone kit devices, and our extractor's wire capacitances.
+
+VDD vdd 0 {{vdd}}
+VLOAD load_b 0 0
+VRE re 0 {{vdd}}
+VPD pd 0 0
+VD d 0 0
+VWE we 0 0
+VSE se 0 0
+VWL wl 0 0
+VWL0 wl0 0 PWL(0 0 1n 0 1.01n {{vdd}} 4n {{vdd}} 4.01n 0)
+VWL15 wl{TILE.rows - 1} 0 PWL(0 0 4n 0 4.01n {{vdd}})
+XBIAS pd nbias 0 vdd 0 sense_bias
+{slice_line("XDUT", lambda row: {0: "wl0", TILE.rows - 1: f"wl{TILE.rows - 1}"}.get(row, "wl"))}
+
+{TAILS}
+
+* READ NETWORK OF THE LOADS BENCH
+{read_network("r_")}
+.ic v(xcr_.q)=0 v(xcr_.qb)={{vdd}}
+
+* DEVICE CAPACITANCES
+{device_loads()}
+
+{chr(10).join(start(lambda row, column: 1 if row == TILE.rows - 1 else 0 if row == 0 else (row + column) % 2))}
+{chr(10).join(line.replace(".nodeset", ".ic") for line in start(lambda row, column: 1 if row == TILE.rows - 1 else 0 if row == 0 else (row + column) % 2))}
+
+.control
+tran 2p 7n
+let read = v(cdb) - v(cd)
+let opposite = v(cd) - v(cdb)
+let so_read = v(sob) - v(so)
+meas tran wl0_at when v(wl0)={{vdd/2}} rise=1
+meas tran rest_at when read={DIFFERENTIAL:g} rise=1 from=1n
+meas tran swing_rest find read at=3.95n
+meas tran so_settled find so_read at=3.95n
+meas tran wl15_at when v(wl{TILE.rows - 1})={{vdd/2}} rise=1
+meas tran opposite_at when opposite={DIFFERENTIAL:g} rise=1 from=4n
+meas tran swing_opposite find opposite at=6.95n
+let rest_ps = (rest_at - wl0_at) * 1e12
+let opposite_ps = (opposite_at - wl15_at) * 1e12
+let swing_rest_mv = swing_rest * 1e3
+let swing_opposite_mv = swing_opposite * 1e3
+let gain_settled = so_settled / swing_rest
+echo "rest_ps = $&rest_ps"
+echo "opposite_ps = $&opposite_ps"
+echo "swing_rest_mv = $&swing_rest_mv"
+echo "swing_opposite_mv = $&swing_opposite_mv"
+echo "gain_settled = $&gain_settled"
+
+* READ NETWORK, settled with the slice's first read
+meas tran icell find i(vcellr_) at=3.95n
+meas tran iy find i(vysr_) at=3.95n
+meas tran dl_level find v(r_dl) at=3.95n
+meas tran cd_level find v(r_cd) at=3.95n
+meas tran supply find v(vdd) at=3.95n
+let cell_ua = icell * 1e6
+let r1_kohm = (supply - dl_level) / (icell - iy) / 1e3
+let r2_kohm = (cd_level - dl_level) / iy / 1e3
+let r3_kohm = (supply - cd_level) / iy / 1e3
+echo "cell_ua = $&cell_ua"
+echo "r1_kohm = $&r1_kohm"
+echo "r2_kohm = $&r2_kohm"
+echo "r3_kohm = $&r3_kohm"
+
+ac lin 1 1g 1g
+let c_dl_device_ff = -imag(i(vcdl)) / (2 * pi * 1e9) * 1e15
+let c_cd_device_ff = -imag(i(vccd)) / (2 * pi * 1e9) * 1e15
+let c_bases_held_ff = -imag(i(vcheld)) / (2 * pi * 1e9) * 1e15
+let c_bases_follow_ff = -imag(i(vcfollow)) / (2 * pi * 1e9) * 1e15
+echo "c_dl_device_ff = $&c_dl_device_ff"
+echo "c_cd_device_ff = $&c_cd_device_ff"
+echo "c_bases_held_ff = $&c_bases_held_ff"
+echo "c_bases_follow_ff = $&c_bases_follow_ff"
+.endc
+.end
+"""
+
 (OUT / "offset.sp").write_text(OFFSET)
 (OUT / "offset_check.sp").write_text(CHECK)
 (OUT / "current.sp").write_text(CURRENT)
+(OUT / "swing.sp").write_text(SWING)

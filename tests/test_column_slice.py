@@ -5,6 +5,7 @@ import sys
 import klayout.db as db
 import pytest
 
+from buckle_rows.analysis.extract import Extraction
 from buckle_rows.cells import bitcell, column_slice
 from buckle_rows.checks import geometry
 from buckle_rows.primitives.draw import new_layout
@@ -38,7 +39,7 @@ def test_rows_must_come_in_pairs(rows):
 
 
 @pytest.mark.parametrize("script, outputs", [("schematics/column_slice.py", ["schematics/column_slice.spice"]),
-                                             ("benches/slice_benches.py", ["benches/offset.sp", "benches/current.sp"])])
+                                             ("benches/slice_benches.py", ["benches/offset.sp", "benches/current.sp", "benches/swing.sp"])])
 def test_committed_files_are_what_the_generator_types(tmp_path, script, outputs):
     subprocess.run([sys.executable, str(ROOT / script), str(tmp_path)], check=True, timeout=60)
     for output in outputs:
@@ -131,3 +132,10 @@ def test_every_input_of_the_slice_meets_a_source(deck):
 def test_a_floating_input_is_found():
     deck = "VA a 0 1\nXDUT a b column_slice\n"
     assert "b" not in driven_nodes(deck) and "a" in driven_nodes(deck)
+
+
+def test_extraction_of_the_slice_names_the_read_path(drawn):
+    _, canvas = drawn
+    found = Extraction(canvas.cell).capacitance()
+    for net in ("DL0", "DLB0", "CD", "CDB"):
+        assert 5 < found.total(net) < 50

@@ -20,6 +20,9 @@ The project needs these tools on PATH: `signoff` (the sign-off command), `xschem
 Python module, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs pytest and
 the Python modules and calls `make check`.
 
+The studies run outside CI. `python3 -m buckle_rows.analysis.swing_study` redraws the loads at six lengths and
+compares the CD model with ngspice (about five minutes on three cores), and it needs matplotlib for its plot.
+
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`, which holds every row, cell, fault, study and view of the
 specification that is not built or not met yet.
@@ -30,11 +33,11 @@ specification that is not built or not met yet.
 |---|---|
 | `buckle_rows/primitives` | MOS strips, mirrors and common-centroid pairs, ties, guard rings, rppd, npn13G2 placement, vias, group and pitch marks |
 | `buckle_rows/cells` | one module per cell: `bitcell`, `dl_load`, `write_switch`, `y_switch`, `cd_load`, `hbt_sense`, `sense_bias`, `write_driver`, `sense_latch` (`switch` draws both switches), and `column_slice`, which stacks them |
-| `buckle_rows/analysis` | the SNM arithmetic behind the `snm` bench |
+| `buckle_rows/analysis` | the SNM arithmetic behind the `snm` bench; our wire R and C extractor from the kit's Magic figures (`extract`), with the wire resistance of `hbt_sense`'s npn13G2 pins (`hbt_wires`) and the comparison with Magic (`magic_compare`, run by hand); the second-order CD model (`cd_model`), fed by the `swing` bench's post step (`cd_step`), and the swing study (`swing_study`, run by hand) |
 | `buckle_rows/checks` | the geometry check (`make check-geometry`): guard rings, common centroids and the column pitch |
 | `tiles` | tile descriptions: kit, supply, rows, columns, mux ratio and the sizes of every cell (`tile_16x16_m4.py`) |
 | `schematics` | xschem schematics, netlisted by `make` for LVS (`hbt_sense.sch` is typed out by `hbt_sense.py`, the loads' and switches' by `column_cells.py`, `write_driver.sch` by `write_driver.py`, `sense_latch.sch` by `sense_latch.py`, and the slice's instance netlist `column_slice.spice` by `column_slice.py`) |
-| `benches` | ngspice decks run by signoff on the extracted cells (`offset.sp` and `current.sp` are typed out by `slice_benches.py`) |
+| `benches` | ngspice decks run by signoff on the extracted cells (`offset.sp`, `offset_check.sp`, `current.sp` and `swing.sp` are typed out by `slice_benches.py`) |
 | `signoff` | `tile.toml`, the locked limits and the pending list |
 | `tests` | pytest, with `cases/` (own inputs) and `faults/` (planted bugs) |
-| `doc` | design notes and the design review table |
+| `doc` | design notes and the design review table; `doc/studies` holds the studies that run outside CI, with their tables and plots |
