@@ -1,3 +1,4 @@
+import csv
 import statistics
 
 import pytest
@@ -168,3 +169,47 @@ def test_short_form_swing_clears_its_minimum(short_form):
         assert mismatch.offset_sigma(reads) > 0
         needed = mismatch.resolvable(*sense[name])
         assert mismatch.clears(loads[name]["swing_mv"], reads, needed)
+
+
+# THE STUDY'S FIGURES AGAINST HAND ARITHMETIC AND THE LOADS BENCH
+
+STUDY = mismatch.ROOT / "doc" / "studies" / "minimum_swing.csv"
+STUDY_COLUMNS = ["samples", "read0_sigma_mv", "read1_sigma_mv", "offset_sigma_mv", "pair_sigma_mv", "latch_sigma_mv",
+                 "gain", "resolvable_mv", "tail_share", "minimum_swing_mv", "read0_mean_mv", "read1_mean_mv"]
+
+
+@pytest.fixture(scope="module")
+def study():
+    rows = csv.DictReader(line for line in STUDY.read_text().splitlines() if not line.startswith("#"))
+    table = {row["corner"]: {name: float(row[name]) for name in STUDY_COLUMNS} for row in rows}
+    assert set(table) == set(CORNERS)
+    return table
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_minimum_swing_is_the_resolvable_differential_over_the_tail_share(study, name):
+    figure = study[name]
+    assert figure["resolvable_mv"] == pytest.approx(
+        4.5 * (figure["pair_sigma_mv"] + figure["latch_sigma_mv"] / figure["gain"]), rel=2e-3)
+    weaker = min(("read0", "read1"), key=lambda read: figure[f"{read}_mean_mv"] - 4.5 * figure[f"{read}_sigma_mv"])
+    share = 1 - 4.5 * figure[f"{weaker}_sigma_mv"] / figure[f"{weaker}_mean_mv"]
+    assert figure["tail_share"] == pytest.approx(share, rel=2e-3)
+    assert figure["minimum_swing_mv"] == pytest.approx(figure["resolvable_mv"] / share, rel=3e-3)
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_a_read_spreads_by_root_two_times_the_offset(study, name):
+    # A read loads one side only, so its spread is one side's, and the midpoint of two reads
+    # halves the difference of two sides: sigma read = sqrt(2) sigma offset, within the scatter
+    # of 200 samples.
+    figure = study[name]
+    for read in ("read0", "read1"):
+        assert figures_file.within(figure[f"{read}_sigma_mv"], 2 ** 0.5 * figure["offset_sigma_mv"], (0.85, 1.15))
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_offset_sigma_agrees_with_the_loads_bench(study, name):
+    # 200 samples against the bench's 40, whose sigmas scatter by 5% and 11%: the band is about
+    # 2.7 times the scatter of their ratio.
+    loads = figures_file.read_figures(CASES / "loads_figures.csv", CORNERS, ["offset_sigma_mv"])
+    assert figures_file.within(study[name]["offset_sigma_mv"], loads[name]["offset_sigma_mv"], (0.7, 1.4))

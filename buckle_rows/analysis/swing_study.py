@@ -25,6 +25,9 @@ STARTS = ("rest", "opposite")
 WORK = ROOT / "build" / "study" / "swing"
 CSV = ROOT / "doc" / "studies" / "swing.csv"
 PLOT = ROOT / "doc" / "studies" / "swing.png"
+TABLE = ROOT / "doc" / "studies" / "swing_table.rst"
+HEADINGS = ("corner", "load L (um)", "swing", "model swing", "zeta", "R1 (kohm)", "R2 (kohm)", "R3 (kohm)", "I (uA)",
+            "C_D (fF)", "C_CD (fF)", "gain", "rest", "model", "model, Miller", "opposite", "model", "model, Miller")
 COLUMNS = ("corner", "load_length_um", "swing_mv", "model_swing_mv", "zeta", "r1_kohm", "r2_kohm", "r3_kohm",
            "cell_ua", "c_d_ff", "c_cd_ff", "gain", "rest_ps", "model_rest_ps", "model_rest_miller_ps",
            "opposite_ps", "model_opposite_ps", "model_opposite_miller_ps")
@@ -122,6 +125,18 @@ def write(rows):
                              for name in COLUMNS})
 
 
+def write_table(rows):
+    """The table of swing.csv as reStructuredText, for the study's note."""
+    lines = [".. Written by python3 -m buckle_rows.analysis.swing_study from the runs of swing.csv.", "",
+             ".. csv-table:: Model against ngspice: swings in mV, delays to 5 mV in ps, capacitances of a read of "
+             "opposite data",
+             "   :header: " + ", ".join(f'"{heading}"' for heading in HEADINGS), ""]
+    for item in rows:
+        lines.append("   " + ", ".join(f"{item[name]:.4g}" if isinstance(item[name], float) else str(item[name])
+                                       for name in COLUMNS))
+    TABLE.write_text("\n".join(lines) + "\n")
+
+
 def plot(rows):
     import matplotlib
 
@@ -175,6 +190,7 @@ def main(argv=None):
             list(pool.map(point, LENGTHS, [options.config] * len(LENGTHS)))
     table = [item for length in LENGTHS for item in rows(length)]
     write(table)
+    write_table(table)
     plot(table)
     print(summary(table))
     return 0

@@ -71,9 +71,7 @@ All figures are from ``python3 -m buckle_rows.analysis.swing_study`` of 2026-12-
 
 .. image:: swing.png
 
-.. csv-table:: Model against ngspice (delays in ps, capacitances for a read of opposite data)
-   :file: swing.csv
-   :header-rows: 1
+.. include:: swing_table.rst
 
 The model's swing lands within 0.7% of the simulated one at every point. For the read of opposite
 data, the model with the collectors held is 0.63 to 0.82 of ngspice, and the model with Miller 0.99 to
