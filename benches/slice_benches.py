@@ -11,6 +11,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from buckle_rows.analysis.cd_step import DIFFERENTIAL  # noqa: E402
+from buckle_rows.analysis.spice import kit_device, um  # noqa: E402
 from buckle_rows.cells import column_slice  # noqa: E402
 from buckle_rows.description import DEFAULT, load  # noqa: E402
 
@@ -28,11 +30,6 @@ Y_SWITCH = TILE.sizes["y_switch"]
 WRITE_SWITCH = TILE.sizes["write_switch"]
 CD_LOAD = TILE.sizes["cd_load"]
 SENSE = TILE.sizes["hbt_sense"]
-DIFFERENTIAL = 5e-3         # V, the CD differential that the swing bench times
-
-
-def um(value):
-    return f"{value:g}u"
 
 
 def slice_line(name, wl, selected=0, vdd="vdd"):
@@ -205,7 +202,7 @@ echo "cd_offset_cd_mv = $&cd_offset_cd_mv"
 
 def lone(name, count, drain, gate, source, bulk, kind, width, length):
     """Repeated lone kit devices, one line each."""
-    return [f"X{name}{index} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={um(width)} l={um(length)} ng=1 m=1"
+    return [kit_device(f"{name}{index}", drain, gate, source, bulk, kind, width, length)
             for index in range(1, count + 1)]
 
 

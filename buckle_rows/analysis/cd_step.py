@@ -7,21 +7,18 @@ still, as the paper's C_CD does. A second figure lets them follow the settled ga
 pair (Miller), which bounds the real response from the other side.
 """
 
-import math
 import os
 import pathlib
-import re
 import sys
 
-from . import cd_model
+from . import cd_model, spice
 
 DATA_LINE, DATA_LINE_BAR = "DL0", "DLB0"
 LINE, LINE_BAR = "CD", "CDB"
 OUTPUT, OUTPUT_BAR = "SO", "SOB"        # collectors of the CDB and the CD side
-DIFFERENTIAL = 5e-3                     # V, as the swing bench's deck
+DIFFERENTIAL = 5e-3                     # V, the CD differential that the swing bench times
 NEEDED = ("cell_ua", "r1_kohm", "r2_kohm", "r3_kohm", "c_dl_device_ff", "c_cd_device_ff", "c_bases_held_ff",
           "c_bases_follow_ff", "rest_ps", "opposite_ps", "swing_rest_mv", "gain_settled")
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 
 class StepError(ValueError):
@@ -33,20 +30,7 @@ def read_log(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise StepError(f"no run log {path}")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if match := FIGURE.match(line.strip()):
-            name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise StepError(f"{path}: {name} is not a number: {text!r}") from None
-            if not math.isfinite(value):
-                raise StepError(f"{path}: {name} is {text}")
-            figures[name] = value
-    if missing := [name for name in NEEDED if name not in figures]:
-        raise StepError(f"{path}: the deck printed no {', '.join(missing)}")
-    return figures
+    return spice.figures(path.read_text(errors="replace"), NEEDED, path, StepError)
 
 
 def factors(start, gain):

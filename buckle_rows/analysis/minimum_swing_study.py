@@ -19,7 +19,7 @@ import re
 import statistics
 import sys
 
-from . import mismatch
+from . import mismatch, spice
 from .mismatch import MismatchError
 
 ROOT = mismatch.ROOT
@@ -198,10 +198,7 @@ def check(sample_folder, samples, jobs):
     def run(seed):
         folder = WORK / "check" / source.name / f"sample_{seed}"
         output = mismatch.run_deck(folder, patch_deck(deck, seed), {"cells.spice": cells}, timeout=1800)
-        match = re.search(r"^cd_offset_mv = (\S+)$", output, re.M)
-        if not match:
-            raise MismatchError(f"{folder}: no cd_offset_mv")
-        return float(match.group(1))
+        return spice.figures(output, ["cd_offset_mv"], folder / "run.log", MismatchError)["cd_offset_mv"]
 
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         return list(pool.map(run, range(1, samples + 1)))

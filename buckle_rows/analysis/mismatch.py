@@ -23,12 +23,14 @@ import dataclasses
 import math
 import os
 import pathlib
-import re
 import shutil
 import statistics
 import subprocess
 import sys
 import tomllib
+
+from . import spice
+from .spice import kit_device
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "tile.limits.toml"
@@ -36,7 +38,6 @@ K = 4.5                     # sigmas, as the SE rule's offset in series with CD
 GROUPS = ("loads", "switch", "cell")
 STUDIED = ("loads", "switch")
 READS = ("read0", "read1")
-FIGURE = re.compile(r"^(read[01]_mv) = (\S+)\s*$")
 
 
 class MismatchError(ValueError):
@@ -66,15 +67,6 @@ def corners(path=LIMITS):
 
 # DECK
 
-def um(value):
-    return f"{value:g}u"
-
-
-def device(name, drain, gate, source, bulk, kind, width, length, varied):
-    flag = "" if varied else " mm_ok=0"
-    return f"X{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={um(width)} l={um(length)} ng=1 m=1{flag}"
-
-
 def deck(tile, corner, seed, varied=STUDIED):
     """One sample: the read network at the corner with the groups in `varied` drawn from the
     kit's mismatch section under `seed`."""
@@ -94,23 +86,23 @@ def deck(tile, corner, seed, varied=STUDIED):
              "VOTHER other 0 {}".format(f"{corner.vdd - 0.1:g}")]
     for side, line, common in (("A", "dl", "cd"), ("B", "dlb", "cdb")):
         for finger in range(1, dl_load.fingers + 1):
-            lines.append(device(f"DL{side}{finger}", line, "0", "vdd", "vdd", "pmos", dl_load.width, dl_load.length,
+            lines.append(kit_device(f"DL{side}{finger}", line, "0", "vdd", "vdd", "pmos", dl_load.width, dl_load.length,
                                 loads))
-            lines.append(device(f"CD{side}{finger}", common, "0", "vdd", "vdd", "pmos", cd_load.width,
+            lines.append(kit_device(f"CD{side}{finger}", common, "0", "vdd", "vdd", "pmos", cd_load.width,
                                 cd_load.length, loads))
-        lines.append(device(f"Y{side}", line, "0", common, "vdd", "pmos", y_switch.width, y_switch.length, switch))
-        lines.append(device(f"W{side}", line, "0", "wd", "0", "nmos", write_switch.width, write_switch.length, False))
+        lines.append(kit_device(f"Y{side}", line, "0", common, "vdd", "pmos", y_switch.width, y_switch.length, switch))
+        lines.append(kit_device(f"W{side}", line, "0", "wd", "0", "nmos", write_switch.width, write_switch.length, False))
         gate = "ga" if side == "A" else "gb"
-        lines.append(device(f"ACCESS{side}", line, gate, f"q{side.lower()}", "0", "nmos", cell.access_width,
+        lines.append(kit_device(f"ACCESS{side}", line, gate, f"q{side.lower()}", "0", "nmos", cell.access_width,
                             cell.length, stacks))
-        lines.append(device(f"PULLDOWN{side}", f"q{side.lower()}", "vdd", "0", "0", "nmos", cell.pulldown_width,
+        lines.append(kit_device(f"PULLDOWN{side}", f"q{side.lower()}", "vdd", "0", "0", "nmos", cell.pulldown_width,
                             cell.length, stacks))
     for index in (1, 2):
-        lines.append(device(f"DLDUMMY{index}", "dl", "vdd", "vdd", "vdd", "pmos", dl_load.width, dl_load.length, loads))
-        lines.append(device(f"CDDUMMY{index}", "cd", "vdd", "vdd", "vdd", "pmos", cd_load.width, cd_load.length, loads))
+        lines.append(kit_device(f"DLDUMMY{index}", "dl", "vdd", "vdd", "vdd", "pmos", dl_load.width, dl_load.length, loads))
+        lines.append(kit_device(f"CDDUMMY{index}", "cd", "vdd", "vdd", "vdd", "pmos", cd_load.width, cd_load.length, loads))
     for column in range(1, tile.mux):
         for side, common in (("A", "cd"), ("B", "cdb")):
-            lines.append(device(f"YOFF{side}{column}", "other", "vdd", common, "vdd", "pmos", y_switch.width,
+            lines.append(kit_device(f"YOFF{side}{column}", "other", "vdd", common, "vdd", "pmos", y_switch.width,
                                 y_switch.length, False))
     lines += [".control",
               f"alter vga dc = {corner.vdd:g}",
@@ -130,20 +122,9 @@ def deck(tile, corner, seed, varied=STUDIED):
 # RUNS
 
 def parse(text, source="log"):
-    """read0_mv and read1_mv of one sample's log."""
-    found = {}
-    for line in text.splitlines():
-        if match := FIGURE.match(line.strip()):
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise MismatchError(f"{source}: {match.group(1)} is not a number: {match.group(2)!r}") from None
-            if not math.isfinite(value):
-                raise MismatchError(f"{source}: {match.group(1)} is {match.group(2)}")
-            found[match.group(1)[:5]] = value
-    if missing := [read for read in READS if read not in found]:
-        raise MismatchError(f"{source}: no {', '.join(missing)}_mv")
-    return found
+    """read0_mv and read1_mv of one sample's log, as read0 and read1."""
+    found = spice.figures(text, [f"{read}_mv" for read in READS], source, MismatchError)
+    return {read: found[f"{read}_mv"] for read in READS}
 
 
 def environment():

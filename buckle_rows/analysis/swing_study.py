@@ -16,9 +16,9 @@ import subprocess
 import sys
 
 from . import cd_step
+from ..description import DEFAULT
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-DEFAULT_TILE = ROOT / "tiles" / "tile_16x16_m4.py"
 LENGTHS = (0.13, 0.20, 0.30, 0.40, 0.55, 0.70)      # um, both load pairs
 CORNERS = ("tt_27", "ss_m40")
 STARTS = ("rest", "opposite")
@@ -39,7 +39,7 @@ class StudyError(RuntimeError):
 
 def description(length):
     """A tile description that is the default with both load pairs at `length`."""
-    return (f"import runpy\n\nTILE = runpy.run_path({str(DEFAULT_TILE)!r})['TILE']\n"
+    return (f"import runpy\n\nTILE = runpy.run_path({str(DEFAULT)!r})['TILE']\n"
             f"TILE['sizes']['dl_load'] = dict(TILE['sizes']['dl_load'], length={length})\n"
             f"TILE['sizes']['cd_load'] = dict(TILE['sizes']['cd_load'], length={length})\n")
 
@@ -51,7 +51,7 @@ def run(command, log):
 
 
 def point(length, config="signoff/tile.toml"):
-    """Build, type and simulate one load length; returns its rows."""
+    """Build, type and simulate one load length; returns its folder."""
     folder = WORK / f"length_{length:.2f}"
     folder.mkdir(parents=True, exist_ok=True)
     tile = folder / "tile.py"
