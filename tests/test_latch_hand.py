@@ -30,22 +30,14 @@ def pair_sigma(width, length, fingers, avt=AVT_NMOS):
     return math.sqrt(2) * avt / math.sqrt(width * length * fingers)
 
 
-def within(simulated, hand, band):
-    return figures_file.within(simulated, hand, band)
-
-
 # FIGURES FILE
-
-def read_figures(path, corners):
-    return figures_file.read_figures(path, corners, COLUMNS)
-
 
 CORNERS = list(figures_file.load_corners())
 
 
 @pytest.fixture(scope="module")
 def figures():
-    return read_figures(FIGURES, CORNERS)
+    return figures_file.read_figures(FIGURES, CORNERS, COLUMNS)
 
 
 # HAND CHECKS OF THE BENCH
@@ -54,14 +46,14 @@ def figures():
 def test_offset_sigma_against_the_pair(figures, name):
     sizes = sense_latch.SIZES
     hand = pair_sigma(sizes.input_width, sizes.input_length, sizes.input_fingers)
-    assert within(figures[name]["offset_sigma_mv"] * 1e-3, hand, SIGMA_BAND)
+    assert figures_file.within(figures[name]["offset_sigma_mv"] * 1e-3, hand, SIGMA_BAND)
 
 
 @pytest.mark.parametrize("name", CORNERS)
 @pytest.mark.parametrize("polarity", ["rise", "fall"])
 def test_delay_against_the_schematic(figures, name, polarity):
     figure = figures[name]
-    assert within(figure[f"delay_{polarity}_ns"], figure[f"schematic_delay_{polarity}_ns"], DELAY_BAND)
+    assert figures_file.within(figure[f"delay_{polarity}_ns"], figure[f"schematic_delay_{polarity}_ns"], DELAY_BAND)
 
 
 @pytest.mark.parametrize("name", CORNERS)
@@ -80,24 +72,26 @@ def test_pair_sigma_by_hand():
 
 @pytest.mark.parametrize("ratio, inside", [(0.999, False), (1.001, True), (1.999, True), (2.001, False)])
 def test_sigma_band_edges(ratio, inside):
-    assert within(ratio * 3.9, 3.9, SIGMA_BAND) is inside
+    assert figures_file.within(ratio * 3.9, 3.9, SIGMA_BAND) is inside
 
 
 @pytest.mark.parametrize("ratio, inside", [(0.999, False), (1.001, True), (1.799, True), (1.801, False)])
 def test_delay_band_edges(ratio, inside):
-    assert within(ratio * 0.6, 0.6, DELAY_BAND) is inside
+    assert figures_file.within(ratio * 0.6, 0.6, DELAY_BAND) is inside
 
 
 @pytest.mark.parametrize("simulated, hand", [(math.nan, 1.0), (1.0, 0.0), (1.0, math.inf), (-1.0, -2.0)])
 def test_comparison_refuses_garbage(simulated, hand):
     with pytest.raises(FiguresError):
-        within(simulated, hand, SIGMA_BAND)
+        figures_file.within(simulated, hand, SIGMA_BAND)
 
 
 def test_a_factor_of_two_is_caught():
     hand = 3.9
-    assert not within(1.5 * hand * 2, hand, SIGMA_BAND) and not within(1.5 * hand / 2, hand, SIGMA_BAND)
-    assert not within(1.2 * 2, 1.0, DELAY_BAND) and not within(1.2 / 2, 1.0, DELAY_BAND)
+    assert not figures_file.within(1.5 * hand * 2, hand, SIGMA_BAND)
+    assert not figures_file.within(1.5 * hand / 2, hand, SIGMA_BAND)
+    assert not figures_file.within(1.2 * 2, 1.0, DELAY_BAND)
+    assert not figures_file.within(1.2 / 2, 1.0, DELAY_BAND)
 
 
 # FIGURES FILE
@@ -113,7 +107,7 @@ def test_figures_without_the_schematic_delays_fail(tmp_path):
     path = tmp_path / "latch_figures.csv"
     path.write_text("\n".join(cut) + "\n")
     with pytest.raises(FiguresError, match="schematic_delay_fall_ns"):
-        read_figures(path, CORNERS)
+        figures_file.read_figures(path, CORNERS, COLUMNS)
 
 
 # BENCH MEASURES

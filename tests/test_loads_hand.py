@@ -70,16 +70,12 @@ def within(simulated, hand, band=SIGMA_BAND):
 
 # FIGURES FILE
 
-def read_figures(path, corners):
-    return figures_file.read_figures(path, corners, COLUMNS)
-
-
 CORNERS = list(figures_file.load_corners())
 
 
 @pytest.fixture(scope="module")
 def figures():
-    return read_figures(FIGURES, CORNERS)
+    return figures_file.read_figures(FIGURES, CORNERS, COLUMNS)
 
 
 def hand_resistances(figure):

@@ -70,10 +70,6 @@ def agrees(simulated, hand, tolerance=TOLERANCE):
 
 # FIGURES FILE
 
-def read_figures(path, corners):
-    return figures_file.read_figures(path, corners, COLUMNS)
-
-
 CORNERS = figures_file.load_corners()
 
 
@@ -82,7 +78,7 @@ CORNERS = figures_file.load_corners()
 
 @pytest.fixture(scope="module")
 def figures():
-    return read_figures(FIGURES, CORNERS)
+    return figures_file.read_figures(FIGURES, CORNERS, COLUMNS)
 
 
 @pytest.mark.parametrize("name", CORNERS)
