@@ -49,15 +49,13 @@ XS2 cd2 cdb2 so2 sob2 re nbias 0 vdd 0 hbt_sense
 XS3 cd3 cdb3 so3 sob3 re nbias 0 vdd 0 hbt_sense
 XS4 cd4 cdb4 so4 sob4 re nbias 0 vdd 0 hbt_sense
 
-* LATCH INPUTS
-CSO1 so1 0 5f
-CSOB1 sob1 0 5f
-CSO2 so2 0 5f
-CSOB2 sob2 0 5f
-CSO3 so3 0 5f
-CSOB3 sob3 0 5f
-CSO4 so4 0 5f
-CSOB4 sob4 0 5f
+* LATCHES
+* Each slice's own extracted sense_latch loads SO and SOB, with SE low as while a read develops.
+VSE se 0 0
+XL1 so1 sob1 se q1 qb1 vdd vss_dut sense_latch
+XL2 so2 sob2 se q2 qb2 vdd 0 sense_latch
+XL3 so3 sob3 se q3 qb3 vdd 0 sense_latch
+XL4 so4 sob4 se q4 qb4 vdd 0 sense_latch
 
 .control
 * SETTLED AT 30 MV

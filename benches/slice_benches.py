@@ -257,6 +257,27 @@ def device_loads():
     return "\n".join(lines)
 
 
+CD_LEVELS = (0.030, 0.041)      # V of CD - CDB, architecture, section Control and timing
+SO_LEVEL = 0.100                # V of SO - SOB
+
+
+def read_times():
+    """Measures of the read times of both reads. Each crossing is sought only where the read's
+    peak passes the level, so that a level never reached prints nothing and voids nothing."""
+    lines = []
+    for start, word, origin, end, cd, so in (("rest", "wl0_at", "1n", "4n", "read", "so_read"),
+                                             ("opposite", "wl15_at", "4n", "7n", "opposite", "so_opposite")):
+        for level, signal, name in ((CD_LEVELS[0], cd, "cd30"), (CD_LEVELS[1], cd, "cd41"), (SO_LEVEL, so, "so100")):
+            figure = f"{start}_{name}"
+            lines += [f"meas tran {figure}_peak max {signal} from={origin} to={end}",
+                      f"if {figure}_peak > {level:g}",
+                      f"  meas tran {figure}_at when {signal}={level:g} rise=1 from={origin}",
+                      f"  let {figure}_ps = ({figure}_at - {word}) * 1e12",
+                      f'  echo "{figure}_ps = $&{figure}_ps"',
+                      "end"]
+    return "\n".join(lines)
+
+
 SWING = f"""\
 Read step on the common data line: a read from rest and a read of opposite data, column slice
 * Typed out by benches/slice_benches.py.
@@ -316,6 +337,12 @@ echo "opposite_ps = $&opposite_ps"
 echo "swing_rest_mv = $&swing_rest_mv"
 echo "swing_opposite_mv = $&swing_opposite_mv"
 echo "gain_settled = $&gain_settled"
+
+* READ TIMES from the word line at 50% to CD - CDB at {CD_LEVELS[0] * 1e3:g} mV and {CD_LEVELS[1] * 1e3:g} mV of the new data
+* ({CD_LEVELS[0] * 1e3:g} mV and 4.5 sigma of the worst offset) and to SO - SOB at {SO_LEVEL * 1e3:g} mV, the delay row's level
+* (architecture, section Control and timing). A level that a read never reaches prints no figure.
+let so_opposite = v(so) - v(sob)
+{read_times()}
 
 * READ NETWORK, settled with the slice's first read
 meas tran icell find i(vcellr_) at=3.95n

@@ -265,6 +265,47 @@ echo "swing_rest_mv = $&swing_rest_mv"
 echo "swing_opposite_mv = $&swing_opposite_mv"
 echo "gain_settled = $&gain_settled"
 
+* READ TIMES from the word line at 50% to CD - CDB at 30 mV and 41 mV of the new data
+* (30 mV and 4.5 sigma of the worst offset) and to SO - SOB at 100 mV, the delay row's level
+* (architecture, section Control and timing). A level that a read never reaches prints no figure.
+let so_opposite = v(so) - v(sob)
+meas tran rest_cd30_peak max read from=1n to=4n
+if rest_cd30_peak > 0.03
+  meas tran rest_cd30_at when read=0.03 rise=1 from=1n
+  let rest_cd30_ps = (rest_cd30_at - wl0_at) * 1e12
+  echo "rest_cd30_ps = $&rest_cd30_ps"
+end
+meas tran rest_cd41_peak max read from=1n to=4n
+if rest_cd41_peak > 0.041
+  meas tran rest_cd41_at when read=0.041 rise=1 from=1n
+  let rest_cd41_ps = (rest_cd41_at - wl0_at) * 1e12
+  echo "rest_cd41_ps = $&rest_cd41_ps"
+end
+meas tran rest_so100_peak max so_read from=1n to=4n
+if rest_so100_peak > 0.1
+  meas tran rest_so100_at when so_read=0.1 rise=1 from=1n
+  let rest_so100_ps = (rest_so100_at - wl0_at) * 1e12
+  echo "rest_so100_ps = $&rest_so100_ps"
+end
+meas tran opposite_cd30_peak max opposite from=4n to=7n
+if opposite_cd30_peak > 0.03
+  meas tran opposite_cd30_at when opposite=0.03 rise=1 from=4n
+  let opposite_cd30_ps = (opposite_cd30_at - wl15_at) * 1e12
+  echo "opposite_cd30_ps = $&opposite_cd30_ps"
+end
+meas tran opposite_cd41_peak max opposite from=4n to=7n
+if opposite_cd41_peak > 0.041
+  meas tran opposite_cd41_at when opposite=0.041 rise=1 from=4n
+  let opposite_cd41_ps = (opposite_cd41_at - wl15_at) * 1e12
+  echo "opposite_cd41_ps = $&opposite_cd41_ps"
+end
+meas tran opposite_so100_peak max so_opposite from=4n to=7n
+if opposite_so100_peak > 0.1
+  meas tran opposite_so100_at when so_opposite=0.1 rise=1 from=4n
+  let opposite_so100_ps = (opposite_so100_at - wl15_at) * 1e12
+  echo "opposite_so100_ps = $&opposite_so100_ps"
+end
+
 * READ NETWORK, settled with the slice's first read
 meas tran icell find i(vcellr_) at=3.95n
 meas tran iy find i(vysr_) at=3.95n

@@ -16,8 +16,9 @@ The cells stack from the bottom as follows.
      - its VSS rail meets that of ``hbt_sense``, which is tapped through it, because the sense
        amplifier's VSSA line lies just above its own rail on Metal2
    * - ``hbt_sense``
-     - 49.12
-     - bases on CD and CDB, outputs SO and SOB on Metal3 at its top
+     - 50.77
+     - bases on CD and CDB on Metal3 up to its top, outputs SO and SOB on Metal3 buses that end at
+       its loads
    * - ``cd_load``
      - 2.86
      - shares the VDD rail at the top of ``hbt_sense``
@@ -52,7 +53,7 @@ The cells stack from the bottom as follows.
      - 2.835
      - D and WE to WD and WDB
 
-The slice is 138.075 um high. The write path sits at the far end of the bit lines, so the read
+The slice is 139.725 um high. The write path sits at the far end of the bit lines, so the read
 path from the array to the latch is as short as the stack allows, and D is the only line that
 runs the whole height (on Metal4 at x = 7.4 um). Each column's Y switch and write switch have their own gate bar. A Metal2
 jumper takes each bar to its own line in the channel below it. The other routes are:
@@ -121,7 +122,7 @@ two reads is the second method.
 Every input of the slice is driven, D and WE included. A floating input left the operating point
 without convergence at three corners in the review, and a test now checks every deck for it.
 
-.. list-table:: Offset bench, ``signoff sim signoff/tile.toml offset`` of 2026-12-24, 40 samples
+.. list-table:: Offset bench, ``signoff run signoff/tile.toml`` of 2026-12-24 on the shielded sense amplifier, 40 samples
    :header-rows: 1
 
    * - corner
@@ -130,43 +131,49 @@ without convergence at three corners in the review, and a test now checks every 
      - CD level (V)
      - tail headroom (mV)
    * - tt_27
-     - 1.87
-     - 1.87
+     - 1.94
+     - 1.94
      - 1.128
      - 117
    * - tt_m40
-     - 1.46
-     - 1.46
+     - 1.51
+     - 1.51
      - 1.137
      - 98
    * - tt_125
-     - 2.48
-     - 2.48
+     - 2.57
+     - 2.57
      - 1.122
      - 143
    * - ss_m40
-     - 1.45
-     - 1.45
+     - 1.49
+     - 1.49
      - 1.147
      - 115
    * - ss_125
-     - 2.47
-     - 2.47
+     - 2.54
+     - 2.55
      - 1.132
      - 156
    * - ff_m40
-     - 1.47
-     - 1.47
+     - 1.53
+     - 1.54
      - 1.128
      - 81
    * - ff_125
-     - 2.49
-     - 2.49
+     - 2.59
+     - 2.59
      - 1.115
      - 128
 
-Every row meets the 4 mV limit, and the worst is 2.49 mV at ff_125. On each of the 280 samples the
-two methods agree within 0.012 mV. ``tests/test_slice_hand.py`` holds them to 0.02 mV plus 5%,
+Every row meets the 4 mV limit, and the worst is 2.59 mV at ff_125. The run before the base buses
+were shielded gave 1.45 to 2.49 mV. Sample by sample the two runs correlate by 0.94 at tt_27 and
+ff_125. The offset is a DC figure, which the shields' capacitance does not move, and the slice is
+extracted without wire resistance. The devices of the extracted slice come in another order since
+the change (``signoff extract`` of both layouts), and the fixed seeds give them other draws. The
+``sense`` bench, whose extracted ``hbt_sense`` kept its order, gives the pair's offset sigma of
+before to the digits quoted in ``doc/sense_amplifier.rst``. On each of the
+280 samples the two methods agree within 0.012 mV. ``tests/test_slice_hand.py`` holds them to 0.02 mV plus 5%,
 with the values in ``tests/cases/offset_samples.csv``. The two share the null, so the
 ``offset_check`` bench finds the null again with the current steered between CD and CDB, which
 shares no source with the first, and takes the midpoint of the one-sided reads from it. It is run
@@ -185,7 +192,7 @@ one 5 ns cycle. RE rises at 0.1 ns, word line 0 at 0.2 ns and SE at 1.0 ns. The 
 2.5 ns, and RE and SE follow 0.1 ns later. Three more ``hbt_sense`` share the bias line. The
 slice's VDD current is averaged over the cycle.
 
-.. list-table:: Current bench, ``signoff sim signoff/tile.toml current`` of 2026-12-24
+.. list-table:: Current bench, ``signoff run signoff/tile.toml`` of 2026-12-24 on the shielded sense amplifier
    :header-rows: 1
 
    * - corner
@@ -198,14 +205,14 @@ slice's VDD current is averaged over the cycle.
      - 0.290
      - 534
    * - tt_125
-     - 0.288
+     - 0.289
      - 541
    * - ss_m40
-     - 0.241
+     - 0.242
      - 455
    * - ss_125
      - 0.245
-     - 463
+     - 460
    * - ff_m40
      - 0.342
      - 633
@@ -215,8 +222,8 @@ slice's VDD current is averaged over the cycle.
 
 The slice draws at most 0.342 mA (ff_m40), against the 1.5 mA limit. By hand, the four cells of
 the row (the ``loads`` bench's cell current), the tail (the ``sense`` bench's) and the latch with
-SE high (its ``latch_supply`` row, 15 to 56 uA) give the current during the read within 0.6 to
-1.5%. Over the cycle, the cells and the tail each taken for the time they flow, and the charge of
-one strobe of the latch (its ``latch_charge`` row, 184 to 245 fC), give the average 2.8 to 5.2%
+SE high (its ``latch_supply`` row, 15 to 56 uA) give the current during the read within 0.7 to
+1.6%. Over the cycle, the cells and the tail each taken for the time they flow, and the charge of
+one strobe of the latch (its ``latch_charge`` row, 184 to 245 fC), give the average 3.1 to 5.4%
 under the bench, whose edges and recovery add charge. ``tests/test_slice_hand.py`` holds both
 within 15% at every corner, with the figures in ``tests/cases/slice_figures.csv``.

@@ -307,3 +307,43 @@ search bracket of 38 to 60 mV each way with nulls inside plus and minus 5.3 mV; 
 of 81 to 156 mV, a lower bound since the on-side base sits higher in a real read; the current
 bench's start, which adds about 1% against a second cycle; the F1 cases at all seven corners; and
 the write of the far row, 0.22 to 0.35 ns after the word line.
+
+Repairs before the tile
+-----------------------
+
+Three items that the column slice left open were closed before the tile is assembled, so that the
+tile's read bench measures the final sense amplifier. They change the layout of one cell and two
+benches, not the plan, so they had no review of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - how it was closed
+     - run or test
+   * - C7
+     - The base buses of ``hbt_sense`` moved from 0.7 to 1.4 um from their own collector buses, with a
+       VSS shield on Metal3 between each pair, stacked onto the group's ring. Above the ring the join
+       tracks run VSS, CD, CDB, VSS, SOB, SO, VSS, so that no base track lies beside a collector
+       track and both sides have the same neighbours. The collector buses end at their loads. The
+       coupling of each base to its own collector fell from 5.46 and 5.49 fF to 0.27 and 0.24 fF in
+       the sign-off's extraction, and to the other side's collector from 0.50 and 0.12 fF to 0.10 and
+       0.08 fF (``doc/sense_amplifier.rst``). On the extracted slice with an ideal 10 ps word-line
+       edge, a read of opposite data reaches 41 mV on CD 15 to 21% sooner at every corner and
+       100 mV on SO 10 to 12% sooner. Every figure of the plan's read-time table is faster
+       (``doc/studies/read_time.rst``). In the swing study the model with the collectors held came
+       within 22% of ngspice, against 37% before (``doc/studies/swing.rst``).
+     - ``read_time_study`` runs before and after, the swing study and ``signoff run`` (drc, lvs and
+       pex of every cell, the swing bench at seven corners), all of 2026-12-24
+   * - latch load
+     - The ``sense`` bench loads each slice's SO and SOB with its own extracted ``sense_latch`` with
+       SE low, in place of 5 fF. Alone, the latch makes the time to 100 mV after a reversal 6% longer
+       and the SO settling 10% longer at every corner. Gain, I Rc and offset move by under 0.2%.
+     - ``signoff sim signoff/tile.toml sense --samples 0`` with each change alone and both, 2026-12-24
+   * - one input
+     - ``hbt_wires`` takes the collector load from the tile description (``--tile``), and the swing,
+       minimum-swing and read-time studies take a description as well, so a second description
+       changes every analysis and study.
+     - ``tests/test_hbt_wires.py`` (a description with loads twice as long doubles the load and
+       changes the collector mismatch), ``tests/test_cd_step.py`` (the swing study's resized
+       description keeps a second description's other sizes)

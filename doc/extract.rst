@@ -265,7 +265,8 @@ With the offset rounded as Magic does, we get 10.149, 15.849, 19.980 and 20.299 
 Wires of hbt_sense
 ------------------
 
-``python3 -m buckle_rows.analysis.hbt_wires build/gds/hbt_sense.gds`` (run on 2026-12-24, tail
+``python3 -m buckle_rows.analysis.hbt_wires build/gds/hbt_sense.gds`` (run on 2026-12-24 on the
+layout with shielded base buses, whose loads stand 1.1 um higher than before, with a tail of
 191.4 uA as the sense bench's at tt_27, beta 500, p = 0.05 um) gives the resistance from each npn13G2 pin to its node, with the other pins of
 the net left open. Each pin box is one terminal, since the PCell's own metal belongs to the device.
 The emitters run to the switch's two Metal1 straps on E, taken as one node, the bases to the CD and
@@ -284,50 +285,50 @@ CDB port pins, and the collectors to the lower terminal of each rppd.
      - A
      - 4.25, 11.73
      - 21.22
-     - 32.38
-     - 46.96
+     - 32.67
+     - 47.56
    * - 1
      - A
      - 10.95, 18.84
      - 26.09
-     - 50.16
-     - 64.77
+     - 50.45
+     - 65.38
    * - 2
      - A
      - 4.25, 25.95
      - 26.17
-     - 27.22
-     - 41.82
+     - 27.52
+     - 42.43
    * - 3
      - A
      - 10.95, 33.06
      - 31.06
-     - 45.00
-     - 59.62
+     - 45.30
+     - 60.23
    * - 4
      - B
      - 10.95, 11.73
      - 23.63
-     - 52.78
-     - 67.36
+     - 53.08
+     - 67.96
    * - 5
      - B
      - 4.25, 18.84
      - 23.68
-     - 29.76
-     - 44.37
+     - 30.05
+     - 44.98
    * - 6
      - B
      - 10.95, 25.95
      - 28.57
-     - 47.63
-     - 62.22
+     - 47.92
+     - 62.83
    * - 7
      - B
      - 4.25, 33.06
      - 28.66
-     - 24.60
-     - 39.22
+     - 24.90
+     - 39.82
 
 18 ohm of each emitter figure is cuts: two Via2 cuts on the pin, one Via2 cut where the bus meets
 the E track, and two Via1 cuts at the switch. The right column's units sit 2.4 ohm further
@@ -354,12 +355,12 @@ square over 2 VT, under 2 uV here.
      - 348.9 uV
      -
    * - mean base drop (48 nA a unit)
-     - 3.034 uV
-     - 3.015 uV
+     - 3.116 uV
+     - 3.096 uV
      - 0.019 uV
    * - collector wire, mean pin voltage over the side's current
-     - 30.442 ohm
-     - 30.341 ohm
+     - 30.845 ohm
+     - 30.744 ohm
      - 0.101 ohm, 52 ppm of the 1945 ohm load
 
 The emitter mismatch cancels. Each side holds one unit in every row and two in each column, and the
@@ -368,4 +369,5 @@ to the solver's precision. The emitter term stays far below the 0.3 mV limit. Wi
 emitter voltages span up to 0.59 mV, which only shifts current among that side's own units. The
 base term is 0.02 uV. The collector buses of the two sides differ by 0.1 ohm, and the outputs are
 taken at the load terminals, outside the collector wires. Each term scales with the tail current
-(``--tail``), and the base term also with 1 / beta (``--beta``).
+(``--tail``), and the base term also with 1 / beta (``--beta``). The collector load comes from the
+tile description that drew the cell (``--tile``, by default ``tiles/tile_16x16_m4.py``).

@@ -108,13 +108,73 @@ against it.
 Layout
 ------
 
-The cell is exactly four bitcells wide (15.20 um) and 49.12 um high. The eight units sit two abreast
+The cell is exactly four bitcells wide (15.20 um) and 50.77 um high. The eight units sit two abreast
 as A B over B A over A B over B A, so both sides share one centroid, inside one substrate ring with
-contacts on all four sides. Each column of units carries five Metal3 buses (SOB, CD, E, CDB, SO), which
-Metal2 tracks join across the columns above the ring and in the tail. The loads stand above the
-tracks, each on its own output bus, and the tail strips sit between the VSS rail and the RE and NBIAS
-lines, which run the full width so that slices abut. The nets E and T are labelled for benches.
-``sense_bias`` is 7.60 x 15.60 um, two bitcells by six.
+contacts on all four sides. Each column of units carries five Metal3 buses, at -2.6 (SOB), -1.2 (CD),
+0 (E), 1.2 (CDB) and 2.6 um (SO) from the emitters, and a VSS shield on Metal3 at -1.9 and 1.9 um
+between each base bus and its own collector bus (design review C7, below). Metal2 tracks join the
+buses across the columns above the ring and in the tail. Above the ring they run, from the bottom,
+as VSS, CD, CDB, VSS, SOB, SO and VSS, so that no base track lies beside a collector track and each
+side's track has the same neighbours as the other's. The shields are stacked onto the ring at its
+lower and upper sides and join every VSS track. The loads stand above the tracks, each on its own
+output bus. The collector buses end at the loads' lower terminals, and only CD and CDB run on to the
+top edge, where ``cd_load`` continues them. The tail strips sit between the VSS rail and the RE and
+NBIAS lines, which run the full width so that slices abut. The nets E and T are labelled for
+benches. ``sense_bias`` is 7.60 x 15.60 um, two bitcells by six.
+
+Base buses and collector buses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout ran each base bus 0.7 um from its own collector bus over the whole group and, in
+the first column, up past the loads to the top edge. The collector swings against the base at the
+pair's gain, so that coupling slowed a read of opposite data (design review C7 and the swing study).
+The buses now lie 1.4 um apart with the shield between them. Coupling of each base bus to each
+collector bus, summed over the pieces of each net, from the sign-off's extraction of ``hbt_sense``
+alone (``signoff extract signoff/tile.toml hbt_sense``, Magic, 2026-12-24) and from our extractor
+(``buckle_rows.analysis.extract``) on the same GDS:
+
+.. list-table:: Base-to-collector coupling of hbt_sense (fF)
+   :header-rows: 1
+
+   * - pair
+     - side
+     - before, sign-off
+     - before, ours
+     - after, sign-off
+     - after, ours
+   * - CD to SOB
+     - own collector
+     - 5.455
+     - 5.515
+     - 0.267
+     - 0.267
+   * - CDB to SO
+     - own collector
+     - 5.494
+     - 5.556
+     - 0.244
+     - 0.244
+   * - CD to SO
+     - other collector
+     - 0.116
+     - 0.116
+     - 0.079
+     - 0.079
+   * - CDB to SOB
+     - other collector
+     - 0.499
+     - 0.503
+     - 0.103
+     - 0.103
+
+"Before" is the layout of commit 98085ad. The base's coupling to its own collector fell by a factor of
+20 to 23. What is left is mostly where a collector's Metal2 stub crosses under its base bus at
+each unit. The old CDB to SOB term came from the join tracks, where the CDB track lay beside the SOB
+track. The shields add capacitance to VSS instead: CD and CDB have 7.69 and 7.74 fF to VSS (2.05
+and 1.93 fF before), SO and SOB 8.81 and 8.66 fF (3.12 and 3.06 fF), and CD and CDB 3.34 fF each
+to E (2.48 before), in the sign-off's extraction. On CD, whose capacitance in a read is about
+57 fF, that is the cost of removing a coupling that the gain multiplied about five times. The cell
+grew by 1.65 um in height for the three VSS tracks.
 
 .. list-table:: Horizontal lines across each cell (y from the bottom edge)
    :header-rows: 1
@@ -162,9 +222,11 @@ Measured
 --------
 
 The ``sense`` bench runs the extracted ``sense_bias`` with four extracted ``hbt_sense`` slices on its
-NBIAS line. CD and CDB are driven from ideal sources through 1 kilohm and 20 fF, with 5 fF on SO and
-SOB. The measured slice's VSSA and VSS are brought out through their own sources. Figures from
-``signoff run signoff/tile.toml`` on 2026-12-24:
+NBIAS line. CD and CDB are driven from ideal sources through 1 kilohm and 20 fF. Each slice's SO and
+SOB are loaded by its own extracted ``sense_latch`` with SE low, as while a read develops, about
+8.8 fF a side (``doc/sense_latch.rst``). The measured slice's VSSA and VSS are brought out through
+their own sources. Figures of the shielded layout from ``signoff sim signoff/tile.toml sense
+--samples 0`` on 2026-12-24, equal to those of ``signoff run`` of the same day:
 
 .. list-table::
    :header-rows: 1
@@ -182,79 +244,87 @@ SOB. The measured slice's VSSA and VSS are brought out through their own sources
    * - tt_27
      - 191
      - 0.376
-     - 6.29
+     - 6.28
      - 188
      - 0.404
-     - 0.258
-     - 0.212
-     - 0.266
-     - 0.516
+     - 0.255
+     - 0.167
+     - 0.236
+     - 0.515
    * - tt_m40
      - 185
-     - 0.362
-     - 7.40
+     - 0.361
+     - 7.39
      - 221
      - 0.333
-     - 0.234
-     - 0.242
-     - 0.251
-     - 0.507
+     - 0.231
+     - 0.180
+     - 0.218
+     - 0.506
    * - tt_125
      - 196
      - 0.392
-     - 5.09
+     - 5.08
      - 152
      - 0.516
-     - 0.299
-     - 0.187
-     - 0.306
-     - 0.548
+     - 0.297
+     - 0.158
+     - 0.277
+     - 0.549
    * - ss_m40
      - 158
      - 0.337
-     - 6.88
-     - 206
+     - 6.87
+     - 205
      - 0.330
-     - 0.254
-     - 0.246
-     - 0.273
-     - 0.614
+     - 0.251
+     - 0.193
+     - 0.242
+     - 0.613
    * - ss_125
      - 169
-     - 0.370
+     - 0.369
      - 4.79
-     - 143
+     - 142
      - 0.510
-     - 0.321
-     - 0.198
-     - 0.345
+     - 0.319
+     - 0.173
+     - 0.318
      - 0.617
    * - ff_m40
      - 218
-     - 0.386
-     - 7.90
-     - 237
+     - 0.385
+     - 7.89
+     - 236
      - 0.335
-     - 0.216
-     - 0.237
-     - 0.232
-     - 0.439
+     - 0.212
+     - 0.167
+     - 0.196
+     - 0.437
    * - ff_125
      - 228
      - 0.412
-     - 5.35
+     - 5.34
      - 160
      - 0.519
-     - 0.278
-     - 0.175
-     - 0.273
-     - 0.489
+     - 0.275
+     - 0.142
+     - 0.244
+     - 0.490
 
 I Rc is read as the sum of the two collector drops, so it includes the base current lost from the
 tail. The emitter sits at 0.330 V at ss_m40, which leaves the switch and the mirror device enough
 headroom for 90% of the reference current. The tail current is read in the VSSA lead. That lead no
 longer carries the displacement current of the cell's capacitance to VSS, so the tail settles and
-wakes 0.02 to 0.04 ns sooner than when it was read in the VSS lead. SO - SOB settles as before.
+wakes 0.02 to 0.04 ns sooner than when it was read in the VSS lead.
+
+Two changes moved the bench's times on 2026-12-24, and runs of each alone (``signoff sim ... sense
+--samples 0`` with the bench or the layout of the other case) separate them. The latch in place of
+5 fF makes the time to 100 mV after reversal 6% longer and the SO settling 10% longer, at every
+corner. The shielded base buses make them 12 to 19% and 19 to 34% shorter, since CD and CDB are
+driven through 1 kilohm here and no longer carry the Miller coupling of their own collector bus.
+Together the reversal takes 0.196 to 0.318 ns (0.232 to 0.345 ns with the first layout and 5 fF).
+Gain and I Rc moved by under 0.2%, and the tail, wake-up and tail settling by under 2%.
 
 Two more cases hold I Rc inside its 0.30 to 0.45 V rows (``sense_tail_rc_vss20`` and
 ``sense_tail_rc_vssa_drop``). In the first the measured slice's VSS is raised by 20 mV while its
@@ -274,38 +344,38 @@ lowest combination. Before the change the tail sources were on VSS, and the firs
    * - tt_27
      - 0.376
      - 0.320
-     - 0.384
-     - 0.371
-   * - tt_m40
-     - 0.362
-     - 0.297
+     - 0.383
      - 0.370
+   * - tt_m40
+     - 0.361
+     - 0.297
+     - 0.369
      - 0.355
    * - tt_125
      - 0.392
      - 0.347
      - 0.398
-     - 0.388
+     - 0.387
    * - ss_m40
      - 0.337
      - 0.274
-     - 0.345
-     - 0.331
+     - 0.344
+     - 0.330
    * - ss_125
-     - 0.370
+     - 0.369
      - 0.325
-     - 0.376
+     - 0.375
      - 0.365
    * - ff_m40
-     - 0.386
+     - 0.385
      - 0.320
-     - 0.394
+     - 0.393
      - 0.379
    * - ff_125
      - 0.412
      - 0.367
      - 0.418
-     - 0.408
+     - 0.407
 
 With the tails on VSS, 20 mV took I Rc below 0.30 V at tt_m40 and ss_m40. On VSSA the same step
 raises it by 1.5 to 2.3%, because the forward-biased bulk lowers the tail's threshold, and the

@@ -157,6 +157,13 @@ in quadrature with the 1.5 to 2.6 mV of the HBT pair itself.
 The 280 mismatch runs took 3 minutes 26 seconds on 8 cores (21.7 minutes of CPU time), with other
 work running on the same machine.
 
+Load on the sense amplifier
+---------------------------
+
+The gates of the input pair load SO and SOB with about 8.8 fF while SE is low (an AC run of the
+extracted cell at tt_27). The ``sense`` bench loads each slice's SO and SOB with the extracted latch
+itself, with SE low, as the column slice does (``doc/sense_amplifier.rst``).
+
 Hand checks
 -----------
 
@@ -170,9 +177,6 @@ a drawn comparator and a drawn Q, with a case just inside and just outside each 
 Open points
 -----------
 
-- The gates of the input pair load SO and SOB with about 8.8 fF while SE is low (an AC run of the
-  extracted cell at tt_27), more than the 5 fF that the ``sense`` bench assumes. That bench should
-  be run again with this load.
 - The nominal offset of 0.1 to 2.8 mV comes from the wiring that remains unbalanced, mostly 0.47 fF
   more on FR than on FS. It shifts every sample alike, so the sigma row does not show it.
 - The empty tracks and the 3 um pMOS devices make the cell 24.36 um high, against 16.90 um for the

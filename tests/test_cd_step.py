@@ -144,3 +144,16 @@ def test_study_description_resizes_both_loads(tmp_path):
     tile = load(path)
     assert tile.sizes["dl_load"].length == 0.55 and tile.sizes["cd_load"].length == 0.55
     assert tile.sizes["y_switch"].length == 0.13
+
+
+def test_study_description_starts_from_a_second_description(tmp_path):
+    from buckle_rows.description import DEFAULT, load
+
+    base = tmp_path / "base.py"
+    base.write_text(f"import runpy\n\nTILE = runpy.run_path({str(DEFAULT)!r})['TILE']\n"
+                    "TILE['sizes']['y_switch'] = dict(TILE['sizes']['y_switch'], width=3.0)\n")
+    path = tmp_path / "tile.py"
+    path.write_text(swing_study.description(0.40, base))
+    tile = load(path)
+    assert tile.sizes["y_switch"].width == 3.0
+    assert tile.sizes["dl_load"].length == 0.40 and tile.sizes["cd_load"].length == 0.40

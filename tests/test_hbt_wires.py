@@ -4,6 +4,7 @@ import pytest
 from buckle_rows.analysis import hbt_wires
 from buckle_rows.analysis.extract import ExtractError
 from buckle_rows.cells import hbt_sense
+from buckle_rows.description import DEFAULT, DescriptionError, load
 from buckle_rows.primitives.draw import new_layout, write_gds
 
 
@@ -48,3 +49,27 @@ def test_cell_without_units_fails(tmp_path):
     write_gds(layout, cell, path)
     with pytest.raises(ExtractError, match="no npn13G2"):
         hbt_wires.analyse(path)
+
+
+def longer_loads(folder, length):
+    """A tile description that is the default with the sense amplifier's loads at `length`."""
+    path = folder / "tile.py"
+    path.write_text(f"import runpy\n\nTILE = runpy.run_path({str(DEFAULT)!r})['TILE']\n"
+                    f"TILE['sizes']['hbt_sense'] = dict(TILE['sizes']['hbt_sense'], load_length={length})\n")
+    return path
+
+
+def test_a_second_description_changes_the_load(tmp_path, result):
+    tile = longer_loads(tmp_path, 14.6)
+    layout = new_layout()
+    canvas = hbt_sense.draw(layout, load(tile).sizes["hbt_sense"])
+    path = tmp_path / "hbt_sense.gds"
+    write_gds(layout, canvas.cell, path)
+    other = hbt_wires.analyse(path, tile=tile)
+    assert other["load"] == pytest.approx(2 * result["load"], rel=0.05)
+    assert other["collector_mismatch"] != pytest.approx(result["collector_mismatch"], rel=0.2)
+
+
+def test_missing_description_fails(gds, tmp_path):
+    with pytest.raises(DescriptionError, match="no such file"):
+        hbt_wires.analyse(gds, tile=tmp_path / "none.py")

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from ..description import DEFAULT, DescriptionError, load
 from ..primitives import npn, rppd
 from ..primitives.layers import LAYERS, PIN_LAYERS
 from .extract import PITCH, ExtractError, Extraction
@@ -76,8 +77,9 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def analyse(path, tail=TAIL, beta=BETA, pitch=PITCH, sizes=None):
-    """Wire resistance of each pin and the offsets it adds; currents in A, resistances in ohm, voltages in V."""
+def analyse(path, tail=TAIL, beta=BETA, pitch=PITCH, tile=DEFAULT):
+    """Wire resistance of each pin and the offsets it adds; currents in A, resistances in ohm, voltages in V.
+    The collector load takes its sizes from the tile description `tile`, which drew the cell."""
     extraction = Extraction(path)
     layout = db.Layout()
     layout.read(str(path))
@@ -124,8 +126,8 @@ def analyse(path, tail=TAIL, beta=BETA, pitch=PITCH, sizes=None):
             voltages = extraction.solve(terminals, {name: current[side] for name in terminals if name != "node"}, "node", pitch)
             drops[pin][side] = mean([voltages[name] for name in terminals if name != "node"])
 
-    sizes = sizes or _sense_sizes()
-    load = rppd.resistance(sizes.load_width, sizes.load_length)
+    sizes = load(tile).sizes["hbt_sense"]
+    collector_load = rppd.resistance(sizes.load_width, sizes.load_length)
     collector_wire = {side: drops["C"][side] / (per_side[side] * collector_current[side]) for side in "AB"}
     return {
         "rows": rows,
@@ -136,26 +138,22 @@ def analyse(path, tail=TAIL, beta=BETA, pitch=PITCH, sizes=None):
         "base_offset": drops["B"]["A"] - drops["B"]["B"],
         "base_drop": drops["B"],
         "collector_wire": collector_wire,
-        "collector_mismatch": (collector_wire["A"] - collector_wire["B"]) / load,
-        "load": load,
+        "collector_mismatch": (collector_wire["A"] - collector_wire["B"]) / collector_load,
+        "load": collector_load,
     }
-
-
-def _sense_sizes():
-    from ..cells.hbt_sense import SIZES
-    return SIZES
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m buckle_rows.analysis.hbt_wires", description=__doc__.splitlines()[0])
     parser.add_argument("gds", nargs="?", default="build/gds/hbt_sense.gds")
+    parser.add_argument("--tile", default=DEFAULT, help="the tile description that drew the cell")
     parser.add_argument("--tail", type=float, default=TAIL * 1e6, help="tail current in uA (default %(default)s)")
     parser.add_argument("--beta", type=float, default=BETA, help="current gain (default %(default)s)")
     parser.add_argument("--pitch", type=float, default=PITCH, help="square of the resistor network in um")
     args = parser.parse_args(argv)
     try:
-        result = analyse(args.gds, args.tail * 1e-6, args.beta, args.pitch)
-    except ExtractError as error:
+        result = analyse(args.gds, args.tail * 1e-6, args.beta, args.pitch, args.tile)
+    except (ExtractError, DescriptionError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"tail {result['tail'] * 1e6:g} uA, beta {result['beta']:g}, pitch {result['pitch']:g} um")

@@ -76,10 +76,10 @@ def chosen_swings(path=SWINGS):
     return {row["corner"]: float(row["swing_mv"]) for row in rows}
 
 
-def study(samples, jobs):
-    from ..description import DEFAULT, load
+def study(samples, jobs, description):
+    from ..description import load
 
-    tile = load(DEFAULT)
+    tile = load(description)
     corners = mismatch.corners()
     sense = mismatch.read_sense(SENSE)
     swings = chosen_swings()
@@ -185,14 +185,14 @@ def expected_devices(tile):
     return columns * (2 * loads.fingers + 2) + (2 * cd_load.fingers + 2) + 2 * columns
 
 
-def check(sample_folder, samples, jobs):
-    from ..description import DEFAULT, load
+def check(sample_folder, samples, jobs, description):
+    from ..description import load
 
     source = pathlib.Path(sample_folder)
     for name in ("run.sp", "cells.spice"):
         if not (source / name).is_file():
             raise MismatchError(f"no {name} in {source}")
-    cells = patch_cells((source / "cells.spice").read_text(), expected_devices(load(DEFAULT)))
+    cells = patch_cells((source / "cells.spice").read_text(), expected_devices(load(description)))
     deck = (source / "run.sp").read_text()
 
     def run(seed):
@@ -205,6 +205,8 @@ def check(sample_folder, samples, jobs):
 
 
 def main(argv=None):
+    from ..description import DEFAULT
+
     arguments = argparse.ArgumentParser(prog="python3 -m buckle_rows.analysis.minimum_swing_study")
     commands = arguments.add_subparsers(dest="command", required=True)
     sense = commands.add_parser("sense")
@@ -213,23 +215,25 @@ def main(argv=None):
     run = commands.add_parser("study")
     run.add_argument("--samples", type=int, default=200)
     run.add_argument("--jobs", type=int, default=6)
+    run.add_argument("--tile", default=DEFAULT, help="the tile description whose sizes the decks take")
     offset = commands.add_parser("check")
     offset.add_argument("folder")
     offset.add_argument("--samples", type=int, default=100)
     offset.add_argument("--jobs", type=int, default=6)
+    offset.add_argument("--tile", default=DEFAULT, help="the tile description that the sample's slice was drawn from")
     options = arguments.parse_args(argv)
     try:
         if options.command == "sense":
             write_sense(options.values, options.run)
         elif options.command == "study":
-            rows, histograms = study(options.samples, options.jobs)
+            rows, histograms = study(options.samples, options.jobs, options.tile)
             write_table(rows, options.samples)
             plot(histograms)
             for row in rows:
                 print(", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                                 for key, value in row.items()))
         else:
-            values = check(options.folder, options.samples, options.jobs)
+            values = check(options.folder, options.samples, options.jobs, options.tile)
             print(f"offset bench, loads and Y switches drawn: {len(values)} samples, mean "
                   f"{statistics.fmean(values):.4g} mV, sigma {statistics.stdev(values):.4g} mV")
     except MismatchError as problem:

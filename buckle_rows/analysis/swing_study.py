@@ -37,9 +37,9 @@ class StudyError(RuntimeError):
     pass
 
 
-def description(length):
-    """A tile description that is the default with both load pairs at `length`."""
-    return (f"import runpy\n\nTILE = runpy.run_path({str(DEFAULT)!r})['TILE']\n"
+def description(length, base=DEFAULT):
+    """A tile description that is `base` with both load pairs at `length`."""
+    return (f"import runpy\n\nTILE = runpy.run_path({str(pathlib.Path(base).resolve())!r})['TILE']\n"
             f"TILE['sizes']['dl_load'] = dict(TILE['sizes']['dl_load'], length={length})\n"
             f"TILE['sizes']['cd_load'] = dict(TILE['sizes']['cd_load'], length={length})\n")
 
@@ -50,12 +50,12 @@ def run(command, log):
             raise StudyError(f"{' '.join(map(str, command))} failed; see {log}")
 
 
-def point(length, config="signoff/tile.toml"):
-    """Build, type and simulate one load length; returns its folder."""
+def point(length, config="signoff/tile.toml", base=DEFAULT):
+    """Build, type and simulate one load length of the tile description `base`; returns its folder."""
     folder = WORK / f"length_{length:.2f}"
     folder.mkdir(parents=True, exist_ok=True)
     tile = folder / "tile.py"
-    tile.write_text(description(length))
+    tile.write_text(description(length, base))
     gds = folder / "gds"
     benches = folder / "benches"
     benches.mkdir(exist_ok=True)
@@ -184,10 +184,11 @@ def main(argv=None):
     arguments.add_argument("--jobs", type=int, default=3)
     arguments.add_argument("--config", default="signoff/tile.toml", help="configuration whose swing bench runs")
     arguments.add_argument("--reuse", action="store_true", help="read the last runs' logs again, simulate nothing")
+    arguments.add_argument("--tile", default=DEFAULT, help="the tile description whose loads are resized")
     options = arguments.parse_args(argv)
     if not options.reuse:
         with concurrent.futures.ProcessPoolExecutor(options.jobs) as pool:
-            list(pool.map(point, LENGTHS, [options.config] * len(LENGTHS)))
+            list(pool.map(point, LENGTHS, [options.config] * len(LENGTHS), [options.tile] * len(LENGTHS)))
     table = [item for length in LENGTHS for item in rows(length)]
     write(table)
     write_table(table)

@@ -29,8 +29,11 @@ class SenseSizes:
 
 SIZES = SenseSizes()
 
-# BUSES: Metal3 lines over each column of units, at these offsets from the emitter
-BUS = {"SOB": -2.6, "CD": -1.9, "E": 0.0, "CDB": 1.9, "SO": 2.6}
+# BUSES: Metal3 lines over each column of units, at these offsets from the emitter. A VSS
+# shield runs between each base bus and its own collector bus, which swings against it at the
+# pair's gain (design review C7).
+BUS = {"SOB": -2.6, "CD": -1.2, "E": 0.0, "CDB": 1.2, "SO": 2.6}
+SHIELDS = (-1.9, 1.9)
 SIDES = {"A": ("SOB", "CD"), "B": ("SO", "CDB")}      # collector and base of each side
 LINE = 0.24                     # width of Metal2 tracks and Metal3 buses
 STUB = 0.20                     # Metal2 from a pin to its bus, 0.24 clear of the emitter's Metal2 (M2.e)
@@ -162,24 +165,42 @@ def draw(layout, sizes=SIZES, name="hbt_sense", bitcell=BITCELL):
         vline(canvas, "metal3", x, E_TRACK, rows[-1] + 0.25)
         cut(canvas, x, E_TRACK, "via2")
 
-    # JOIN TRACKS above the ring, one per net
-    track_y = {}
-    y = outer.top + 0.45
+    # JOIN TRACKS above the ring, one per net. VSS shield tracks lie below the bases, between
+    # the bases and the collectors and above the collectors, so that each side's track has
+    # the same neighbours as the other's and no base track runs beside a collector track.
+    order = ("SHIELD0", "CD", "CDB", "SHIELD1", "SOB", "SO", "SHIELD2")
+    track_y = {net: snap(outer.top + 0.45 + index * 0.55) for index, net in enumerate(order)}
     for net in ("CD", "CDB", "SOB", "SO"):
-        track_y[net] = snap(y)
-        hline(canvas, "metal2", columns[0] + BUS[net], columns[1] + BUS[net], y)
+        hline(canvas, "metal2", columns[0] + BUS[net], columns[1] + BUS[net], track_y[net])
         for x in columns:
-            cut(canvas, x + BUS[net], y, "via2")
-        y += 0.55
+            cut(canvas, x + BUS[net], track_y[net], "via2")
+    shield_tracks = [track_y[net] for net in order if net.startswith("SHIELD")]
 
     # LOADS: each over its own output bus, with the lower terminal stacked onto the bus
-    load_bottom = snap(track_y["SO"] + 0.6 + 0.45)
-    tops = []
+    load_bottom = snap(shield_tracks[-1] + 0.6 + 0.45)
+    tops, stacks = [], {}
     for net in ("SOB", "SO"):
         x = columns[0] + BUS[net]
         lower, upper = rppd(canvas, x - sizes.load_width / 2, load_bottom, sizes.load_width, sizes.load_length)
-        stack(canvas, x, lower.center().y, "metal1", "metal3")
+        stacks[net] = lower.center().y
+        stack(canvas, x, stacks[net], "metal1", "metal3")
         tops.append(upper)
+
+    # SHIELDS on Metal3, from the ring's lower side to the top shield track in the second
+    # column and to the loads' lower terminals in the first, each stacked onto the ring at
+    # both of its sides and joined to every shield track
+    shield_top = {0: min(stacks.values()), 1: shield_tracks[-1]}
+    ring_rows = (outer.bottom + RING_WIDTH / 2, outer.top - RING_WIDTH / 2)
+    xs = [x + offset for x in columns for offset in SHIELDS]
+    for y in shield_tracks:
+        hline(canvas, "metal2", xs[0], xs[-1], y)
+    for place, x in enumerate(columns):
+        for offset in SHIELDS:
+            vline(canvas, "metal3", x + offset, ring_rows[0], shield_top[place])
+            for y in shield_tracks:
+                cut(canvas, x + offset, y, "via2")
+            for ring_y in ring_rows:
+                stack(canvas, x + offset, ring_y, "metal1", "metal3")
     rail_bottom = snap(max(box.top for box in tops) + 0.3)
     for box in tops:
         canvas.rect("metal1", box.left, box.bottom, box.right, rail_bottom)
@@ -187,15 +208,19 @@ def draw(layout, sizes=SIZES, name="hbt_sense", bitcell=BITCELL):
     vdd = canvas.rect("metal1", 0, rail_bottom, cell_width, height)
     vss = canvas.rect("metal1", 0, 0, cell_width, RAIL)
 
-    # PORT BUSES of the first column run to the top edge; the second column's stop at the tracks
+    # PORT BUSES: the first column's bases run to the top edge, where CD and CDB arrive, and its
+    # collectors to their loads' lower terminals; the second column's stop at the tracks
     ports = {}
     for net in ("SOB", "CD", "CDB", "SO"):
         for place, x in enumerate(columns):
-            reach = height if place == 0 else track_y[net] + VIA_REACH
+            if place == 1:
+                reach = track_y[net] + VIA_REACH
+            else:
+                reach = height if net in ("CD", "CDB") else stacks[net]
             bus = canvas.rect("metal3", x + BUS[net] - LINE / 2, lowest[(place, net)] - VIA_REACH,
                               x + BUS[net] + LINE / 2, reach)
             if place == 0:
-                ports[net] = db.DBox(bus.left, height - 1.0, bus.right, height)
+                ports[net] = db.DBox(bus.left, reach - 1.0, bus.right, reach)
 
     canvas.rect("boundary", 0, 0, cell_width, height)
     canvas.merge()

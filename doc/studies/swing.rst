@@ -43,12 +43,15 @@ Inputs
 
 The model holds the collectors still, as the paper's C_CD does. In the slice they swing against the
 bases with the pair's gain, and that gain multiplies the base-collector capacitance and the
-coupling of CD to its own collector bus SOB (5.55 fF in our extraction, design review C7). A second
-figure, "with Miller", weights both by the pair's settled gain (SO - SOB over CD - CDB at the end of
-the first read), and the coupling to SO by one less that gain.
+coupling of CD to its own collector bus SOB. That coupling was 5.55 fF in our extraction of the first
+layout (design review C7) and is 0.27 fF since the base buses were moved away from the collector
+buses and shielded (``doc/sense_amplifier.rst``). A second figure, "with Miller", weights both by the
+pair's settled gain (SO - SOB over CD - CDB at the end of the first read), and the coupling to SO by
+one less that gain.
 
-At tt_27 with the default loads the model takes C_D = 23.7 fF and C_CD = 58.2 fF for a read of
-opposite data, of which 10.3 fF and 20.2 fF are wire.
+At tt_27 with the default loads the model takes C_D = 23.7 fF and C_CD = 59.8 fF for a read of
+opposite data, of which 10.3 fF and 21.5 fF are wire, each coupling counted once (20.2 fF of wire on
+CD before the shields).
 
 Method
 ------
@@ -66,17 +69,22 @@ matplotlib for its plot, and does not run in CI.
 Results
 -------
 
-All figures are from ``python3 -m buckle_rows.analysis.swing_study`` of 2026-12-24, which wrote
-``swing.csv`` and ``swing.png`` beside this note.
+All figures are from ``python3 -m buckle_rows.analysis.swing_study`` of 2026-12-24 on the shielded
+layout, which wrote ``swing.csv`` and ``swing.png`` beside this note. The figures of the first layout,
+from the same script on the same day, are in the same files at commit 98085ad and are quoted below as
+"before".
 
 .. image:: swing.png
 
 .. include:: swing_table.rst
 
 The model's swing lands within 0.7% of the simulated one at every point. For the read of opposite
-data, the model with the collectors held is 0.63 to 0.82 of ngspice, and the model with Miller 0.99 to
-1.18. For the read from rest, they are 0.72 to 0.92 and 0.96 to 1.01. The worst ratio of the model
-with the collectors held is 0.631, at ss_m40 with 0.13 um loads.
+data, the model with the collectors held is 0.79 to 0.90 of ngspice (0.63 to 0.82 before), and the
+model with Miller 0.97 to 1.07 (0.99 to 1.18). For the read from rest, they are 0.73 to 0.92 (0.72 to
+0.92) and 0.85 to 0.96 (0.96 to 1.01). The worst ratio of the model with the collectors held is now
+0.786, at ss_m40 with 0.20 um loads, against 0.631 before. The read of opposite data is 7 to 19%
+faster in ngspice than before (59.1 against 69.6 ps at tt_27 with 0.13 um loads, 217.7 against
+234.3 ps with 0.70 um), and the read from rest is unchanged within 0.3 ps.
 
 .. list-table:: Straight lines through delay against swing
    :header-rows: 1
@@ -90,78 +98,80 @@ with the collectors held is 0.631, at ss_m40 with 0.13 um loads.
    * - tt_27
      - opposite data
      - ngspice
-     - 1.064
-     - 45.4
-     - 0.9982
+     - 1.032
+     - 33.0
+     - 0.9998
    * - tt_27
      - opposite data
      - model
-     - 0.945
-     - 21.2
-     - 0.9985
+     - 0.959
+     - 21.8
+     - 0.9986
    * - tt_27
      - opposite data
      - model with Miller
-     - 0.970
-     - 57.7
+     - 0.969
+     - 36.7
      - 0.9995
    * - ss_m40
      - opposite data
      - ngspice
-     - 1.325
-     - 58.9
-     - 0.9982
+     - 1.298
+     - 41.3
+     - 0.9997
    * - ss_m40
      - opposite data
      - model
-     - 1.173
-     - 25.6
+     - 1.188
+     - 26.4
      - 0.9989
    * - ss_m40
      - opposite data
      - model with Miller
-     - 1.182
-     - 72.0
-     - 0.9996
+     - 1.193
+     - 46.4
+     - 0.9998
    * - tt_27
      - from rest
      - ngspice
-     - -0.006
-     - 19.1
-     - 0.295
+     - -0.005
+     - 19.2
+     - 0.246
    * - tt_27
      - from rest
      - model
      - 0.017
-     - 13.6
-     - 0.842
+     - 13.8
+     - 0.834
    * - ss_m40
      - from rest
      - ngspice
-     - -0.016
-     - 23.7
-     - 0.447
+     - -0.014
+     - 23.6
+     - 0.392
    * - ss_m40
      - from rest
      - model
      - 0.020
-     - 16.3
-     - 0.757
+     - 16.6
+     - 0.743
 
 For a read of opposite data, ngspice and the model both fall linearly as the swing shrinks, as in the
-paper's Fig. 4, with r-squared of 0.998 and 0.999. The model's slope is 11% under ngspice's at both
-corners, and its intercept is about half. Most of the gap is the Miller term: with it the slope is
-within 11% and the intercept within 27%. A read from rest behaves differently. The first 5 mV of a
-step is set by I over the capacitances, and the loads hardly act in that time, so the delay is nearly
-the same at every swing (18 to 24 ps in ngspice). There is no linear trend to compare, and the low
-r-squared says so.
+paper's Fig. 4, with r-squared of 0.999 and above. The model's slope is 7 to 9% under ngspice's at both
+corners (11% before the shields), and its intercept about two thirds of ngspice's (about half
+before). With the Miller term the slope is within 8% and the intercept within 12%. Before the
+shields ngspice's slope was 1.064 and 1.325 ps/mV with intercepts of 45.4 and 58.9 ps. The shields
+took 12 and 18 ps off the intercept and 2 to 3% off the slope. A read from rest behaves differently. The
+first 5 mV of a step is set by I over the capacitances, and the loads hardly act in that time, so the
+delay is nearly the same at every swing (18 to 24 ps in ngspice). There is no linear trend to
+compare, and the low r-squared says so.
 
 For the design this means two things. Our reads start from rest, so a smaller swing costs little CD
 delay, and the loads can be chosen for offset and headroom. A read of opposite data without a
-recovery in between (design review T4) costs about 1 ps per mV of swing. The collectors' Miller effect
-adds 22 to 58% to it, about 60% of that through the collector bus beside CD (at tt_27 with the default
-loads, 5.55 fF times the gain of 4.6 against 3.4 fF of base-collector junction). That coupling is
-design review C7 and stays on the pending list.
+recovery in between (design review T4) costs about 1.0 to 1.3 ps per mV of swing. The collectors'
+Miller effect now acts only through the base-collector junction (3.4 fF at tt_27) and the 0.27 fF
+left between CD and SOB, and the model with the collectors held comes within 22% of ngspice at every
+point, against 37% before (design review C7, closed).
 
 CI form
 -------
@@ -169,7 +179,9 @@ CI form
 ``signoff run`` runs the ``swing`` bench on the default slice at all seven corners. Its post step
 (``buckle_rows.analysis.cd_step``) feeds the model, and the own rows ``cd_model_rest`` and
 ``cd_model_opposite`` hold the ratio of the model with the collectors held to ngspice between 0.5 and 2.
-In ``signoff sim signoff/tile.toml swing`` of 2026-12-24 they were 0.76 to 0.83 and 0.66 to 0.72.
+In ``signoff sim signoff/tile.toml swing`` of 2026-12-24 they were 0.77 to 0.83 and 0.79 to 0.84
+(0.76 to 0.83 and 0.66 to 0.72 on the first layout). The same bench prints the read times of
+``doc/studies/read_time.rst``.
 
 Limits of the study
 -------------------

@@ -1,0 +1,92 @@
+"""Writes the hand checks' figure tables from the run folder of `signoff run signoff/tile.toml`:
+sense_figures.csv (sense bench, nominal runs), slice_figures.csv (current bench, with the latch
+bench's supply and charge rows) and offset_samples.csv (offset bench, every mismatch sample).
+
+    python3 tests/cases/from_run.py [build/signoff/tile] --date 2026-12-24
+"""
+
+import argparse
+import csv
+import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+CORNERS = ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125")
+SAMPLES = 40
+LINE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)")
+SENSE = ("tail_ua", "gain_30mv", "so_30mv_mv", "emitter_v", "tail_rc_v", "tail_rc_vss20_v", "tail_rc_vssa_drop_v",
+         "settle_ns", "so_settle_ns", "reverse_ns", "offset_mv", "wake_ns", "ref_ua", "vgs_ref_v")
+
+
+def figures(path, names):
+    """{name: text of the number} of the figures that a run printed; each of names must be there."""
+    found = {}
+    for line in pathlib.Path(path).read_text(errors="replace").splitlines():
+        if match := LINE.match(line):
+            name, value = match.groups()
+            try:
+                float(value)
+            except ValueError:
+                continue
+            found.setdefault(name, value)
+    if missing := [name for name in names if name not in found]:
+        sys.exit(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def values(path):
+    """{(row, corner): value} of the nominal rows in values.csv."""
+    with open(path) as table:
+        return {(row["row"], row["where"]): row["value"] for row in csv.DictReader(table)}
+
+
+def write(name, header, columns, rows):
+    with open(HERE / name, "w", newline="") as out:
+        out.write("".join(f"# {line}\n" for line in header))
+        writer = csv.writer(out, lineterminator="\n")
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser()
+    arguments.add_argument("run", nargs="?", type=pathlib.Path, default=pathlib.Path("build/signoff/tile"))
+    arguments.add_argument("--date", required=True)
+    options = arguments.parse_args(argv)
+    spec = options.run / "spec"
+    source = f"signoff run signoff/tile.toml of {options.date}, written by tests/cases/from_run.py"
+
+    write("sense_figures.csv",
+          [f"{source}: sense bench on the extracted hbt_sense, sense_bias and sense_latch (rc) with the tails",
+           "on VSSA, nominal runs"],
+          ("corner",) + SENSE,
+          [(corner, *figures(spec / "sense" / corner / "run.log", SENSE).values()) for corner in CORNERS])
+
+    table = values(spec / "values.csv")
+    rows = []
+    for corner in CORNERS:
+        current = figures(spec / "current" / corner / "run.log", ("read_ua", "slice_supply_ma"))
+        rows.append((corner, current["read_ua"], current["slice_supply_ma"], table[("latch_supply", corner)],
+                     table[("latch_charge", corner)]))
+    write("slice_figures.csv",
+          [f"{source}: current bench on the extracted column_slice (c) with its latch, nominal runs;",
+           "latch_ua and latch_fc from the latch bench of the same run (latch_supply and latch_charge rows)"],
+          ("corner", "read_ua", "slice_supply_ma", "latch_ua", "latch_fc"), rows)
+
+    rows = []
+    for corner in CORNERS:
+        for sample in range(1, SAMPLES + 1):
+            found = figures(spec / "offset" / f"{corner}_sample_{sample}" / "run.log",
+                            ("cd_offset_mv", "cd_offset_mid_mv"))
+            rows.append((corner, sample, found["cd_offset_mv"], found["cd_offset_mid_mv"]))
+    write("offset_samples.csv",
+          [f"{source}: offset bench on the extracted column_slice (c) with its latch,",
+           f"{SAMPLES} mismatch samples a corner; the null less half the equal-current differential, and the null",
+           "less the midpoint of two one-sided reads, both from each sample's run.log"],
+          ("corner", "sample", "cd_offset_mv", "cd_offset_mid_mv"), rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
