@@ -15,14 +15,14 @@ def times(**values):
 
 
 def test_a_run_log_gives_six_read_times():
-    found = study.read_times(CASES / "read_time_tt_27.log")
+    found = study.read_times(CASES / "read_time_tt_27.txt")
     assert found["opposite_cd41_ps"] == pytest.approx(247.362)
     assert found["rest_so100_ps"] == pytest.approx(107.534)
     assert all(value is not None for value in found.values())
 
 
 def test_a_level_never_reached_has_no_value():
-    found = study.read_times(CASES / "read_time_unreached.log")
+    found = study.read_times(CASES / "read_time_unreached.txt")
     assert found["opposite_so100_ps"] is None
     assert found["opposite_cd41_ps"] == pytest.approx(247.362)
 
@@ -30,7 +30,7 @@ def test_a_level_never_reached_has_no_value():
 def test_missing_garbled_or_cut_logs_fail(tmp_path):
     with pytest.raises(study.StudyError, match="no run log"):
         study.read_times(tmp_path / "run.log")
-    text = (CASES / "read_time_tt_27.log").read_text()
+    text = (CASES / "read_time_tt_27.txt").read_text()
     garbled = tmp_path / "garbled.log"
     garbled.write_text(text.replace("rest_cd30_ps = 90.26", "rest_cd30_ps = 9O.26"))
     with pytest.raises(study.StudyError, match="not a number"):
@@ -42,7 +42,7 @@ def test_missing_garbled_or_cut_logs_fail(tmp_path):
 
 
 def test_a_time_before_the_word_line_fails(tmp_path):
-    text = (CASES / "read_time_tt_27.log").read_text().replace("rest_cd30_ps = 90.26", "rest_cd30_ps = -3")
+    text = (CASES / "read_time_tt_27.txt").read_text().replace("rest_cd30_ps = 90.26", "rest_cd30_ps = -3")
     path = tmp_path / "run.log"
     path.write_text(text)
     with pytest.raises(study.StudyError, match="before its word line"):
