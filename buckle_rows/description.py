@@ -14,6 +14,7 @@ from .cells.hbt_sense import SenseSizes
 from .cells.sense_bias import BiasSizes
 from .cells.sense_latch import LatchSizes
 from .cells.switch import SwitchSizes
+from .cells.word_driver import WordDriverSizes
 from .cells.write_driver import DriverSizes
 from .primitives import rppd, rules
 
@@ -44,6 +45,7 @@ class Kind:
     rule: str = ""
     unit: str = " um"
     even: bool = False
+    odd: bool = False
 
 
 # FIELD CLASSES, with the SG13G2 minimum of each
@@ -54,6 +56,7 @@ RPPD_LENGTH = Kind("rppd length", rppd.MIN_LENGTH, "Rppd.e")
 PITCH = Kind("pitch", rules.GRID, "one grid step")
 FINGERS = Kind("finger count", 1, unit="")
 PAIR_FINGERS = Kind("finger count", 2, "a common-centroid pair", unit="", even=True)
+ODD_FINGERS = Kind("finger count", 1, unit="", odd=True)
 COUNT = Kind("count", 1, unit="")
 
 FIELDS = {
@@ -70,6 +73,8 @@ FIELDS = {
                      tail_length=MOS_LENGTH, precharge_width=MOS_WIDTH, reset_width=MOS_WIDTH, cross_n_width=MOS_WIDTH,
                      cross_p_width=MOS_WIDTH, switch_width=MOS_WIDTH, latch_length=MOS_LENGTH, logic_n_width=MOS_WIDTH,
                      logic_p_width=MOS_WIDTH, logic_length=MOS_LENGTH),
+    WordDriverSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, length=MOS_LENGTH, first=FINGERS, second=FINGERS,
+                          last=ODD_FINGERS),
     DriverSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, stacks=FINGERS, inverter_nmos=MOS_WIDTH,
                       inverter_pmos=MOS_WIDTH, length=MOS_LENGTH),
 }
@@ -123,6 +128,8 @@ def sizes_of(cell, given, fail):
             fail(f"{value:g}{kind.unit} is under the minimum {kind.what} of {kind.minimum:g}{kind.unit}{rule}", key)
         if kind.even and value % 2:
             fail(f"{value} is not even, as a common-centroid pair needs", key)
+        if kind.odd and not value % 2:
+            fail(f"{value} is not odd, as a stage that ends on an output column needs", key)
         values[name] = value
     return sizes_class(**values)
 

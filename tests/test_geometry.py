@@ -350,12 +350,12 @@ def test_boundary_must_be_one_rectangle():
 
 def test_garbled_pitch_mark_fails(tmp_path, capsys):
     path, layout = single(column)
-    next(iter(layout.top_cell().shapes(layout.layer(189, 4)).each())).set_property(marks.PITCH_KEY, "pitch row")
-    with pytest.raises(geometry.GeometryError, match="garbled pitch mark 'pitch row'"):
+    next(iter(layout.top_cell().shapes(layout.layer(189, 4)).each())).set_property(marks.PITCH_KEY, "pitch lane")
+    with pytest.raises(geometry.GeometryError, match="garbled pitch mark 'pitch lane'"):
         geometry.check_pitch([single(stand_in), (path, layout)])
     files = [save(tmp_path, single(stand_in)), save(tmp_path, (path, layout))]
     assert geometry.main(files) == 1
-    assert "column.gds: column: shape on 189/4: garbled pitch mark 'pitch row'" in capsys.readouterr().out
+    assert "column.gds: column: shape on 189/4: garbled pitch mark 'pitch lane'" in capsys.readouterr().out
 
 
 def test_pitch_through_gds_files(tmp_path, capsys):
@@ -393,3 +393,91 @@ def test_column_cells_are_marked_and_as_wide_as_their_bitcells(module, count):
     [(_, role, boundary)] = marked
     assert role == "column"
     assert boundary.width() == pytest.approx(count * bitcell.SIZES.cell_width, abs=1e-6)
+
+
+# ROW PITCH
+
+WORD_LINE = (0.10, 0.38)
+
+
+def word_bitcell(layout, name="bitcell", word_line=WORD_LINE):
+    """The stand-in bitcell with its Metal1 word line."""
+    canvas = stand_in(layout, name)
+    canvas.pin("metal1", "WL", db.DBox(0, word_line[0], WIDTH, word_line[1]))
+    return canvas
+
+
+def row_cell(layout, name="driver", height=HEIGHT, lines=(("WL", WORD_LINE),), metal="metal1"):
+    """A row cell of the given height with word-line pins at the given spans."""
+    canvas = Canvas(layout, name)
+    canvas.rect("boundary", 0, 0, 5.0, height)
+    marks.pitch(canvas, "row")
+    for pin, (low, high) in lines:
+        canvas.pin(metal, pin, db.DBox(4.0, low, 5.0, high))
+    return canvas
+
+
+PAIR = (("WL0", (HEIGHT - 0.38, HEIGHT - 0.10)), ("WL1", (HEIGHT + 0.10, HEIGHT + 0.38)))
+
+
+@pytest.mark.parametrize("options", [{}, {"height": 2 * HEIGHT, "lines": PAIR}])
+def test_row_cells_at_the_pitch_pass(options):
+    assert pitch(single(word_bitcell), single(row_cell, **options)) == []
+
+
+@pytest.mark.parametrize("height, passes", [(HEIGHT, True), (HEIGHT + 0.005, False), (HEIGHT - 0.005, False),
+                                            (2 * HEIGHT + 0.005, False), (3 * HEIGHT, False)])
+def test_row_height_limit(height, passes):
+    problems = pitch(single(word_bitcell), single(row_cell, height=round(height, 3)))
+    expected = (f"driver.gds: driver: {height:.3f} um high, a pitch row cell must be 2.600 or 5.200 um "
+                "(1 or 2 bitcell rows)")
+    assert (problems == []) if passes else (expected in problems)
+
+
+@pytest.mark.parametrize("shift", [0.005, -0.005])
+def test_word_line_one_step_off_fails(shift):
+    line = (round(WORD_LINE[0] + shift, 3), round(WORD_LINE[1] + shift, 3))
+    problems = pitch(single(word_bitcell), single(row_cell, lines=(("WL", line),)))
+    assert problems == [f"driver.gds: driver: WL pin on metal1 at y {line[0]:.3f}..{line[1]:.3f} is off the word "
+                        "line at y 0.100..0.380 on metal1"]
+
+
+def test_word_line_on_another_metal_fails():
+    problems = pitch(single(word_bitcell), single(row_cell, metal="metal2"))
+    assert problems == ["driver.gds: driver: WL pin on metal2 at y 0.100..0.380 is off the word line at "
+                        "y 0.100..0.380 on metal1"]
+
+
+@pytest.mark.parametrize("kept", [0, 1])
+def test_pair_missing_a_word_line_fails(kept):
+    problems = pitch(single(word_bitcell), single(row_cell, height=2 * HEIGHT, lines=(PAIR[kept],)))
+    other = PAIR[1 - kept][1]
+    assert problems == [f"driver.gds: driver: has no word-line pin at y {other[0]:.3f}..{other[1]:.3f}"]
+
+
+def test_row_cell_without_word_line_fails():
+    assert pitch(single(word_bitcell), single(row_cell, lines=())) == ["driver.gds: driver: has no word-line pin"]
+
+
+def test_missing_row_cell_fails():
+    problems = geometry.check_pitch([single(word_bitcell), single(row_cell)], ["driver", "row_gate"])
+    assert problems == [(None, "no row cell row_gate among the layouts")]
+
+
+def test_row_pitch_needs_the_bitcell_word_line():
+    problems = pitch(single(stand_in), single(row_cell))
+    assert problems == ["bitcell.gds: bitcell: pitch bitcell has no WL pin on metal1",
+                        "row pitch not checked, because the pitch bitcell has no usable word line"]
+
+
+def test_missing_row_cell_fails_through_gds_files(tmp_path, capsys):
+    files = [save(tmp_path, single(word_bitcell)), save(tmp_path, single(row_cell))]
+    assert geometry.main(files + ["--rows", "driver"]) == 0
+    assert geometry.main(files + ["--rows", "driver,word_driver"]) == 1
+    assert "no row cell word_driver among the layouts" in capsys.readouterr().out
+
+
+def test_drawn_word_driver_meets_the_drawn_bitcell():
+    from buckle_rows.cells import word_driver
+
+    assert pitch(single(bitcell.draw), single(word_driver.draw)) == []

@@ -37,6 +37,9 @@ TILE = dict(
                          precharge_width=1.0, reset_width=2.0, cross_n_width=1.0, cross_p_width=3.0, switch_width=3.0,
                          latch_length=0.26, logic_n_width=0.5, logic_p_width=1.0, logic_length=0.13),
 
+        # word driver: three inverters from the row gate to the word line, fingers a stage
+        word_driver=dict(nmos_width=0.45, pmos_width=0.69, length=0.13, first=1, second=3, last=7),
+
         # write driver: NAND2 pull-downs and pull-ups in fingers, and the D inverter
         write_driver=dict(nmos_width=0.50, pmos_width=0.30, stacks=4, inverter_nmos=0.50, inverter_pmos=0.30,
                           length=0.13),

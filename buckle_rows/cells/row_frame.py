@@ -67,12 +67,13 @@ def gate_pad(canvas, x, y):
     return canvas.rect("metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
 
-def close(canvas, shape, right, pins):
+def close(canvas, shape, right, pins, vss_end=None, margin=RIGHT_MARGIN):
     """Rails, ties, n-well, the pMOS implant band and the boundary of a cell whose rightmost
-    diffusion ends at `right`; adds the (metal, net, box) pins and returns the cell's width."""
-    width = snap(right + RIGHT_MARGIN + rules.GRID / 2)
+    diffusion ends at `right`; adds the (metal, net, box) pins and returns the cell's width.
+    The VSS rail stops at vss_end where a pin must leave the cell beside it."""
+    width = snap(right + margin + rules.GRID / 2)
     height = shape.height
-    vss = canvas.rect("metal1", 0, 0, width, RAIL)
+    vss = canvas.rect("metal1", 0, 0, width if vss_end is None else vss_end, RAIL)
     vdd = canvas.rect("metal1", 0, height - RAIL, width, height)
 
     # TIES, each with a Metal1 strap to its rail

@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 from dataclasses import dataclass
 
@@ -15,6 +16,8 @@ CENTROID_TOLERANCE = 0.005     # um, one grid step
 PITCH_TOLERANCE = 0.0005       # um, half a database unit
 PITCH_COLUMNS = (1, 4)         # bitcells across a column cell
 TRACKS = {"BL": ("DL", "BL"), "BLB": ("DLB", "BLB")}     # pin names that sit on each bit-line track
+PITCH_ROWS = (1, 2)            # bitcell rows that a row cell spans
+WORD_LINE = re.compile(r"WL\d*$")
 
 
 class GeometryError(ValueError):
@@ -228,7 +231,7 @@ def pitch_marks(layout):
         boundaries = _shapes(cell, "boundary")
         polygon = boundaries[0].dpolygon if len(boundaries) == 1 else None
         if len(roles) > 1:
-            problems.append(f"{cell.name}: marked both pitch bitcell and pitch column")
+            problems.append(f"{cell.name}: marked with more than one pitch ({', '.join(sorted(roles))})")
         elif len(boundaries) != 1:
             problems.append(f"{cell.name}: {len(boundaries)} boundary shapes, a pitch cell needs exactly one")
         elif polygon is None or not polygon.is_box():
@@ -325,17 +328,79 @@ def check_column(column, width, tracks):
     return problems
 
 
-def check_pitch(layouts):
-    """Pitch problems of a set of (path, layout) pairs, as (path, 'cell: problem') pairs and
-    (None, 'problem') for those of no single file. Column cells are measured against the cell
-    marked as the bitcell, wherever it was given."""
+def bitcell_word_line(bitcell):
+    """Height of the bitcell and the span of its Metal1 word line above its bottom edge, or a problem."""
+    boxes = [pin.box for pin in pins(bitcell.cell) if pin.name == "WL" and pin.metal == "metal1" and pin.box]
+    if not boxes:
+        return None, "pitch bitcell has no WL pin on metal1"
+    if any(abs(box.bottom - boxes[0].bottom) >= PITCH_TOLERANCE or abs(box.top - boxes[0].top) >= PITCH_TOLERANCE
+           for box in boxes):
+        return None, "pitch bitcell has WL pins at more than one height"
+    bottom = bitcell.boundary.bottom
+    return (bitcell.boundary.height(), (boxes[0].bottom - bottom, boxes[0].top - bottom)), None
+
+
+def _rise(low, high):
+    return f"y {low:.3f}..{high:.3f}"
+
+
+def check_row(row, height, word_line):
+    """Problems of one row cell: its height against the bitcell's, and its word-line pins
+    against the bitcell's word line. A two-row cell is a mirrored pair, as the array's rows
+    are: the lower row upside down, so that the two word lines meet in the middle."""
+    boundary = row.boundary
     problems = []
-    bitcells, columns = [], []
+    spans = [count for count in PITCH_ROWS if abs(boundary.height() - count * height) < PITCH_TOLERANCE]
+    if not spans:
+        allowed = " or ".join(f"{count * height:.3f}" for count in PITCH_ROWS)
+        problems.append(f"{boundary.height():.3f} um high, a pitch row cell must be {allowed} um "
+                        f"({' or '.join(str(count) for count in PITCH_ROWS)} bitcell rows)")
+    drawing = row.cell.dbbox()
+    if drawing.bottom < boundary.bottom - PITCH_TOLERANCE or drawing.top > boundary.top + PITCH_TOLERANCE:
+        problems.append(f"drawing spans {_rise(drawing.bottom, drawing.top)}, "
+                        f"outside its boundary at {_rise(boundary.bottom, boundary.top)}")
+
+    low, high = word_line
+    bottom = boundary.bottom
+    count = spans[0] if spans else 1
+    places = [(bottom + low, bottom + high)] if count == 1 else [
+        (bottom + height - high, bottom + height - low), (bottom + height + low, bottom + height + high)]
+    lines = [pin for pin in pins(row.cell) if WORD_LINE.match(pin.name)]
+    if not lines:
+        problems.append("has no word-line pin")
+    met, off = set(), False
+    for pin in lines:
+        if pin.box is None:
+            problems.append(f"{pin.name} label on {pin.metal} is over no pin shape")
+            off = True
+            continue
+        hits = [index for index, place in enumerate(places) if _same((pin.box.bottom, pin.box.top), place)]
+        if pin.metal != "metal1" or not hits:
+            where = " or ".join(_rise(*place) for place in places)
+            problems.append(f"{pin.name} pin on {pin.metal} at {_rise(pin.box.bottom, pin.box.top)} is off the "
+                            f"word line at {where} on metal1")
+            off = True
+        met.update(hits)
+    if lines and not off and len(met) < len(places):
+        missing = [_rise(*place) for index, place in enumerate(places) if index not in met]
+        problems.append(f"has no word-line pin at {', '.join(missing)}")
+    return problems
+
+
+def check_pitch(layouts, required_rows=()):
+    """Pitch problems of a set of (path, layout) pairs, as (path, 'cell: problem') pairs and
+    (None, 'problem') for those of no single file. Column and row cells are measured against the
+    cell marked as the bitcell, wherever it was given. Each name in required_rows must be among
+    the row cells."""
+    problems = []
+    bitcells, columns, rows = [], [], []
     for path, layout in layouts:
         marked, misplaced = pitch_marks(layout)
         problems += [(path, line) for line in misplaced]
         for cell, role, boundary in marked:
-            (bitcells if role == "bitcell" else columns).append(Pitched(path, cell, boundary))
+            {"bitcell": bitcells, "column": columns, "row": rows}[role].append(Pitched(path, cell, boundary))
+    names = {row.cell.name for row in rows}
+    problems += [(None, f"no row cell {name} among the layouts") for name in required_rows if name not in names]
 
     # REFERENCE BITCELL
     bitcells.sort(key=lambda bitcell: (str(bitcell.path), bitcell.cell.name))
@@ -356,24 +421,39 @@ def check_pitch(layouts):
                               for bitcell, other, other_tracks in references)
             problems.append((None, f"pitch bitcells disagree: {every}"))
             usable = False
-    if columns and not bitcells:
-        problems.append((None, "no cell marked pitch bitcell among the layouts, so the column pitch cannot be checked"))
-    elif columns and not usable:
-        problems.append((None, "column pitch not checked, because no pitch bitcell is usable"))
+    for kind, cells in (("column", columns), ("row", rows)):
+        if cells and not bitcells:
+            problems.append((None, f"no cell marked pitch bitcell among the layouts, so the {kind} pitch cannot be "
+                                   "checked"))
+        elif cells and not usable:
+            problems.append((None, f"{kind} pitch not checked, because no pitch bitcell is usable"))
 
     # COLUMN CELLS
     if usable:
         for column in columns:
             problems += [(column.path, f"{column.cell.name}: {line}") for line in check_column(column, width, tracks)]
+
+    # ROW CELLS
+    if usable and rows:
+        found, fault = bitcell_word_line(references[0][0])
+        if fault:
+            problems.append((references[0][0].path, f"{references[0][0].cell.name}: {fault}"))
+            problems.append((None, "row pitch not checked, because the pitch bitcell has no usable word line"))
+        else:
+            height, word_line = found
+            for row in rows:
+                problems += [(row.path, f"{row.cell.name}: {line}") for line in check_row(row, height, word_line)]
     return problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m buckle_rows.checks.geometry",
-                                     description="Check guard rings, common centroids and the column pitch "
-                                                 "in GDS files.")
+                                     description="Check guard rings, common centroids and the column and "
+                                                 "row pitch in GDS files.")
     parser.add_argument("layouts", nargs="+", help="GDS files")
+    parser.add_argument("--rows", default="", help="row cells that must be among the layouts, comma-separated")
     args = parser.parse_args(argv)
+    required = [name for name in args.rows.split(",") if name]
     failed = False
 
     # EACH FILE
@@ -395,17 +475,17 @@ def main(argv=None):
             continue
         readable.append((path, layout))
         found[path] = problems
-        columns[path] = any(role == "column" for _, role, _ in marked)
+        columns[path] = any(role in ("column", "row") for _, role, _ in marked)
 
     # PITCH ACROSS FILES
     apart = []
-    for path, line in check_pitch(readable):
+    for path, line in check_pitch(readable, required):
         if path is None:
             apart.append(line)
         else:
             found[path].append(line)
 
-    # A problem of no single file leaves the column cells unchecked, so their files are not clean.
+    # A problem of no single file leaves the column and row cells unchecked, so their files are not clean.
     for path, _ in readable:
         for line in found[path]:
             print(f"geometry: {path}: {line}")

@@ -1,9 +1,9 @@
 """GDS properties that the drawing writes for the geometry check to read."""
 
 MARK_KEY = 64                  # member of a matched group: "centroid GROUP ROLE"
-PITCH_KEY = 65                 # on a cell's boundary: "pitch bitcell" or "pitch column"
+PITCH_KEY = 65                 # on a cell's boundary: "pitch bitcell", "pitch column" or "pitch row"
 ROLES = ("A", "B", "dummy")
-PITCH_ROLES = ("bitcell", "column")
+PITCH_ROLES = ("bitcell", "column", "row")
 
 
 def mark(target, group, role):
@@ -14,12 +14,12 @@ def mark(target, group, role):
 
 
 def pitch(canvas, role):
-    """Mark the cell's boundary as the bitcell or as a cell of the column pitch.
+    """Mark the cell's boundary as the bitcell, or as a cell of the column or the row pitch.
 
     Call it after Canvas.merge, which rebuilds every layer's shapes.
     """
     if role not in PITCH_ROLES:
-        raise ValueError(f"pitch role must be bitcell or column, not {role!r}")
+        raise ValueError(f"pitch role must be one of {', '.join(PITCH_ROLES)}, not {role!r}")
     shapes = list(canvas.cell.shapes(canvas.layer("boundary")).each())
     if len(shapes) != 1 or not shapes[0].dpolygon.is_box():
         raise ValueError(f"{canvas.cell.name}: a pitch mark needs exactly one boundary box, not {len(shapes)} shapes")
