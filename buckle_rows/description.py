@@ -11,6 +11,7 @@ from .cells.column_slice import COLUMNS as SLICE_COLUMNS
 from .cells.bitcell import BitcellSizes
 from .cells.dl_load import LoadSizes
 from .cells.hbt_sense import SenseSizes
+from .cells.logic import GateSizes
 from .cells.sense_bias import BiasSizes
 from .cells.sense_latch import LatchSizes
 from .cells.switch import SwitchSizes
@@ -72,6 +73,7 @@ FIELDS = {
                      logic_p_width=MOS_WIDTH, logic_length=MOS_LENGTH),
     DriverSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, stacks=FINGERS, inverter_nmos=MOS_WIDTH,
                       inverter_pmos=MOS_WIDTH, length=MOS_LENGTH),
+    GateSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, length=MOS_LENGTH, fingers=FINGERS),
 }
 
 TILE_KEYS = dict(name=str, kit=str, vdd=float, rows=int, columns=int, mux=int, sizes=dict)

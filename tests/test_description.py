@@ -78,6 +78,11 @@ LIMITS = [  # key, just past the limit, at the limit, words of the message
     ("sizes.dl_load.fingers", 0, 2, "finger count of 2 (a common-centroid pair)"),
     ("sizes.cd_load.fingers", 3, 4, "3 is not even"),
     ("sizes.hbt_sense.rows", 0, 1, "count of 1"),
+    ("sizes.inv_1.nmos_width", 0.149, 0.15, "under the minimum MOS width of 0.15 um (Act.a)"),
+    ("sizes.nor2.pmos_width", 0.149, 0.15, "MOS width"),
+    ("sizes.nand3.length", 0.129, 0.13, "under the minimum MOS length of 0.13 um (Gat.a)"),
+    ("sizes.delay.length", 0.129, 0.13, "MOS length"),
+    ("sizes.inv_4.fingers", 0, 1, "under the minimum finger count of 1"),
     ("rows", 15, 14, "15 is not a positive even number"),
     ("rows", 0, 2, "0 is not a positive even number"),
     ("columns", 18, 20, "18 is not a positive multiple of the mux ratio 4"),
@@ -119,6 +124,11 @@ def test_value_at_a_limit_passes(tmp_path, key, past, at, words):
     ("sizes.dl_load.fingers", 2.0, "is a float, not an int"),
     ("sizes.bitcell.length", True, "is a bool, not a float"),
     ("sizes.bitcell.length", float("nan"), "not a finite number"),
+    ("sizes.nand2", DELETE, "missing cell"),
+    ("sizes.delay.fingers", DELETE, "missing field"),
+    ("sizes.inv_2.finger", 2, "unknown field"),
+    ("sizes.inv_2.fingers", 2.0, "is a float, not an int"),
+    ("sizes.nor2.nmos_width", "0.3", "is a str, not a float"),
 ])
 def test_wrong_key_or_type_fails(tmp_path, key, value, words):
     fails(variant(tmp_path, key, value), key, words)
@@ -172,6 +182,8 @@ def test_installed_kit_that_is_not_drawn_for_fails(tmp_path, monkeypatch):
     ("kit", "nokit", "kit: nokit is not installed"),
     ("rows", 15, "rows: 15 is not a positive even number"),
     ("sizes.y_switch.width", 0.5, "two track risers do not fit"),
+    ("sizes.nand2.fingers", 2, "drawn with one finger a device"),
+    ("sizes.inv_1.pmos_width", 0.8, "exceed the 1.14 um that a 2.6 um row holds"),
 ])
 def test_build_that_fails_leaves_nothing_behind(tmp_path, key, value, words):
     tile = variant(tmp_path, key, value)

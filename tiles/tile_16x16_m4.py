@@ -40,5 +40,16 @@ TILE = dict(
         # write driver: NAND2 pull-downs and pull-ups in fingers, and the D inverter
         write_driver=dict(nmos_width=0.50, pmos_width=0.30, stacks=4, inverter_nmos=0.50, inverter_pmos=0.30,
                           length=0.13),
+
+        # logic cells at the row height; fingers in parallel, one a device in the NAND and NOR gates
+        inv_1=dict(nmos_width=0.40, pmos_width=0.60, length=0.13, fingers=1),
+        inv_2=dict(nmos_width=0.40, pmos_width=0.60, length=0.13, fingers=2),
+        inv_4=dict(nmos_width=0.40, pmos_width=0.60, length=0.13, fingers=4),
+        nand2=dict(nmos_width=0.50, pmos_width=0.50, length=0.13, fingers=1),
+        nor2=dict(nmos_width=0.30, pmos_width=0.80, length=0.13, fingers=1),
+        nand3=dict(nmos_width=0.50, pmos_width=0.45, length=0.13, fingers=1),
+
+        # delay stage: an inverter at this length, then one at the minimum length with these fingers
+        delay=dict(nmos_width=0.30, pmos_width=0.40, length=1.0, fingers=1),
     ),
 )

@@ -19,7 +19,9 @@ TIE_LEFT = 0.30
 TIE_WIDTH = 0.48            # wide enough for the pSD area rule (pSD.k) without growing towards the edges
 TIE_HEIGHT = 0.41           # Activ area (Act.d)
 P_TIE_BOTTOM = 0.185        # its pSD stays 0.155 inside the edge, half of pSD.b to a mirrored neighbour's
-N_TIE_TOP = 0.24            # below the top edge, inside the n-well (NW.e)
+N_TIE_HEIGHT = rules.CONT + 2 * rules.CONT_IN_ACTIV
+TOP_BAND = rules.PSD_WIDTH  # pMOS implant over the whole width at the top edge
+N_TIE_TOP = snap(TOP_BAND + rules.PSD_TO_NACTIV)     # from the top edge
 BAND_LEFT = snap(TIE_LEFT + TIE_WIDTH + rules.PSD_TO_NACTIV)
 DEVICE_START = snap(BAND_LEFT + rules.PSD_OVER_PACTIV_NWELL)
 RIGHT_MARGIN = rules.NWELL_OVER_PACTIV
@@ -79,14 +81,16 @@ def close(canvas, shape, right, pins):
     x0, x1 = TIE_LEFT, TIE_LEFT + TIE_WIDTH
     contact = tie(canvas, x0, P_TIE_BOTTOM, x1, P_TIE_BOTTOM + TIE_HEIGHT, "p")[0]
     canvas.rect("metal1", contact.left, vss.top - rules.GRID, contact.right, contact.top + rules.METAL1_ENDCAP)
-    contact = tie(canvas, x0, height - N_TIE_TOP - TIE_HEIGHT, x1, height - N_TIE_TOP, "n")[0]
+    contact = tie(canvas, x0, height - N_TIE_TOP - N_TIE_HEIGHT, x1, height - N_TIE_TOP, "n")[0]
     canvas.rect("metal1", contact.left, contact.bottom - rules.METAL1_ENDCAP, contact.right, vdd.bottom + rules.GRID)
 
     # WELL AND IMPLANT
     # The pMOS implant runs to the top edge, so that it merges with a mirrored neighbour's
-    # (pSD.b), and stops short of the n-well tie.
+    # (pSD.b). It spans the whole width there and leaves out the n-well tie below that band, so
+    # mirrored rows at any x offset meet on a straight implant edge (pSD.a, pSD.b).
     canvas.rect("nwell", 0, shape.gate_row, width, height)
     canvas.rect("psd", BAND_LEFT, shape.p_bottom - rules.PSD_OVER_PGATE, width, height)
+    canvas.rect("psd", 0, height - TOP_BAND, width, height)
     canvas.rect("boundary", 0, 0, width, height)
     canvas.merge()
     for metal, net, box in pins + [("metal1", "VDD", vdd), ("metal1", "VSS", vss)]:
