@@ -4,7 +4,7 @@ TILE ?= tiles/tile_16x16_m4.py
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME = build/xschem-home
 
-CELLS = bitcell hbt_sense sense_bias dl_load y_switch write_switch cd_load write_driver sense_latch
+CELLS = bitcell hbt_sense sense_bias dl_load y_switch write_switch cd_load write_driver sense_latch flop
 SLICE = column_slice
 LEAVES = bitcell hbt_sense dl_load y_switch write_switch cd_load write_driver sense_latch
 SOURCES = $(shell find buckle_rows -name '*.py')

@@ -10,6 +10,7 @@ from .cells import CELLS
 from .cells.column_slice import COLUMNS as SLICE_COLUMNS
 from .cells.bitcell import BitcellSizes
 from .cells.dl_load import LoadSizes
+from .cells.flop import FlopSizes
 from .cells.hbt_sense import SenseSizes
 from .cells.sense_bias import BiasSizes
 from .cells.sense_latch import LatchSizes
@@ -72,6 +73,9 @@ FIELDS = {
                      logic_p_width=MOS_WIDTH, logic_length=MOS_LENGTH),
     DriverSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, stacks=FINGERS, inverter_nmos=MOS_WIDTH,
                       inverter_pmos=MOS_WIDTH, length=MOS_LENGTH),
+    FlopSizes: dict(latch_nmos=MOS_WIDTH, latch_pmos=MOS_WIDTH, gate_nmos=MOS_WIDTH, gate_pmos=MOS_WIDTH,
+                    clock_nmos=MOS_WIDTH, clock_pmos=MOS_WIDTH, output_nmos=MOS_WIDTH, output_pmos=MOS_WIDTH,
+                    output_fingers=FINGERS, length=MOS_LENGTH),
 }
 
 TILE_KEYS = dict(name=str, kit=str, vdd=float, rows=int, columns=int, mux=int, sizes=dict)

@@ -40,5 +40,9 @@ TILE = dict(
         # write driver: NAND2 pull-downs and pull-ups in fingers, and the D inverter
         write_driver=dict(nmos_width=0.50, pmos_width=0.30, stacks=4, inverter_nmos=0.50, inverter_pmos=0.30,
                           length=0.13),
+
+        # rising-edge D flop at the row height: transmission-gate latches, clocked feedback, own clock inverters
+        flop=dict(latch_nmos=0.30, latch_pmos=0.40, gate_nmos=0.30, gate_pmos=0.40, clock_nmos=0.30, clock_pmos=0.40,
+                  output_nmos=0.30, output_pmos=0.40, output_fingers=2, length=0.13),
     ),
 )

@@ -1,8 +1,10 @@
-from . import bitcell, cd_load, dl_load, hbt_sense, sense_bias, sense_latch, write_driver, write_switch, y_switch
+from . import bitcell, cd_load, dl_load, flop, hbt_sense, sense_bias, sense_latch, write_driver, write_switch, y_switch
 
 CELLS = {module.__name__.rsplit(".", 1)[-1]: module
-         for module in (bitcell, cd_load, dl_load, hbt_sense, sense_bias, sense_latch, write_driver, write_switch, y_switch)}
-PITCHED = ("dl_load", "y_switch", "write_switch", "cd_load", "hbt_sense", "write_driver", "sense_latch")  # drawn to its bitcell
+         for module in (bitcell, cd_load, dl_load, hbt_sense, sense_bias, sense_latch, write_driver, write_switch, y_switch,
+                               flop)}
+PITCHED = ("dl_load", "y_switch", "write_switch", "cd_load", "hbt_sense", "write_driver", "sense_latch",
+           "flop")  # drawn to its bitcell (flop: the row height)
 DEFAULT_SIZES = {name: module.SIZES for name, module in CELLS.items()}
 
 
