@@ -1,8 +1,9 @@
-"""Writes the hand checks' figure tables from the run folder of `signoff run signoff/tile.toml`:
-sense_figures.csv (sense bench, nominal runs), slice_figures.csv (current bench, with the latch
-bench's supply and charge rows) and offset_samples.csv (offset bench, every mismatch sample).
+"""Writes the hand checks' figure tables from the run folder of `signoff run signoff/tile.toml`
+(or of `signoff sim ... --out FOLDER`): sense_figures.csv (sense bench, nominal runs),
+slice_figures.csv (current bench, with the latch bench's supply and charge rows),
+offset_samples.csv (offset bench, every mismatch sample) and wordline_figures.csv (wordline bench).
 
-    python3 tests/cases/from_run.py [build/signoff/tile] --date 2026-12-24
+    python3 tests/cases/from_run.py [build/signoff/tile] --date 2026-12-24 [--tables sense,slice,offset,wordline]
 """
 
 import argparse
@@ -15,6 +16,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 CORNERS = ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125")
 SAMPLES = 40
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)")
+WORDLINE = ("delay_ps", "rise_ps", "lag_ps", "off_ps", "pullup_ua", "load_ff")
 SENSE = ("tail_ua", "gain_30mv", "so_30mv_mv", "emitter_v", "tail_rc_v", "tail_rc_vss20_v", "tail_rc_vssa_drop_v",
          "settle_ns", "so_settle_ns", "reverse_ns", "offset_mv", "wake_ns", "ref_ua", "vgs_ref_v")
 
@@ -49,20 +51,15 @@ def write(name, header, columns, rows):
         writer.writerows(rows)
 
 
-def main(argv=None):
-    arguments = argparse.ArgumentParser()
-    arguments.add_argument("run", nargs="?", type=pathlib.Path, default=pathlib.Path("build/signoff/tile"))
-    arguments.add_argument("--date", required=True)
-    options = arguments.parse_args(argv)
-    spec = options.run / "spec"
-    source = f"signoff run signoff/tile.toml of {options.date}, written by tests/cases/from_run.py"
-
+def sense(spec, source):
     write("sense_figures.csv",
           [f"{source}: sense bench on the extracted hbt_sense, sense_bias and sense_latch (rc) with the tails",
            "on VSSA, nominal runs"],
           ("corner",) + SENSE,
           [(corner, *figures(spec / "sense" / corner / "run.log", SENSE).values()) for corner in CORNERS])
 
+
+def slice_current(spec, source):
     table = values(spec / "values.csv")
     rows = []
     for corner in CORNERS:
@@ -74,6 +71,8 @@ def main(argv=None):
            "latch_ua and latch_fc from the latch bench of the same run (latch_supply and latch_charge rows)"],
           ("corner", "read_ua", "slice_supply_ma", "latch_ua", "latch_fc"), rows)
 
+
+def offset(spec, source):
     rows = []
     for corner in CORNERS:
         for sample in range(1, SAMPLES + 1):
@@ -85,6 +84,30 @@ def main(argv=None):
            f"{SAMPLES} mismatch samples a corner; the null less half the equal-current differential, and the null",
            "less the midpoint of two one-sided reads, both from each sample's run.log"],
           ("corner", "sample", "cd_offset_mv", "cd_offset_mid_mv"), rows)
+
+
+def wordline(spec, source):
+    write("wordline_figures.csv",
+          [f"{source}: wordline bench, WLEN through inv_2, nand3 and word_driver to 16 extracted bitcells"],
+          ("corner",) + WORDLINE,
+          [(corner, *figures(spec / "wordline" / corner / "run.log", WORDLINE).values()) for corner in CORNERS])
+
+
+TABLES = {"sense": sense, "slice": slice_current, "offset": offset, "wordline": wordline}
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser()
+    arguments.add_argument("run", nargs="?", type=pathlib.Path, default=pathlib.Path("build/signoff/tile"))
+    arguments.add_argument("--date", required=True)
+    arguments.add_argument("--command", default="signoff run signoff/tile.toml", help="what made the run")
+    arguments.add_argument("--tables", default=",".join(TABLES))
+    options = arguments.parse_args(argv)
+    source = f"{options.command} of {options.date}, written by tests/cases/from_run.py"
+    for name in options.tables.split(","):
+        if name not in TABLES:
+            sys.exit(f"no table {name}; the tables are {', '.join(TABLES)}")
+        TABLES[name](options.run / "spec", source)
     return 0
 
 
