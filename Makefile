@@ -8,10 +8,12 @@ CELLS = bitcell hbt_sense sense_bias dl_load y_switch write_switch cd_load write
         inv_1 inv_2 inv_4 nand2 nor2 nand3 delay word_driver flop
 SLICE = column_slice
 LEAVES = bitcell hbt_sense dl_load y_switch write_switch cd_load write_driver sense_latch
+DECODER = row_decoder
+DECODER_LEAVES = flop inv_1 nor2 nand3 word_driver
 SOURCES = $(shell find buckle_rows -name '*.py')
 
-GDS = $(CELLS:%=build/gds/%.gds) build/gds/$(SLICE).gds
-NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/$(SLICE).spice
+GDS = $(CELLS:%=build/gds/%.gds) build/gds/$(SLICE).gds build/gds/$(DECODER).gds
+NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/$(SLICE).spice build/netlist/$(DECODER).spice
 
 .PHONY: all gds netlists test check check-geometry signoff clean
 
@@ -38,6 +40,10 @@ build/netlist/%.spice: schematics/%.sch
 # The slice's LVS netlist is its typed-out instances behind the netlists of its leaf cells.
 build/netlist/$(SLICE).spice: schematics/$(SLICE).spice $(LEAVES:%=build/netlist/%.spice)
 	cat $(LEAVES:%=build/netlist/%.spice) $< > $@
+
+# and the decoder's likewise
+build/netlist/$(DECODER).spice: schematics/$(DECODER).spice $(DECODER_LEAVES:%=build/netlist/%.spice)
+	cat $(DECODER_LEAVES:%=build/netlist/%.spice) $< > $@
 
 test:
 	$(PYTHON) -m pytest -q tests
