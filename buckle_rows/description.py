@@ -81,7 +81,8 @@ FIELDS = {
                       inverter_pmos=MOS_WIDTH, length=MOS_LENGTH),
     GateSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, length=MOS_LENGTH, fingers=FINGERS),
     FlopSizes: dict(latch_nmos=MOS_WIDTH, latch_pmos=MOS_WIDTH, gate_nmos=MOS_WIDTH, gate_pmos=MOS_WIDTH,
-                    clock_nmos=MOS_WIDTH, clock_pmos=MOS_WIDTH, output_nmos=MOS_WIDTH, output_pmos=MOS_WIDTH,
+                    clock_nmos=MOS_WIDTH, clock_pmos=MOS_WIDTH, storage_nmos=MOS_WIDTH, storage_pmos=MOS_WIDTH,
+                    output_nmos=MOS_WIDTH, output_pmos=MOS_WIDTH,
                     output_fingers=FINGERS, length=MOS_LENGTH),
 }
 

@@ -42,9 +42,9 @@ def devices(sizes):
     found += inverter("CK2", "CKB", "CKI", sizes.clock_nmos, sizes.clock_pmos, length)
     found += inverter("D", "D", "DB", sizes.latch_nmos, sizes.latch_pmos, length)
     found += latch("M", "DB", "M", "MB", "CKB", "CKI", sizes)
-    found += inverter("M", "M", "MB", sizes.latch_nmos, sizes.latch_pmos, length)
-    found += latch("S", "MB", "S", "SB", "CKI", "CKB", sizes)
-    found += inverter("S", "S", "SB", sizes.latch_nmos, sizes.latch_pmos, length)
+    found += inverter("M", "M", "MB", sizes.storage_nmos, sizes.storage_pmos, length)
+    found += latch("S", "MB", "S", "SB", "CK", "CKB", sizes)
+    found += inverter("S", "S", "SB", sizes.storage_nmos, sizes.storage_pmos, length)
     found += inverter("Q", "SB", "Q", sizes.output_nmos, sizes.output_pmos, length, sizes.output_fingers)
     return found
 
@@ -52,7 +52,8 @@ def devices(sizes):
 def schematic(sizes, out):
     title = ("Rising-edge D flop: transmission-gate master (open while CK is low) and slave (open while CK "
              "is high), clocked-inverter feedback, typed out by schematics/flop.py")
-    notes = ["CKB and CKI are the flop's own clock inverters. Q follows D through DB, M, MB, S and SB."]
+    notes = ["CKB and CKI are the flop's own clock inverters. The master takes CKB and CKI, the slave CK and CKB.",
+             "Q follows D through DB, M, MB, S and SB."]
     (out / "flop.sch").write_text(typed.text(title, notes, devices(sizes), flop.PORTS, per_row=8))
 
 

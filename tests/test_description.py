@@ -90,6 +90,18 @@ LIMITS = [  # key, just past the limit, at the limit, words of the message
     ("sizes.nand3.length", 0.129, 0.13, "under the minimum MOS length of 0.13 um (Gat.a)"),
     ("sizes.delay.length", 0.129, 0.13, "MOS length"),
     ("sizes.inv_4.fingers", 0, 1, "under the minimum finger count of 1"),
+    ("sizes.flop.latch_nmos", 0.149, 0.15, "under the minimum MOS width of 0.15 um (Act.a)"),
+    ("sizes.flop.latch_pmos", 0.149, 0.15, "MOS width"),
+    ("sizes.flop.gate_nmos", 0.149, 0.15, "MOS width"),
+    ("sizes.flop.gate_pmos", 0.149, 0.15, "MOS width"),
+    ("sizes.flop.clock_nmos", 0.149, 0.15, "MOS width"),
+    ("sizes.flop.clock_pmos", 0.149, 0.15, "MOS width"),
+    ("sizes.flop.storage_nmos", 0.149, 0.15, "MOS width"),
+    ("sizes.flop.storage_pmos", 0.149, 0.15, "MOS width"),
+    ("sizes.flop.output_nmos", 0.149, 0.15, "MOS width"),
+    ("sizes.flop.output_pmos", 0.149, 0.15, "MOS width"),
+    ("sizes.flop.output_fingers", 0, 1, "under the minimum finger count of 1"),
+    ("sizes.flop.length", 0.129, 0.13, "under the minimum MOS length of 0.13 um (Gat.a)"),
     ("rows", 15, 14, "15 is not a positive even number"),
     ("rows", 0, 2, "0 is not a positive even number"),
     ("columns", 18, 20, "18 is not a positive multiple of the mux ratio 4"),
@@ -140,6 +152,14 @@ def test_value_at_a_limit_passes(tmp_path, key, past, at, words):
     ("sizes.inv_2.finger", 2, "unknown field"),
     ("sizes.inv_2.fingers", 2.0, "is a float, not an int"),
     ("sizes.nor2.nmos_width", "0.3", "is a str, not a float"),
+    ("sizes.flop", DELETE, "missing cell"),
+    ("sizes.flop.storage_nmos", DELETE, "missing field"),
+    ("sizes.flop.output_fingers", DELETE, "missing field"),
+    ("sizes.flop.clok_nmos", 0.5, "unknown field"),
+    ("sizes.flop.clock_pmos", "0.60", "is a str, not a float"),
+    ("sizes.flop.output_fingers", 2.0, "is a float, not an int"),
+    ("sizes.flop.gate_nmos", None, "is a NoneType, not a float"),
+    ("sizes.flop", [0.3, 0.4], "is a list, not a dict"),
 ])
 def test_wrong_key_or_type_fails(tmp_path, key, value, words):
     fails(variant(tmp_path, key, value), key, words)
@@ -195,6 +215,9 @@ def test_installed_kit_that_is_not_drawn_for_fails(tmp_path, monkeypatch):
     ("sizes.y_switch.width", 0.5, "two track risers do not fit"),
     ("sizes.nand2.fingers", 2, "drawn with one finger a device"),
     ("sizes.inv_1.pmos_width", 0.8, "exceed the 1.14 um that a 2.6 um row holds"),
+    ("sizes.flop.latch_pmos", 0.60, "the lanes need 1.06"),
+    ("sizes.flop.clock_pmos", 0.80, "crosses the well line at 1.25 um"),
+    ("sizes.flop.output_nmos", 0.30, "moves its gate row off the latches' row"),
 ])
 def test_build_that_fails_leaves_nothing_behind(tmp_path, key, value, words):
     tile = variant(tmp_path, key, value)

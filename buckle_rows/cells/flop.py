@@ -13,14 +13,16 @@ PORTS = "D CK Q VDD VSS"
 
 @dataclass(frozen=True)
 class FlopSizes:
-    latch_nmos: float = 0.30        # input and storage inverters, clocked feedback
+    latch_nmos: float = 0.30        # input inverter, clocked feedback
     latch_pmos: float = 0.40
     gate_nmos: float = 0.30         # transmission gates
     gate_pmos: float = 0.40
-    clock_nmos: float = 0.30        # CKB and CKI inverters
-    clock_pmos: float = 0.40
-    output_nmos: float = 0.30       # per finger
-    output_pmos: float = 0.40
+    clock_nmos: float = 0.50        # CKB and CKI inverters
+    clock_pmos: float = 0.60
+    storage_nmos: float = 0.50      # master and slave inverters
+    storage_pmos: float = 0.60
+    output_nmos: float = 0.50       # per finger
+    output_pmos: float = 0.60
     output_fingers: int = 2
     length: float = 0.13
 
@@ -132,9 +134,12 @@ class Flop:
 
     # CELLS
     def gate_inverter(self, x, sizes, net_in, net_out):
-        """An inverter from logic.py whose first column (a rail column) is at x."""
-        pad, output, right = inverter(self.canvas, self.shape, x - HALF_COLUMN, sizes)
-        self.points.setdefault(net_in, []).append((pad.center().x, self.row, "pad"))
+        """An inverter from logic.py whose first column (a rail column) is at x. Its strips reach
+        past the latch strips into the channel, as far as the well line allows."""
+        shape = row_frame.Frame(self.shape.height, snap(N_BOTTOM + sizes.nmos_width),
+                                snap(self.shape.p_top - sizes.pmos_width), self.shape.p_top)
+        pad, output, right = inverter(self.canvas, shape, x - HALF_COLUMN, sizes)
+        self.points.setdefault(net_in, []).append((pad.center().x, pad.center().y, "pad"))
         self.points.setdefault(net_out, []).append((output.center().x, None, "line"))
         return pad, output, right
 
@@ -203,23 +208,40 @@ class Flop:
         self.canvas.rect("metal3", min(xs) - reach, y_track - TRACK / 2, max(xs) + reach, y_track + TRACK / 2)
 
 
+def inverters(sizes):
+    """(what, GateSizes) of every inverter outside the latch strips."""
+    length = sizes.length
+    return [("clock", GateSizes(sizes.clock_nmos, sizes.clock_pmos, length)),
+            ("storage", GateSizes(sizes.storage_nmos, sizes.storage_pmos, length)),
+            ("output", GateSizes(sizes.output_nmos, sizes.output_pmos, length, sizes.output_fingers))]
+
+
 def check(sizes, shape):
     if shape.p_bottom - shape.n_top < CHANNEL - 1e-9:
-        raise ValueError(f"flop devices of {shape.n_top - N_BOTTOM:g} um (nMOS) and {shape.p_top - shape.p_bottom:g} um "
-                         f"(pMOS) leave {shape.p_bottom - shape.n_top:.2f} um between the strips; the lanes need {CHANNEL:.2f}")
+        raise ValueError(f"flop latch devices of {shape.n_top - N_BOTTOM:g} um (nMOS) and {shape.p_top - shape.p_bottom:g} "
+                         f"um (pMOS) leave {shape.p_bottom - shape.n_top:.2f} um between the strips; the lanes need "
+                         f"{CHANNEL:.2f}")
+
+    # The inverters share the latches' well line and gate row, so their pads meet the tracks.
+    well = shape.gate_row
+    for what, gate in [("input", GateSizes(sizes.latch_nmos, sizes.latch_pmos, sizes.length))] + inverters(sizes):
+        n_top, p_bottom = snap(N_BOTTOM + gate.nmos_width), snap(shape.p_top - gate.pmos_width)
+        if n_top > well - rules.NWELL_TO_NACTIV + 1e-9 or p_bottom < well + rules.NWELL_OVER_PACTIV - 1e-9:
+            raise ValueError(f"flop {what} inverter of {gate.nmos_width:g} um (nMOS) and {gate.pmos_width:g} um (pMOS) "
+                             f"crosses the well line at {well:g} um")
+        if abs(snap((n_top + p_bottom) / 2) - shape.gate_row) > (PAD - rules.CONT) / 2 + 1e-9:
+            raise ValueError(f"flop {what} inverter of {gate.nmos_width:g} um (nMOS) and {gate.pmos_width:g} um (pMOS) "
+                             f"moves its gate row off the latches' row at {shape.gate_row:g} um")
 
 
 def draw(layout, sizes=SIZES, name="flop", bitcell=bitcell.SIZES):
     canvas = Canvas(layout, name)
-    nmos = max(sizes.latch_nmos, sizes.gate_nmos, sizes.clock_nmos, sizes.output_nmos)
-    pmos = max(sizes.latch_pmos, sizes.gate_pmos, sizes.clock_pmos, sizes.output_pmos)
-    shape = row_frame.frame(nmos, pmos, bitcell)
+    shape = row_frame.frame(max(sizes.latch_nmos, sizes.gate_nmos), max(sizes.latch_pmos, sizes.gate_pmos), bitcell)
     check(sizes, shape)
     flop = Flop(canvas, shape, sizes)
     length = sizes.length
-    clock = GateSizes(sizes.clock_nmos, sizes.clock_pmos, length)
     latch = GateSizes(sizes.latch_nmos, sizes.latch_pmos, length)
-    output = GateSizes(sizes.output_nmos, sizes.output_pmos, length, sizes.output_fingers)
+    clock, storage, output = (gate for _, gate in inverters(sizes))
     low, high = flop.low_lane(), flop.high_lane()
 
     # CLOCK INVERTERS, CKB joined to the second one's pad in the gate row
@@ -245,29 +267,32 @@ def draw(layout, sizes=SIZES, name="flop", bitcell=bitcell.SIZES):
 
     # MASTER INVERTER, its pad on its rail column
     x = snap(max(clock_x + 3 * PAD_PITCH, rail_x + BREAK))
-    flop.gate_inverter(x, latch, "M", "MB")
+    flop.gate_inverter(x, storage, "M", "MB")
     inverter_out = x + pitch(length)
 
     # SLAVE
+    # Its clock devices take CK itself where the master takes CKI, so the slave opens one
+    # inverter after the edge (its pMOS) or at the edge (its nMOS).
     data_x = inverter_out + PAD_TO_LINE + PAD_PITCH + PAD_TO_LINE
     gate_x, clock_x, rail_x = flop.latch(data_x, "MB", "S", "SB")
-    flop.lane_pad(gate_x, data_x - PAD_TO_LINE, low, "CKI")
+    flop.lane_pad(gate_x, data_x - PAD_TO_LINE, low, "CK")
     flop.lane_pad(gate_x, data_x - PAD_TO_LINE - PAD_PITCH, high, "CKB")
     flop.lane_pad(clock_x, clock_x + PAD_PITCH, low, "CKB")
-    flop.lane_pad(clock_x, clock_x + 2 * PAD_PITCH, high, "CKI")
+    flop.lane_pad(clock_x, clock_x + 2 * PAD_PITCH, high, "CK")
 
     # SLAVE INVERTER AND OUTPUT INVERTER, SB joined to the output inverter's pad in the gate row
     x = snap(max(clock_x + 3 * PAD_PITCH, rail_x + BREAK))
-    _, slave_bar, _ = flop.gate_inverter(x, latch, "S", "SB")
+    _, slave_bar, _ = flop.gate_inverter(x, storage, "S", "SB")
     x += pitch(length) + BREAK
     pad, q_bar, right = flop.gate_inverter(x, output, "SB", "Q")
     canvas.rect("metal1", slave_bar.left, slave_bar.bottom, pad.left, slave_bar.top)
     flop.points["SB"].pop()
 
-    # TRACKS: CKB and CKI on the outer two, the latch nodes on the middle three
-    for net, track in (("CKB", 0), ("CKI", 4), ("DB", 2), ("M", 1), ("MB", 2), ("S", 1), ("SB", 2)):
+    # TRACKS: CKB and CKI on the outer two, CK on the fourth, the latch nodes on the middle three
+    for net, track in (("CKB", 0), ("CKI", 4), ("CK", 3), ("DB", 2), ("M", 1), ("MB", 2), ("S", 1), ("SB", 2)):
         flop.route(net, track)
 
+    p_bottom = min([shape.p_bottom] + [snap(shape.p_top - gate.pmos_width) for _, gate in inverters(sizes)])
     row_frame.close(canvas, shape, right, [("metal1", "D", data_pad), ("metal1", "CK", clock_pad),
-                                           ("metal1", "Q", q_bar)])
+                                           ("metal1", "Q", q_bar)], p_bottom=p_bottom)
     return canvas

@@ -69,10 +69,11 @@ def gate_pad(canvas, x, y):
     return canvas.rect("metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
 
-def close(canvas, shape, right, pins, vss_end=None, margin=RIGHT_MARGIN):
+def close(canvas, shape, right, pins, vss_end=None, margin=RIGHT_MARGIN, p_bottom=None):
     """Rails, ties, n-well, the pMOS implant band and the boundary of a cell whose rightmost
     diffusion ends at `right`; adds the (metal, net, box) pins and returns the cell's width.
-    The VSS rail stops at vss_end where a pin must leave the cell beside it."""
+    The VSS rail stops at vss_end where a pin must leave the cell beside it. The implant covers
+    pMOS strips from p_bottom, where some reach below shape.p_bottom."""
     width = snap(right + margin + rules.GRID / 2)
     height = shape.height
     vss = canvas.rect("metal1", 0, 0, width if vss_end is None else vss_end, RAIL)
@@ -90,7 +91,8 @@ def close(canvas, shape, right, pins, vss_end=None, margin=RIGHT_MARGIN):
     # (pSD.b). It spans the whole width there and leaves out the n-well tie below that band, so
     # mirrored rows at any x offset meet on a straight implant edge (pSD.a, pSD.b).
     canvas.rect("nwell", 0, shape.gate_row, width, height)
-    canvas.rect("psd", BAND_LEFT, shape.p_bottom - rules.PSD_OVER_PGATE, width, height)
+    p_bottom = shape.p_bottom if p_bottom is None else p_bottom
+    canvas.rect("psd", BAND_LEFT, p_bottom - rules.PSD_OVER_PGATE, width, height)
     canvas.rect("psd", 0, height - TOP_BAND, width, height)
     canvas.rect("boundary", 0, 0, width, height)
     canvas.merge()
