@@ -53,7 +53,7 @@ signoff: all
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check-geometry: gds
-	$(PYTHON) -m buckle_rows.checks.geometry $(GDS) --rows word_driver
+	$(PYTHON) -m buckle_rows.checks.geometry $(GDS) --rows word_driver,row_decoder
 
 check: all test check-geometry signoff
 

@@ -165,8 +165,8 @@ and the delay from WLEN to the addressed line (50% to 50%, the slowest cycle).
 The binding row and the three stretch rows run at tt_27 and ss_125. ss_125 is the slowest corner of
 the flop and the gates, where the predecoded lines settle latest before WLEN rises.
 
-The following ran on 2026-12-24 with ``signoff sim signoff/tile.toml decoder --corner tt_27,ss_125``,
-two runs side by side on one thread each, in 2 min 12 s.
+The following ran on 2026-12-24 with ``signoff sim signoff/tile.toml decoder``, with the faster
+flop of ``doc/flop.rst``, two runs side by side on one thread each, in 2 min 10 s.
 
 .. list-table:: Decoder bench, extracted
    :header-rows: 1
@@ -187,8 +187,14 @@ two runs side by side on one thread each, in 2 min 12 s.
      - 1.20
      - 1.20
    * - WLEN to word line (ns)
-     - 0.213
-     - 0.468
+     - 0.203
+     - 0.323
+
+With the first, slower flop the same bench gave 0.213 and 0.468 ns from WLEN to the word line. At
+ss_125 the predecoded lines then settled after WLEN rose, so the word line followed the address, not
+WLEN. With the flop as drawn now the delay is the row gate's and the driver's alone, as the
+``wordline`` bench's figures show (0.25 ns at ss_125 with its lighter WLEN edge), but how far the
+lines settle ahead of WLEN is still not measured (see below).
 
 To see that the count catches a wrong decoder, we ran a copy of the tt_27 deck by hand with A2 and
 A3 swapped at the decoder's ports. It counted 16 errors, one missing and one wrong word line in each
@@ -207,7 +213,7 @@ Verification
    * - LVS
      - 592 devices and 24 ports match, in the configured port order
    * - PEX
-     - 395.7 fF of wiring capacitance
+     - 403.8 fF of wiring capacitance (with the faster flop)
    * - ``tests/test_row_decoder.py``
      - the drawing's extent, every word-line pin at its row's height at the right edge, every port;
        the committed netlist equals the generator's, holds 4 flops, 4 inverters, 8 NOR2, 16 NAND3
@@ -223,7 +229,7 @@ Open points
 - The word-line load of the bench is a lumped estimate, not the array's rows.
 - The bench does not measure how early the predecoded lines settle before WLEN rises, so the margin
   of the 1.2 ns delay is not known. The timing chain of the control block must supply that delay.
-- The geometry check does not look at the decoder, whose height is not one or two rows. The tests
-  check its word-line heights instead.
+- The geometry check holds the decoder as a block of rows (``pitch rows``): WLr on Metal1 at row
+  r's word-line height from the origin, with row 0 upside down (``doc/word_driver.rst``).
 - The supply reaches each row through its rails from the straps at the left edge only. The drop
   along the 26 um rails has not been estimated.

@@ -67,7 +67,10 @@ The geometry check (``make check-geometry``) holds every cell marked ``pitch row
 height must be one or two bitcell rows, and each word-line pin (WL, WL0, ...) must lie on Metal1
 exactly at the bitcell's word-line height, in a two-row cell as a mirrored pair whose word lines
 meet in the middle. A cell 5 nm off fails, as does a pair that is missing one of its word lines. The
-Makefile names ``word_driver`` with ``--rows``, so a run without it fails too.
+A block of many rows (``pitch rows``, the row decoder) is held from its origin instead: each
+numbered word line WLr must lie at row r's word-line height, row 0 upside down as in the array, and
+no number may be missing. The Makefile names ``word_driver`` and ``row_decoder`` with ``--rows``, so
+a run without either fails too.
 ``tests/test_geometry.py`` holds the cases, and draws the real driver against the real bitcell.
 
 Word-line bench

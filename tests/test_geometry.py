@@ -481,3 +481,43 @@ def test_drawn_word_driver_meets_the_drawn_bitcell():
     from buckle_rows.cells import word_driver
 
     assert pitch(single(bitcell.draw), single(word_driver.draw)) == []
+
+
+def block(layout, name="decoder", rows=4, shift=None, skip=None):
+    """A block of rows from its origin, with WLr at row r's word-line height, row 0 upside down;
+    shift moves one row's pin by (row, um), skip leaves one row's pin out."""
+    canvas = Canvas(layout, name)
+    canvas.rect("boundary", 0, -2 * HEIGHT, 5.0, rows * HEIGHT)
+    marks.pitch(canvas, "rows")
+    for row in range(rows):
+        if row == skip:
+            continue
+        base = row * HEIGHT
+        low, high = (base + HEIGHT - 0.38, base + HEIGHT - 0.10) if row % 2 == 0 else (base + 0.10, base + 0.38)
+        offset = shift[1] if shift and shift[0] == row else 0.0
+        canvas.pin("metal1", f"WL{row}", db.DBox(4.0, round(low + offset, 3), 5.0, round(high + offset, 3)))
+    return canvas
+
+
+def test_block_of_rows_passes():
+    assert pitch(single(word_bitcell), single(block)) == []
+
+
+@pytest.mark.parametrize("row, offset", [(0, 0.005), (3, -0.005)])
+def test_block_word_line_one_step_off_fails(row, offset):
+    problems = pitch(single(word_bitcell), single(block, shift=(row, offset)))
+    assert len(problems) == 1 and f"WL{row} pin on metal1" in problems[0] and f"off row {row}'s word line" in problems[0]
+
+
+def test_block_missing_a_word_line_fails():
+    assert pitch(single(word_bitcell), single(block, skip=2)) == ["decoder.gds: decoder: has no WL2"]
+
+
+def test_block_without_word_lines_fails():
+    assert pitch(single(word_bitcell), single(block, rows=0)) == ["decoder.gds: decoder: has no numbered word-line pin"]
+
+
+def test_drawn_row_decoder_meets_the_drawn_bitcell():
+    from buckle_rows.cells import row_decoder
+
+    assert pitch(single(bitcell.draw), single(row_decoder.draw)) == []

@@ -4,6 +4,7 @@ import klayout.db as db
 
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
+from ..primitives.marks import pitch
 from ..primitives.wires import cut, pad, pad_half
 from .column_slice import pin_box
 from .leaves import DEFAULT_SIZES, draw_leaf
@@ -35,6 +36,8 @@ NOR_B_Y = 0.45              # and B below it, from a via beyond the cell
 NOR_B_X = 0.40
 FLOP_ROUTE = 0.60           # Metal4: Q above the flop's gate row, QB below it
 JOG = 0.45                  # Q's via stack, beyond the flop in the inverter's tie
+D_DROP = 0.205              # D's Via2, under the pad
+D_LANDING = (0.31, 0.62)    # D's Metal3 landing, wide enough for the Via3 endcaps at its top
 QB_X = 0.35                 # QB's via stack, beyond the inverter
 
 
@@ -239,14 +242,23 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
         cut(canvas, line_x("CK"), y, "via1")
         tap("CK", y)
 
-        # D up to Metal4 and out to its port line; the landings must keep clear of the flop's own routing
+        # D up to Metal4 and out to its port line. The Via2 sits D_DROP under the pad and the Via3
+        # over it, on one Metal3 landing between two of the flop's Metal3 tracks; the landings must
+        # keep clear of the flop's routing.
         d = flop["D"].center()
-        x, y = low_x + d.x, row.y(d.y)
-        for metal, via in (("metal2", "via1"), ("metal3", "via2")):
-            local = db.DBox(d.x - STUB / 2, d.y - LANDING / 2, d.x + STUB / 2, d.y + LANDING / 2)
+        x, drop = low_x + d.x, d.y - D_DROP
+        cut(canvas, x, row.y(d.y), "via1")
+        landings = (("metal2", db.DBox(d.x - STUB / 2, d.y + REACH - LANDING, d.x + STUB / 2, d.y + REACH)),
+                    ("metal3", db.DBox(d.x - D_LANDING[0] / 2, drop - D_LANDING[1] / 2, d.x + D_LANDING[0] / 2,
+                                       drop + D_LANDING[1] / 2)))
+        if d.y + rules.VIA2 / 2 > drop + D_LANDING[1] / 2 - rules.GRID:
+            raise RuntimeError(f"{canvas.cell.name}: D's Via3 is off its Metal3 landing")
+        for metal, local in landings:
             keep_clear(canvas, flop_drawn, metal, local, f"the landing on D of A{bit}")
-            cut(canvas, x, y, via)
-            canvas.rect(metal, x - STUB / 2, y - LANDING / 2, x + STUB / 2, y + LANDING / 2)
+            low, high = sorted((row.y(local.bottom), row.y(local.top)))
+            canvas.rect(metal, low_x + local.left, low, low_x + local.right, high)
+        cut(canvas, x, row.y(drop), "via2")
+        y = row.y(d.y)
         cut(canvas, x, y, "via3")
         port_x = line_x(f"PB{place}")
         canvas.rect("metal4", port_x, y - STUB / 2, x + REACH, y + STUB / 2)
@@ -308,6 +320,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
     # PORTS
     canvas.rect("boundary", 0, bottom, width, top)
     canvas.merge()
+    pitch(canvas, "rows")
     for net in ("A2", "A3", "A4", "A5"):
         box = port_lines[net]
         canvas.pin("metal4", net, db.DBox(box.left, bottom, box.right, bottom + 1.0))

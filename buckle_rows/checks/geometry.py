@@ -18,6 +18,7 @@ PITCH_COLUMNS = (1, 4)         # bitcells across a column cell
 TRACKS = {"BL": ("DL", "BL"), "BLB": ("DLB", "BLB")}     # pin names that sit on each bit-line track
 PITCH_ROWS = (1, 2)            # bitcell rows that a row cell spans
 WORD_LINE = re.compile(r"WL\d*$")
+NUMBERED_LINE = re.compile(r"WL(\d+)$")
 
 
 class GeometryError(ValueError):
@@ -387,19 +388,46 @@ def check_row(row, height, word_line):
     return problems
 
 
+def check_block(block, height, word_line):
+    """Problems of a block of rows: word line WLr on Metal1 at row r's word-line height, row 0
+    starting at the cell's origin and upside down, as the array's first row is."""
+    low, high = word_line
+    problems, found = [], {}
+    for pin in pins(block.cell):
+        match = NUMBERED_LINE.match(pin.name)
+        if not match:
+            continue
+        if pin.box is None:
+            problems.append(f"{pin.name} label on {pin.metal} is over no pin shape")
+            continue
+        row = int(match.group(1))
+        found[row] = True
+        base = row * height
+        place = (base + height - high, base + height - low) if row % 2 == 0 else (base + low, base + high)
+        if pin.metal != "metal1" or not _same((pin.box.bottom, pin.box.top), place):
+            problems.append(f"{pin.name} pin on {pin.metal} at {_rise(pin.box.bottom, pin.box.top)} is off row "
+                            f"{row}'s word line at {_rise(*place)} on metal1")
+    if not found:
+        problems.append("has no numbered word-line pin")
+    elif missing := [f"WL{row}" for row in range(max(found) + 1) if row not in found]:
+        problems.append(f"has no {', '.join(missing)}")
+    return problems
+
+
 def check_pitch(layouts, required_rows=()):
     """Pitch problems of a set of (path, layout) pairs, as (path, 'cell: problem') pairs and
     (None, 'problem') for those of no single file. Column and row cells are measured against the
     cell marked as the bitcell, wherever it was given. Each name in required_rows must be among
     the row cells."""
     problems = []
-    bitcells, columns, rows = [], [], []
+    bitcells, columns, rows, blocks = [], [], [], []
     for path, layout in layouts:
         marked, misplaced = pitch_marks(layout)
         problems += [(path, line) for line in misplaced]
         for cell, role, boundary in marked:
-            {"bitcell": bitcells, "column": columns, "row": rows}[role].append(Pitched(path, cell, boundary))
-    names = {row.cell.name for row in rows}
+            {"bitcell": bitcells, "column": columns, "row": rows, "rows": blocks}[role].append(
+                Pitched(path, cell, boundary))
+    names = {row.cell.name for row in rows + blocks}
     problems += [(None, f"no row cell {name} among the layouts") for name in required_rows if name not in names]
 
     # REFERENCE BITCELL
@@ -421,7 +449,7 @@ def check_pitch(layouts, required_rows=()):
                               for bitcell, other, other_tracks in references)
             problems.append((None, f"pitch bitcells disagree: {every}"))
             usable = False
-    for kind, cells in (("column", columns), ("row", rows)):
+    for kind, cells in (("column", columns), ("row", rows + blocks)):
         if cells and not bitcells:
             problems.append((None, f"no cell marked pitch bitcell among the layouts, so the {kind} pitch cannot be "
                                    "checked"))
@@ -434,7 +462,7 @@ def check_pitch(layouts, required_rows=()):
             problems += [(column.path, f"{column.cell.name}: {line}") for line in check_column(column, width, tracks)]
 
     # ROW CELLS
-    if usable and rows:
+    if usable and (rows or blocks):
         found, fault = bitcell_word_line(references[0][0])
         if fault:
             problems.append((references[0][0].path, f"{references[0][0].cell.name}: {fault}"))
@@ -443,6 +471,9 @@ def check_pitch(layouts, required_rows=()):
             height, word_line = found
             for row in rows:
                 problems += [(row.path, f"{row.cell.name}: {line}") for line in check_row(row, height, word_line)]
+            for block in blocks:
+                problems += [(block.path, f"{block.cell.name}: {line}")
+                             for line in check_block(block, height, word_line)]
     return problems
 
 
@@ -475,7 +506,7 @@ def main(argv=None):
             continue
         readable.append((path, layout))
         found[path] = problems
-        columns[path] = any(role in ("column", "row") for _, role, _ in marked)
+        columns[path] = any(role in ("column", "row", "rows") for _, role, _ in marked)
 
     # PITCH ACROSS FILES
     apart = []

@@ -1,9 +1,9 @@
 """GDS properties that the drawing writes for the geometry check to read."""
 
 MARK_KEY = 64                  # member of a matched group: "centroid GROUP ROLE"
-PITCH_KEY = 65                 # on a cell's boundary: "pitch bitcell", "pitch column" or "pitch row"
+PITCH_KEY = 65                 # on a cell's boundary: "pitch ROLE", one of PITCH_ROLES
 ROLES = ("A", "B", "dummy")
-PITCH_ROLES = ("bitcell", "column", "row")
+PITCH_ROLES = ("bitcell", "column", "row", "rows")      # rows: a block of many rows from its origin
 
 
 def mark(target, group, role):
@@ -14,7 +14,8 @@ def mark(target, group, role):
 
 
 def pitch(canvas, role):
-    """Mark the cell's boundary as the bitcell, or as a cell of the column or the row pitch.
+    """Mark the cell's boundary as the bitcell, as a cell of the column or the row pitch, or as a
+    block of rows whose row 0 starts at the cell's origin.
 
     Call it after Canvas.merge, which rebuilds every layer's shapes.
     """
