@@ -37,7 +37,9 @@ strips, so it lies at a different height in different cells.
    * - n-well
      - from the gate row to the top edge, over the whole width
 
-The nMOS and pMOS fingers of one cell may not be wider than 1.14 um together. Every finger must be
+The nMOS and pMOS fingers of one cell may not be wider than 1.14 um together. That room follows the
+bitcell's height: the planted fault with a 0.30 um pull-down gives a 2.36 um row with 0.90 um of room,
+which the default sizes exceed, so that fault rebuilds only the bitcell it changes. Every finger must be
 at least 0.30 um wide, since the strips draw no dog-bone contacts.
 
 Each cell carries its own substrate tie (Activ from x = 0.30 to 0.78 and y = 0.185 to 0.595) and
