@@ -15,11 +15,11 @@ It runs outside CI; CI runs the same bench at every corner and prints the same f
 import argparse
 import csv
 import pathlib
-import subprocess
 import sys
 
 from . import spice
 from ..description import DEFAULT
+from .swing_study import StudyError, run as call
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 WORK = ROOT / "build" / "study" / "read_time"
@@ -44,10 +44,6 @@ PLAN = {
 }
 
 
-class StudyError(RuntimeError):
-    pass
-
-
 def read_times(path):
     """{figure: ps or None} of one run's log; None where the read never reached the level."""
     path = pathlib.Path(path)
@@ -59,12 +55,6 @@ def read_times(path):
         if value is not None and value <= 0:
             raise StudyError(f"{path}: {name} is {value} ps, before its word line")
     return times
-
-
-def call(command, log):
-    with open(log, "w") as out:
-        if subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT).returncode:
-            raise StudyError(f"{' '.join(map(str, command))} failed; see {log}")
 
 
 def run(label, tile, jobs, gds=None, corners=CORNERS):

@@ -148,6 +148,13 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
     def tap(net, y):
         taps.setdefault(net, []).append(snap(y))
 
+    def from_channel(net, cell_x, pad, row):
+        """A Metal1 stub from the net's channel line to a cell's input pad, at the pad's height."""
+        y = row.y(pad.center().y)
+        canvas.rect("metal1", line_x(net) - REACH, y - STUB / 2, cell_x + pad.left + rules.GRID, y + STUB / 2)
+        cut(canvas, line_x(net), y, "via1")
+        tap(net, y)
+
     # WIDTH: the flop rows set it, and the word rows sit at the right edge
     low_x = snap(line_x("WLEN") + LINE / 2 + CELL_GAP)
     inverter_x = snap(low_x + widths["flop"])
@@ -165,11 +172,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
         gate = pins["nand3"]
         plain, high = predecoded(index)
 
-        a = gate["A"].center()
-        y = row.y(a.y)
-        canvas.rect("metal1", line_x("WLEN") - REACH, y - STUB / 2, row_x + gate["A"].left + rules.GRID, y + STUB / 2)
-        cut(canvas, line_x("WLEN"), y, "via1")
-        tap("WLEN", y)
+        from_channel("WLEN", row_x, gate["A"], row)
 
         b = gate["B"].center()
         c = gate["C"].center()
@@ -236,11 +239,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
         flop = pins["flop"]
 
         # CK from the channel
-        k = flop["CK"].center()
-        y = row.y(k.y)
-        canvas.rect("metal1", line_x("CK") - REACH, y - STUB / 2, low_x + flop["CK"].left + rules.GRID, y + STUB / 2)
-        cut(canvas, line_x("CK"), y, "via1")
-        tap("CK", y)
+        from_channel("CK", low_x, flop["CK"], row)
 
         # D up to Metal4 and out to its port line. The Via2 sits D_DROP under the pad and the Via3
         # over it, on one Metal3 landing between two of the flop's Metal3 tracks; the landings must

@@ -63,6 +63,11 @@ def frame(nmos_width, pmos_width, sizes=bitcell.SIZES):
     return Frame(height, n_top, p_bottom, p_top)
 
 
+def cell_width(right, margin=RIGHT_MARGIN):
+    """Width of a cell whose rightmost diffusion ends at `right`."""
+    return snap(right + margin + rules.GRID / 2)
+
+
 def gate_pad(canvas, x, y):
     """A gate contact with its poly pad and a square Metal1 pad; returns the Metal1 pad."""
     poly_contact(canvas, x, y)
@@ -74,7 +79,7 @@ def close(canvas, shape, right, pins, vss_end=None, margin=RIGHT_MARGIN, p_botto
     diffusion ends at `right`; adds the (metal, net, box) pins and returns the cell's width.
     The VSS rail stops at vss_end where a pin must leave the cell beside it. The implant covers
     pMOS strips from p_bottom, where some reach below shape.p_bottom."""
-    width = snap(right + margin + rules.GRID / 2)
+    width = cell_width(right, margin)
     height = shape.height
     vss = canvas.rect("metal1", 0, 0, width if vss_end is None else vss_end, RAIL)
     vdd = canvas.rect("metal1", 0, height - RAIL, width, height)

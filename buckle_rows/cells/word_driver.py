@@ -54,7 +54,7 @@ def draw(layout, sizes=SIZES, name="word_driver", bitcell=BITCELL):
 
     # WORD LINE under the last output column
     last = previous.right - rules.CONT
-    width = snap(right + MARGIN)
+    width = row_frame.cell_width(right, MARGIN)
     canvas.rect("metal1", last, WL_BOTTOM, previous.right, shape.n_bottom + rules.CONT_IN_ACTIV)
     wl = canvas.rect("metal1", last, WL_BOTTOM, width, WL_TOP)
     vss_end = snap(last - rules.METAL1_WIDE_SPACE)

@@ -345,6 +345,12 @@ def _rise(low, high):
     return f"y {low:.3f}..{high:.3f}"
 
 
+def _word_line_at(base, height, word_line, upside_down):
+    """Span of the word line of a row whose bottom edge is at base, upright or upside down."""
+    low, high = word_line
+    return (base + height - high, base + height - low) if upside_down else (base + low, base + high)
+
+
 def check_row(row, height, word_line):
     """Problems of one row cell: its height against the bitcell's, and its word-line pins
     against the bitcell's word line. A two-row cell is a mirrored pair, as the array's rows
@@ -361,11 +367,10 @@ def check_row(row, height, word_line):
         problems.append(f"drawing spans {_rise(drawing.bottom, drawing.top)}, "
                         f"outside its boundary at {_rise(boundary.bottom, boundary.top)}")
 
-    low, high = word_line
     bottom = boundary.bottom
     count = spans[0] if spans else 1
-    places = [(bottom + low, bottom + high)] if count == 1 else [
-        (bottom + height - high, bottom + height - low), (bottom + height + low, bottom + height + high)]
+    places = [_word_line_at(bottom, height, word_line, False)] if count == 1 else [
+        _word_line_at(bottom + row * height, height, word_line, row == 0) for row in range(2)]
     lines = [pin for pin in pins(row.cell) if WORD_LINE.match(pin.name)]
     if not lines:
         problems.append("has no word-line pin")
@@ -391,7 +396,6 @@ def check_row(row, height, word_line):
 def check_block(block, height, word_line):
     """Problems of a block of rows: word line WLr on Metal1 at row r's word-line height, row 0
     starting at the cell's origin and upside down, as the array's first row is."""
-    low, high = word_line
     problems, found = [], {}
     for pin in pins(block.cell):
         match = NUMBERED_LINE.match(pin.name)
@@ -402,8 +406,7 @@ def check_block(block, height, word_line):
             continue
         row = int(match.group(1))
         found[row] = True
-        base = row * height
-        place = (base + height - high, base + height - low) if row % 2 == 0 else (base + low, base + high)
+        place = _word_line_at(row * height, height, word_line, row % 2 == 0)
         if pin.metal != "metal1" or not _same((pin.box.bottom, pin.box.top), place):
             problems.append(f"{pin.name} pin on {pin.metal} at {_rise(pin.box.bottom, pin.box.top)} is off row "
                             f"{row}'s word line at {_rise(*place)} on metal1")
