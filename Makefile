@@ -5,15 +5,18 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME = build/xschem-home
 
 CELLS = bitcell hbt_sense sense_bias dl_load y_switch write_switch cd_load write_driver sense_latch \
-        inv_1 inv_2 inv_4 nand2 nor2 nand3 delay word_driver flop
+        inv_1 inv_2 inv_4 inv_8 inv_16 nand2 nor2 nand3 delay word_driver flop
 SLICE = column_slice
 LEAVES = bitcell hbt_sense dl_load y_switch write_switch cd_load write_driver sense_latch
 DECODER = row_decoder
 DECODER_LEAVES = flop inv_1 nor2 nand3 word_driver
+CONTROL = control
+CONTROL_LEAVES = flop inv_1 inv_2 inv_4 inv_8 inv_16 nand2 nand3 delay sense_bias
 SOURCES = $(shell find buckle_rows -name '*.py')
 
 GDS = $(CELLS:%=build/gds/%.gds) build/gds/$(SLICE).gds build/gds/$(DECODER).gds
-NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/$(SLICE).spice build/netlist/$(DECODER).spice
+NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/$(SLICE).spice build/netlist/$(DECODER).spice \
+           build/netlist/$(CONTROL).spice
 
 .PHONY: all gds netlists test check check-geometry signoff clean
 
@@ -44,6 +47,10 @@ build/netlist/$(SLICE).spice: schematics/$(SLICE).spice $(LEAVES:%=build/netlist
 # and the decoder's likewise
 build/netlist/$(DECODER).spice: schematics/$(DECODER).spice $(DECODER_LEAVES:%=build/netlist/%.spice)
 	cat $(DECODER_LEAVES:%=build/netlist/%.spice) $< > $@
+
+# and the control block's
+build/netlist/$(CONTROL).spice: schematics/$(CONTROL).spice $(CONTROL_LEAVES:%=build/netlist/%.spice)
+	cat $(CONTROL_LEAVES:%=build/netlist/%.spice) $< > $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -6,9 +6,10 @@ import runpy
 import types
 import typing
 
-from .cells import CELLS
+from .cells import CELLS, control
 from .cells.column_slice import COLUMNS as SLICE_COLUMNS
 from .cells.bitcell import BitcellSizes
+from .cells.control import ControlSizes
 from .cells.dl_load import LoadSizes
 from .cells.flop import FlopSizes
 from .cells.hbt_sense import SenseSizes
@@ -80,12 +81,15 @@ FIELDS = {
     DriverSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, stacks=FINGERS, inverter_nmos=MOS_WIDTH,
                       inverter_pmos=MOS_WIDTH, length=MOS_LENGTH),
     GateSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, length=MOS_LENGTH, fingers=FINGERS),
+    ControlSizes: dict(wlen_stages=COUNT, wlen_pairs=Kind("pair count", 0, unit=""), sense_stages=COUNT,
+                       filter_stages=COUNT),
     FlopSizes: dict(latch_nmos=MOS_WIDTH, latch_pmos=MOS_WIDTH, gate_nmos=MOS_WIDTH, gate_pmos=MOS_WIDTH,
                     clock_nmos=MOS_WIDTH, clock_pmos=MOS_WIDTH, storage_nmos=MOS_WIDTH, storage_pmos=MOS_WIDTH,
                     output_nmos=MOS_WIDTH, output_pmos=MOS_WIDTH,
                     output_fingers=FINGERS, length=MOS_LENGTH),
 }
 
+SIZED = {**CELLS, "control": control}      # every cell and block that takes sizes from the description
 TILE_KEYS = dict(name=str, kit=str, vdd=float, rows=int, columns=int, mux=int, sizes=dict)
 
 
@@ -119,7 +123,7 @@ def exact_keys(given, expected, fail, what):
 
 def sizes_of(cell, given, fail):
     """The cell's sizes dataclass filled from the dict given, every field checked against its class."""
-    sizes_class = type(CELLS[cell].SIZES)
+    sizes_class = type(SIZED[cell].SIZES)
     hints = typing.get_type_hints(sizes_class)
     names = [field.name for field in dataclasses.fields(sizes_class)]
     exact_keys(given, names, lambda problem, key: fail(problem, f"sizes.{cell}.{key}"), "field")
@@ -191,9 +195,9 @@ def load(path):
 
     # CELL SIZES
     given = values["sizes"]
-    exact_keys(given, CELLS, lambda problem, cell: fail(problem, f"sizes.{cell}"), "cell")
+    exact_keys(given, SIZED, lambda problem, cell: fail(problem, f"sizes.{cell}"), "cell")
     sizes = {}
-    for cell in CELLS:
+    for cell in SIZED:
         fields = typed(given[cell], dict, lambda problem: fail(problem, f"sizes.{cell}"))
         sizes[cell] = sizes_of(cell, fields, fail)
     values["sizes"] = types.MappingProxyType(sizes)

@@ -46,11 +46,11 @@ def test_default_description_holds_the_sizes_the_cells_use():
     tile = load(DEFAULT)
     assert (tile.name, tile.kit, tile.vdd, tile.rows, tile.columns, tile.mux) == \
         ("tile_16x16_m4", "ihp-sg13g2", 1.2, 16, 16, 4)
-    assert tile.sizes == {name: module.SIZES for name, module in CELLS.items()}
+    assert tile.sizes == {name: module.SIZES for name, module in description.SIZED.items()}
 
 
 def test_every_field_of_every_cell_is_classified():
-    for module in CELLS.values():
+    for module in description.SIZED.values():
         sizes_class = type(module.SIZES)
         hints = typing.get_type_hints(sizes_class)
         kinds = description.FIELDS[sizes_class]

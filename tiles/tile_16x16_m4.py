@@ -48,6 +48,8 @@ TILE = dict(
         inv_1=dict(nmos_width=0.40, pmos_width=0.60, length=0.13, fingers=1),
         inv_2=dict(nmos_width=0.40, pmos_width=0.60, length=0.13, fingers=2),
         inv_4=dict(nmos_width=0.40, pmos_width=0.60, length=0.13, fingers=4),
+        inv_8=dict(nmos_width=0.40, pmos_width=0.60, length=0.13, fingers=8),
+        inv_16=dict(nmos_width=0.40, pmos_width=0.60, length=0.13, fingers=16),
         nand2=dict(nmos_width=0.50, pmos_width=0.50, length=0.13, fingers=1),
         nor2=dict(nmos_width=0.30, pmos_width=0.80, length=0.13, fingers=1),
         nand3=dict(nmos_width=0.50, pmos_width=0.45, length=0.13, fingers=1),
@@ -59,5 +61,8 @@ TILE = dict(
         flop=dict(latch_nmos=0.30, latch_pmos=0.40, gate_nmos=0.30, gate_pmos=0.40, clock_nmos=0.50, clock_pmos=0.60,
                   storage_nmos=0.50, storage_pmos=0.60, output_nmos=0.50, output_pmos=0.60, output_fingers=2,
                   length=0.13),
+
+        # control block: delay stages and inv_1 pairs of the timing chains
+        control=dict(wlen_stages=2, wlen_pairs=1, sense_stages=3, filter_stages=2),
     ),
 )

@@ -23,6 +23,8 @@ class GateSizes:
 INV_1 = GateSizes()
 INV_2 = GateSizes(fingers=2)
 INV_4 = GateSizes(fingers=4)
+INV_8 = GateSizes(fingers=8)
+INV_16 = GateSizes(fingers=16)
 NAND2 = GateSizes(nmos_width=0.50, pmos_width=0.50)
 NOR2 = GateSizes(nmos_width=0.30, pmos_width=0.80)
 NAND3 = GateSizes(nmos_width=0.50, pmos_width=0.45)
@@ -191,6 +193,8 @@ CELLS = {cell.name: cell for cell in (
     LogicCell("inv_1", INV_1, draw_inverter, "A Y VDD VSS"),
     LogicCell("inv_2", INV_2, draw_inverter, "A Y VDD VSS"),
     LogicCell("inv_4", INV_4, draw_inverter, "A Y VDD VSS"),
+    LogicCell("inv_8", INV_8, draw_inverter, "A Y VDD VSS"),
+    LogicCell("inv_16", INV_16, draw_inverter, "A Y VDD VSS"),
     LogicCell("nand2", NAND2, partial(draw_gate, network=NETWORKS["nand2"]), "A B Y VDD VSS"),
     LogicCell("nor2", NOR2, partial(draw_gate, network=NETWORKS["nor2"]), "A B Y VDD VSS"),
     LogicCell("nand3", NAND3, partial(draw_gate, network=NETWORKS["nand3"]), "A B C Y VDD VSS"),

@@ -1,0 +1,63 @@
+* control: clock buffer, input flops, column decoder, WLEN, write pulses, SE and the sense bias,
+* typed out by schematics/control.py
+.subckt control CLK CE WE A0 A1 PD CK WLEN Y_B0 Y_B1 Y_B2 Y_B3 WS0 WS1 WS2 WS3 LOAD_B WEN RE SE NBIAS VSSA VDD VSS
+XCK0 CLK CKB VDD VSS inv_4
+XCK1 CKB CK VDD VSS inv_16
+XFCE CE CK CEQ VDD VSS flop
+XFWE WE CK WEQ VDD VSS flop
+XFA0 A0 CK A0Q VDD VSS flop
+XFA1 A1 CK A1Q VDD VSS flop
+XIWE WEQ WEQB VDD VSS inv_2
+XIA0 A0Q A0QB VDD VSS inv_2
+XIA1 A1Q A1QB VDD VSS inv_2
+XREAD CEQ WEQB READB VDD VSS nand2
+XREADI READB READ VDD VSS inv_1
+XRE READB RE VDD VSS inv_4
+XWRITE CEQ WEQ WRITEB VDD VSS nand2
+XDW1 CK DW1 VDD VSS delay
+XDW2 DW1 DW2 VDD VSS delay
+XDW3 DW2 DW3 VDD VSS inv_1
+XDW4 DW3 CKD VDD VSS inv_1
+XWLEN CK CKD CEQ WLENB VDD VSS nand3
+XWLENI WLENB WLEN VDD VSS inv_4
+XYS0 READ A1QB A0QB YSB0 VDD VSS nand3
+XYI0 YSB0 YS0 VDD VSS inv_1
+XYB0 YS0 Y_B0 VDD VSS inv_4
+XYS1 READ A1QB A0Q YSB1 VDD VSS nand3
+XYI1 YSB1 YS1 VDD VSS inv_1
+XYB1 YS1 Y_B1 VDD VSS inv_4
+XYS2 READ A1Q A0QB YSB2 VDD VSS nand3
+XYI2 YSB2 YS2 VDD VSS inv_1
+XYB2 YS2 Y_B2 VDD VSS inv_4
+XYS3 READ A1Q A0Q YSB3 VDD VSS nand3
+XYI3 YSB3 YS3 VDD VSS inv_1
+XYB3 YS3 Y_B3 VDD VSS inv_4
+XWRITEI WRITEB WRITE VDD VSS inv_1
+XWP CK CKD WRITE WPB VDD VSS nand3
+XWPI WPB WP VDD VSS inv_2
+XWPB WP WPD VDD VSS inv_4
+XWEN WPD WEN VDD VSS inv_2
+XLB WPD LOAD_B VDD VSS inv_16
+XWS0 WP A1QB A0QB WSB0 VDD VSS nand3
+XWSI0 WSB0 WS0 VDD VSS inv_2
+XWS1 WP A1QB A0Q WSB1 VDD VSS nand3
+XWSI1 WSB1 WS1 VDD VSS inv_2
+XWS2 WP A1Q A0QB WSB2 VDD VSS nand3
+XWSI2 WSB2 WS2 VDD VSS inv_2
+XWS3 WP A1Q A0Q WSB3 VDD VSS nand3
+XWSI3 WSB3 WS3 VDD VSS inv_2
+XDS1 WLEN DS1 VDD VSS delay
+XDS2 DS1 DS2 VDD VSS delay
+XDS3 DS2 WLD VDD VSS delay
+XSET WLEN WLD READ SETB VDD VSS nand3
+XCKDI CKD CKDB VDD VSS inv_1
+XRESET CK CKDB RESETB VDD VSS nand2
+XSR1 SETB SRB SR VDD VSS nand2
+XSR2 RESETB SR SRB VDD VSS nand2
+XSE SRB SE VDD VSS inv_8
+XDP1 PD DP1 VDD VSS delay
+XDP2 DP1 PDD VDD VSS delay
+XPDF PD PDD PDFB VDD VSS nand2
+XPDFI PDFB PDF VDD VSS inv_2
+XBIAS PDF NBIAS VSSA VDD VSS sense_bias
+.ends
