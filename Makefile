@@ -14,7 +14,7 @@ CONTROL = control
 CONTROL_LEAVES = flop inv_1 inv_2 inv_4 inv_8 inv_16 nand2 nand3 delay sense_bias
 SOURCES = $(shell find buckle_rows -name '*.py')
 
-GDS = $(CELLS:%=build/gds/%.gds) build/gds/$(SLICE).gds build/gds/$(DECODER).gds
+GDS = $(CELLS:%=build/gds/%.gds) build/gds/$(SLICE).gds build/gds/$(DECODER).gds build/gds/$(CONTROL).gds
 NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/$(SLICE).spice build/netlist/$(DECODER).spice \
            build/netlist/$(CONTROL).spice
 

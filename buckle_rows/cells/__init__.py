@@ -1,4 +1,4 @@
-from . import column_slice, row_decoder
+from . import column_slice, control, row_decoder
 from .leaves import CELLS, DEFAULT_SIZES, PITCHED, draw_leaf
 
-ASSEMBLIES = {"column_slice": column_slice, "row_decoder": row_decoder}
+ASSEMBLIES = {"column_slice": column_slice, "row_decoder": row_decoder, "control": control}

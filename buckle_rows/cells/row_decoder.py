@@ -1,12 +1,11 @@
-import math
-
 import klayout.db as db
 
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
 from ..primitives.marks import pitch
-from ..primitives.wires import cut, pad, pad_half
+from ..primitives.wires import cut, pad_half
 from .column_slice import pin_box
+from .flop_row import LANDING, QB_X, REACH, STUB, drawn_metals, flop_row, hstub
 from .leaves import DEFAULT_SIZES, draw_leaf
 
 ROWS = 16
@@ -24,9 +23,6 @@ STRAPS = {"VDD": 0.40, "VSS": 1.15}    # Metal4, each rail tapped at its left en
 STRAP = 0.50
 
 # VIAS AND STUBS
-STUB = rules.VIA1 + 2 * rules.VIA1_IN_METAL         # a stub or landing that holds a via across its width
-REACH = rules.VIA1 / 2 + rules.VIA_ENDCAP           # via centre to the end of its metal
-LANDING = math.ceil(rules.METAL_AREA / STUB / rules.GRID) * rules.GRID
 RAIL = 0.26
 
 # PLACES IN A ROW (um, up from the row's own bottom edge in its own orientation)
@@ -34,11 +30,6 @@ C_DROP = 0.625              # nand3: C falls to a Metal3 stub under B's
 NOR_OUT_Y = 1.55            # nor2: Y leaves its spine above A's stub
 NOR_B_Y = 0.45              # and B below it, from a via beyond the cell
 NOR_B_X = 0.40
-FLOP_ROUTE = 0.60           # Metal4: Q above the flop's gate row, QB below it
-JOG = 0.45                  # Q's via stack, beyond the flop in the inverter's tie
-D_DROP = 0.205              # D's Via2, under the pad
-D_LANDING = (0.31, 0.62)    # D's Metal3 landing, wide enough for the Via3 endcaps at its top
-QB_X = 0.35                 # QB's via stack, beyond the inverter
 
 
 def ports(rows=ROWS):
@@ -88,10 +79,6 @@ class Row:
         return db.DBox(x + box.left, min(low, high), x + box.right, max(low, high))
 
 
-def hstub(canvas, metal, x0, x1, y):
-    return canvas.rect(metal, min(x0, x1) - REACH, y - STUB / 2, max(x0, x1) + REACH, y + STUB / 2)
-
-
 def landing(canvas, metal, x, row, y0, y1, grow=1):
     """A vertical landing from a via at y0 to one at y1 (in the row's own y), at least the metal's
     area; a short one grows up (grow 1) or down (grow -1) in the row's own orientation."""
@@ -102,25 +89,6 @@ def landing(canvas, metal, x, row, y0, y1, grow=1):
         else:
             low = high - LANDING
     return canvas.rect(metal, x - STUB / 2, row.y(low), x + STUB / 2, row.y(high))
-
-
-def stack(canvas, x, y, top="metal4"):
-    """Vias from Metal1 up to top at (x, y), with a pad on each metal between."""
-    for name, metal in (("via1", "metal2"), ("via2", "metal3"), ("via3", "metal4")):
-        cut(canvas, x, y, name)
-        if metal == top:
-            return
-        pad(canvas, metal, x, y)
-
-
-def keep_clear(canvas, drawn, metal, box, what):
-    """Raise where a new box comes closer than the metal spacing to a child's shapes."""
-    unit = 1000
-    grown = box.enlarged(rules.METALN_SPACE - 0.001, rules.METALN_SPACE - 0.001)
-    probe = db.Region(db.Box(round(grown.left * unit), round(grown.bottom * unit), round(grown.right * unit),
-                             round(grown.top * unit)))
-    if not drawn[metal].interacting(probe).is_empty():
-        raise RuntimeError(f"{canvas.cell.name}: {what} on {metal} crowds the flop's own {metal}")
 
 
 def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
@@ -229,67 +197,22 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
         tap(line, y)
 
     # FLOPS, rows -9 to -12: A2 at the top
-    flop_drawn = {metal: db.Region(cells["flop"].cell.begin_shapes_rec(cells["flop"].layer(metal))).merged()
-                  for metal in ("metal2", "metal3")}
+    drawn = drawn_metals(cells["flop"])
+    flop_pins = {"flop": pins["flop"], "width": widths["flop"]}
+    inverter_pins = {**pins["inv_1"], "width": widths["inv_1"]}
     port_lines = {}
     for place, bit in enumerate(BITS):
         row = Row(-9 - place, height)
         row.place(canvas, cells["flop"], low_x)
         row.place(canvas, cells["inv_1"], inverter_x)
-        flop = pins["flop"]
-
-        # CK from the channel
-        from_channel("CK", low_x, flop["CK"], row)
-
-        # D up to Metal4 and out to its port line. The Via2 sits D_DROP under the pad and the Via3
-        # over it, on one Metal3 landing between two of the flop's Metal3 tracks; the landings must
-        # keep clear of the flop's routing.
-        d = flop["D"].center()
-        x, drop = low_x + d.x, d.y - D_DROP
-        cut(canvas, x, row.y(d.y), "via1")
-        landings = (("metal2", db.DBox(d.x - STUB / 2, d.y + REACH - LANDING, d.x + STUB / 2, d.y + REACH)),
-                    ("metal3", db.DBox(d.x - D_LANDING[0] / 2, drop - D_LANDING[1] / 2, d.x + D_LANDING[0] / 2,
-                                       drop + D_LANDING[1] / 2)))
-        if d.y + rules.VIA2 / 2 > drop + D_LANDING[1] / 2 - rules.GRID:
-            raise RuntimeError(f"{canvas.cell.name}: D's Via3 is off its Metal3 landing")
-        for metal, local in landings:
-            keep_clear(canvas, flop_drawn, metal, local, f"the landing on D of A{bit}")
-            low, high = sorted((row.y(local.bottom), row.y(local.top)))
-            canvas.rect(metal, low_x + local.left, low, low_x + local.right, high)
-        cut(canvas, x, row.y(drop), "via2")
-        y = row.y(d.y)
-        cut(canvas, x, y, "via3")
-        port_x = line_x(f"PB{place}")
-        canvas.rect("metal4", port_x, y - STUB / 2, x + REACH, y + STUB / 2)
-        port_lines[f"A{bit}"] = canvas.rect("metal4", port_x - LINE / 2, -BELOW * height,
-                                            port_x + LINE / 2, y + STUB / 2)
-
-        # Q on to the inverter, through a jog in the inverter's tie
-        q = flop["Q"]
-        a = pins["inv_1"]["A"]
-        jog = snap(inverter_x + JOG)
-        q_y, a_y = q.center().y, a.center().y
-        half = rules.METAL1_WIDTH / 2
-        canvas.rect("metal1", low_x + q.left, row.y(q_y - half), jog + half, row.y(q_y + half))
-        canvas.rect("metal1", jog - half, row.y(min(q_y, a_y) - half), jog + half, row.y(max(q_y, a_y) + half))
-        canvas.rect("metal1", jog - half, row.y(a_y - half), inverter_x + a.left + rules.GRID, row.y(a_y + half))
-
-        # Q and QB up to Metal4 and back over the flop to their lines
-        y = row.y(q_y)
-        canvas.rect("metal1", jog - REACH, y - STUB / 2, jog + REACH, y + STUB / 2)
-        out = pins["inv_1"]["Y"]
-        out_y = row.y(out.center().y)
-        canvas.rect("metal1", inverter_x + out.left, out_y - STUB / 2, qb_x + REACH, out_y + STUB / 2)
-        for net, x, via_y, route in ((f"Q{bit}", jog, y, d.y + FLOP_ROUTE), (f"QB{bit}", qb_x, out_y,
-                                                                            d.y - FLOP_ROUTE)):
-            route_y = row.y(route)
-            stack(canvas, x, via_y)
-            canvas.rect("metal4", x - STUB / 2, min(via_y, route_y) - REACH, x + STUB / 2, max(via_y, route_y) + REACH)
-            hstub(canvas, "metal4", line_x(net), x, route_y)
-            cut(canvas, line_x(net), route_y, "via3")
-            pad(canvas, "metal3", line_x(net), route_y)
-            cut(canvas, line_x(net), route_y, "via2")
-            tap(net, route_y)
+        nets = {"D": f"A{bit}", "CK": "CK", "Q": f"Q{bit}", "QB": f"QB{bit}"}
+        lines = {net: line_x(net) for net in nets.values() if net != f"A{bit}"}
+        port_lines[f"A{bit}"], found = flop_row(canvas, row, low_x, flop_pins, drawn, lines, nets,
+                                                line_x(f"PB{place}"), -BELOW * height,
+                                                inverter=(inverter_x, inverter_pins))
+        for net, places in found.items():
+            for y in places:
+                tap(net, y)
 
     bottom, top = snap(-BELOW * height), snap(rows * height)
 
