@@ -11,13 +11,15 @@ XIWE WEQ WEQB VDD VSS inv_1
 XIA0 A0Q A0QB VDD VSS inv_1
 XIA1 A1Q A1QB VDD VSS inv_1
 XREAD CEQ WEQB READB VDD VSS nand2
-XREADI READB READ VDD VSS inv_1
+XREADI READB READ VDD VSS inv_4
 XRE READB RE VDD VSS inv_4
 XWRITE CEQ WEQ WRITEB VDD VSS nand2
 XDW1 CK DW1 VDD VSS delay
 XDW2 DW1 DW2 VDD VSS delay
 XDW3 DW2 DW3 VDD VSS inv_1
-XDW4 DW3 CKD VDD VSS inv_1
+XDW4 DW3 DW4 VDD VSS inv_2
+XDW5 DW4 DW5 VDD VSS inv_1
+XDW6 DW5 CKD VDD VSS inv_2
 XWLEN CK CKD CEQ WLENB VDD VSS nand3
 XWLENI WLENB WLEN VDD VSS inv_4
 XYS0 READ A1QB A0QB YSB0 VDD VSS nand3
@@ -34,7 +36,7 @@ XYI3 YSB3 YS3 VDD VSS inv_1
 XYB3 YS3 Y_B3 VDD VSS inv_4
 XWRITEI WRITEB WRITE VDD VSS inv_1
 XWP CK CKD WRITE WPB VDD VSS nand3
-XWPI WPB WP VDD VSS inv_2
+XWPI WPB WP VDD VSS inv_4
 XWPB WP WPD VDD VSS inv_4
 XWEN WPD WEN VDD VSS inv_2
 XLB WPD LOAD_B VDD VSS inv_16

@@ -24,7 +24,7 @@ PORTS = " ".join(INPUTS + OUTPUTS + ("VDD", "VSS"))
 @dataclass(frozen=True)
 class ControlSizes:
     wlen_stages: int = 2        # delay stages from CK to the rise of WLEN
-    wlen_pairs: int = 1         # and inv_1 pairs after them
+    wlen_pairs: int = 2         # and pairs of inv_1 and inv_2 after them
     sense_stages: int = 3       # delay stages from WLEN to the rise of SE
     filter_stages: int = 2      # delay stages of the PD pulse filter
 
@@ -44,8 +44,8 @@ def column_code(column):
 
 
 def chain(prefix, source, stages, last, pairs=0):
-    """Delay stages in series from source to last, followed by pairs of inv_1."""
-    cells = ["delay"] * stages + ["inv_1"] * (2 * pairs)
+    """Delay stages in series from source to last, followed by pairs of inv_1 and inv_2."""
+    cells = ["delay"] * stages + ["inv_1", "inv_2"] * pairs
     nets = [source] + [f"{prefix}{index}" for index in range(1, len(cells))] + [last]
     return [Instance(f"X{prefix}{index}", cell, (nets[index - 1], nets[index]))
             for index, cell in enumerate(cells, 1)]
@@ -74,7 +74,7 @@ def instances(sizes=SIZES):
 
     # READ AND WRITE
     found += [Instance("XREAD", "nand2", ("CEQ", "WEQB", "READB")),
-              Instance("XREADI", "inv_1", ("READB", "READ")),
+              Instance("XREADI", "inv_4", ("READB", "READ")),
               Instance("XRE", "inv_4", ("READB", "RE")),
               Instance("XWRITE", "nand2", ("CEQ", "WEQ", "WRITEB"))]
 
@@ -93,7 +93,7 @@ def instances(sizes=SIZES):
     # WRITE PULSES
     found += [Instance("XWRITEI", "inv_1", ("WRITEB", "WRITE")),
               Instance("XWP", "nand3", ("CK", "CKD", "WRITE", "WPB")),
-              Instance("XWPI", "inv_2", ("WPB", "WP")),
+              Instance("XWPI", "inv_4", ("WPB", "WP")),
               Instance("XWPB", "inv_4", ("WP", "WPD")),
               Instance("XWEN", "inv_2", ("WPD", "WEN"))]
     found.append(Instance("XLB", "inv_16", ("WPD", "LOAD_B")))
@@ -127,31 +127,36 @@ def netlist(sizes=SIZES):
 
 
 # PLACEMENT: rows of cells from the bottom, left to right. Rows -6 to -1 stand beside the sense
-# bias, which fills the lower right corner, and row 0 stands over it.
+# bias, which fills the lower right corner, and row 0 stands over it. Each flop sits next to the
+# gates that its outputs drive, so that the long lines are those of strong drivers.
 def placement(sizes=SIZES):
     chain_names = {prefix: [item.name for item in instances(sizes) if item.name.startswith(f"X{prefix}")]
                    for prefix in ("DW", "DS", "DP")}
-    columns = {index + 1: (f"XYS{index}", f"XYI{index}", f"XYB{index}", f"XWS{index}", f"XWSI{index}")
-               for index in range(COLUMNS)}
     return {
-        -6: ("XLB",),
-        -5: ("XWRITE", "XWRITEI"),
-        -4: ("XREAD", "XREADI", "XRE"),
+        -6: ("XYS0", "XYI0", "XYB0"),
+        -5: ("XYS1", "XYI1", "XYB1"),
+        -4: ("XYS2", "XYI2", "XYB2"),
         -3: ("XPDF", "XPDFI"),
-        -2: tuple(chain_names["DP"]),
-        -1: ("XWLEN", "XWLENI"),
-        0: ("XCKDI", "XRESET"),
-        **columns,
-        5: ("XWP", "XWPI"),
-        6: ("XWPB", "XWEN"),
-        7: ("XFA0", "XIA0"),
-        8: ("XFA1", "XIA1"),
-        9: ("XFWE", "XIWE"),
-        10: ("XFCE",),
-        11: ("XCK0", "XCK1"),
-        12: tuple(chain_names["DW"]),
-        13: tuple(chain_names["DS"]),
-        14: ("XSET", "XSR1", "XSR2", "XSE"),
+        -2: ("XYS3", "XYI3", "XYB3"),
+        -1: ("XREAD", "XREADI", "XRE"),
+        0: tuple(chain_names["DP"]),
+        1: ("XFCE",),
+        2: ("XFWE", "XIWE"),
+        3: ("XFA0", "XIA0"),
+        4: ("XFA1", "XIA1"),
+        5: ("XWRITE", "XWRITEI"),
+        6: ("XWS0", "XWSI0"),
+        7: ("XWS1", "XWSI1"),
+        8: ("XWS2", "XWSI2"),
+        9: ("XWS3", "XWSI3"),
+        10: ("XWP", "XWPI"),
+        11: ("XWPB", "XWEN", "XLB"),
+        12: ("XWLEN", "XWLENI"),
+        13: ("XCK0", "XCK1"),
+        14: tuple(chain_names["DW"]),
+        15: ("XCKDI", "XRESET"),
+        16: tuple(chain_names["DS"]),
+        17: ("XSET", "XSR1", "XSR2", "XSE"),
     }
 
 
@@ -159,9 +164,9 @@ def placement(sizes=SIZES):
 FIRST_LINE = 1.90
 LINE_PITCH = LINE + rules.METALN_SPACE
 FIXED = {"CK": 12, "WLEN": 13}          # under the row decoder's own CK and WLEN lines
-PORT_PLACES = {"CE": 4, "WE": 5, "A1": 6, "A0": 7}     # Metal4 lines down from the flops' D, the higher
-                                                        # flop's further left so that no D route crosses one
-FLOP_LINES = 8                          # flop outputs drop from Metal4 right of the port lines
+PORT_PLACES = range(4, 8)                 # Metal4 lines down from the flops' D, the higher flop's
+                                        # further left, so that no D route crosses another's line
+FLOP_LINES = 9                          # flop outputs drop from Metal4, a place clear of the port lines
 CELL_GAP = 0.30
 STRAPS = {"VDD": 0.40, "VSS": 1.15}     # Metal4, as in the row decoder
 STRAP = 0.50
@@ -171,7 +176,7 @@ EDGE_PIN = 1.0
 # ROWS (um, in a row's own orientation)
 TRACKS = (0.38, 0.80, 1.22, 1.64, 2.06)     # Metal3 stubs
 JOG_X = 0.60                # a NAND's A pad is reached from here, left of its output spine
-BIAS_GAP = 1.0              # rows to the sense bias, more than the n-well spacing
+BIAS_GAP = 0.70             # rows to the sense bias, more than the n-well spacing
 BIAS_PD_X = 6.30            # via on the bias's PD bar, from its left edge
 BIAS_STRAP = (7.05, 7.35)   # Metal1 from the bias's VSS rail up to the rail over row 0
 
@@ -440,7 +445,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=None, name="control"):
     flop_outputs = {net for index in flop_rows for instance in rows_of[index]
                     for net in items[instance].nets[-1:]}
     line_at = line_places(spans, FIXED, {net: FLOP_LINES for net in flop_outputs})
-    count = max(max(line_at.values()), max(PORT_PLACES.values())) + 1
+    count = max(max(line_at.values()), max(PORT_PLACES)) + 1
     line_x = {net: snap(FIRST_LINE + place * LINE_PITCH) for net, place in line_at.items()}
     x0 = snap(FIRST_LINE + (count - 1) * LINE_PITCH + LINE / 2 + CELL_GAP)
     bias_x = snap(x0 + bias_offset)
@@ -475,6 +480,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=None, name="control"):
     # FLOP ROWS
     drawn = drawn_metals(cells["flop"])
     port_lines = {}
+    port_places = dict(zip(sorted(flop_rows, reverse=True), PORT_PLACES))
     for index in flop_rows:
         flop_item = items[rows_of[index][0]]
         d, ck, q = flop_item.nets
@@ -486,7 +492,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=None, name="control"):
             inverter = (x0 + offset[inverter_item.name],
                         {**pins[inverter_item.cell], "width": widths[inverter_item.cell]})
         lines = {net: line_x[net] for net in nets.values() if net in line_x}
-        port_x = snap(FIRST_LINE + PORT_PLACES[d] * LINE_PITCH)
+        port_x = snap(FIRST_LINE + port_places[index] * LINE_PITCH)
         port_lines[d], _ = flop_row(canvas, row[index], x0, {"flop": flop_pins, "width": widths["flop"]}, drawn,
                                     lines, nets, port_x, bottom, inverter=inverter)
 
