@@ -5,7 +5,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME = build/xschem-home
 
 CELLS = bitcell hbt_sense sense_bias dl_load y_switch write_switch cd_load write_driver sense_latch \
-        inv_1 inv_2 inv_4 inv_8 inv_16 nand2 nor2 nand3 delay word_driver flop
+        inv_1 inv_2 inv_4 inv_8 inv_16 nand2 nor2 nand3 delay output_driver word_driver flop
 SLICE = column_slice
 LEAVES = bitcell hbt_sense dl_load y_switch write_switch cd_load write_driver sense_latch
 DECODER = row_decoder

@@ -13,7 +13,7 @@ from .cells.control import ControlSizes
 from .cells.dl_load import LoadSizes
 from .cells.flop import FlopSizes
 from .cells.hbt_sense import SenseSizes
-from .cells.logic import GateSizes
+from .cells.logic import BufferSizes, GateSizes
 from .cells.sense_bias import BiasSizes
 from .cells.sense_latch import LatchSizes
 from .cells.switch import SwitchSizes
@@ -81,6 +81,7 @@ FIELDS = {
     DriverSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, stacks=FINGERS, inverter_nmos=MOS_WIDTH,
                       inverter_pmos=MOS_WIDTH, length=MOS_LENGTH),
     GateSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, length=MOS_LENGTH, fingers=FINGERS),
+    BufferSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, length=MOS_LENGTH, first=FINGERS, second=FINGERS),
     ControlSizes: dict(wlen_stages=COUNT, wlen_pairs=Kind("pair count", 0, unit=""), sense_stages=COUNT,
                        filter_stages=COUNT),
     FlopSizes: dict(latch_nmos=MOS_WIDTH, latch_pmos=MOS_WIDTH, gate_nmos=MOS_WIDTH, gate_pmos=MOS_WIDTH,

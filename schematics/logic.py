@@ -37,6 +37,10 @@ def devices(name, sizes):
     if name == "delay":
         first = logic.GateSizes(sizes.nmos_width, sizes.pmos_width, sizes.length, 1)
         return inverter(first, "X", "A", sizes.length, "L") + inverter(sizes, "Y", "X", rules.GATE_LENGTH)
+    if isinstance(sizes, logic.BufferSizes):
+        stages = [logic.GateSizes(sizes.nmos_width, sizes.pmos_width, sizes.length, fingers)
+                  for fingers in (sizes.first, sizes.second)]
+        return inverter(stages[0], "X", "A", sizes.length, "1_") + inverter(stages[1], "Y", "X", sizes.length, "2_")
     return inverter(sizes, "Y", "A", sizes.length)
 
 
@@ -49,6 +53,9 @@ def title(name, sizes):
     if name == "delay":
         what = (f"Delay stage: an inverter at L = {sizes.length:g} (X = not A) and {fingers(sizes.fingers)} at "
                 f"L = {rules.GATE_LENGTH:g} (Y = not X); {widths}")
+    elif isinstance(sizes, logic.BufferSizes):
+        what = (f"Buffer: an inverter of {fingers(sizes.first)} (X = not A) driving one of {fingers(sizes.second)} "
+                f"(Y = not X); {widths} / {sizes.length:g} a finger")
     elif name in logic.NETWORKS:
         what = f"{name.upper()}: Y = {name[:-1].upper()}({', '.join(logic.NETWORKS[name].inputs)}); {widths} / {sizes.length:g}"
     else:

@@ -57,6 +57,9 @@ TILE = dict(
         # delay stage: an inverter at this length, then one at the minimum length with these fingers
         delay=dict(nmos_width=0.30, pmos_width=0.40, length=1.0, fingers=1),
 
+        # output driver of the slice's Q: two inverters, fingers a stage
+        output_driver=dict(nmos_width=0.40, pmos_width=0.60, length=0.13, first=1, second=4),
+
         # rising-edge D flop at the row height: transmission-gate latches, clocked feedback, own clock inverters
         flop=dict(latch_nmos=0.30, latch_pmos=0.40, gate_nmos=0.30, gate_pmos=0.40, clock_nmos=0.50, clock_pmos=0.60,
                   storage_nmos=0.50, storage_pmos=0.60, output_nmos=0.50, output_pmos=0.60, output_fingers=2,

@@ -30,6 +30,18 @@ NOR2 = GateSizes(nmos_width=0.30, pmos_width=0.80)
 NAND3 = GateSizes(nmos_width=0.50, pmos_width=0.45)
 DELAY = GateSizes(nmos_width=0.30, pmos_width=0.40, length=1.0)
 
+
+@dataclass(frozen=True)
+class BufferSizes:
+    nmos_width: float = 0.40        # per finger, both stages
+    pmos_width: float = 0.60
+    length: float = 0.13
+    first: int = 1                  # fingers of each stage
+    second: int = 4
+
+
+OUTPUT_DRIVER = BufferSizes()
+
 STRIP_GAP = rules.ACTIV_SPACE
 
 
@@ -133,6 +145,19 @@ def draw_delay(layout, sizes=DELAY, name="delay", bitcell=bitcell.SIZES):
     return canvas
 
 
+def draw_buffer(layout, sizes=OUTPUT_DRIVER, name="output_driver", bitcell=bitcell.SIZES):
+    """Two inverters in series, a small one of sizes.first fingers driving one of sizes.second."""
+    canvas = Canvas(layout, name)
+    shape = row_frame.frame(sizes.nmos_width, sizes.pmos_width, bitcell)
+    first = GateSizes(sizes.nmos_width, sizes.pmos_width, sizes.length, sizes.first)
+    second = GateSizes(sizes.nmos_width, sizes.pmos_width, sizes.length, sizes.second)
+    pad, middle, right = inverter(canvas, shape, DEVICE_START, first)
+    second_pad, output, right = inverter(canvas, shape, right + STRIP_GAP, second)
+    canvas.rect("metal1", middle.left, middle.bottom, second_pad.left, middle.top)
+    row_frame.close(canvas, shape, right, [("metal1", "A", pad), ("metal1", "Y", output)])
+    return canvas
+
+
 def draw_gate(layout, sizes, name, bitcell=bitcell.SIZES, network=NETWORKS["nand2"]):
     """NAND or NOR of one finger a device."""
     if sizes.fingers != 1:
@@ -199,4 +224,5 @@ CELLS = {cell.name: cell for cell in (
     LogicCell("nor2", NOR2, partial(draw_gate, network=NETWORKS["nor2"]), "A B Y VDD VSS"),
     LogicCell("nand3", NAND3, partial(draw_gate, network=NETWORKS["nand3"]), "A B C Y VDD VSS"),
     LogicCell("delay", DELAY, draw_delay, "A Y VDD VSS"),
+    LogicCell("output_driver", OUTPUT_DRIVER, draw_buffer, "A Y VDD VSS"),
 )}
