@@ -2,11 +2,10 @@ import klayout.db as db
 
 from ..primitives import rules
 from ..primitives.draw import Canvas, snap
-from ..primitives.layers import LAYERS, PIN_LAYERS
 from ..primitives.wires import LEVELS, cut, pad, pad_half
 from . import bitcell, hbt_sense
 from .column import close
-from .leaves import DEFAULT_SIZES, draw_leaf
+from .leaves import DEFAULT_SIZES, draw_leaf, pin_box
 
 COLUMNS = 4
 ROWS = 16
@@ -34,22 +33,6 @@ def ports(rows=ROWS):
     selects = " ".join(f"Y_B{column}" for column in range(COLUMNS)) + " " + " ".join(
         f"WS{column}" for column in range(COLUMNS))
     return f"{words} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VSSA D WE SE Q VDD VSS"
-
-
-def pin_box(canvas, name):
-    """Pin shape of a child cell by its label, in the child's coordinates."""
-    for metal, (pin_name, label_name) in PIN_LAYERS.items():
-        pin_layer = canvas.layout.find_layer(*LAYERS[pin_name])
-        label_layer = canvas.layout.find_layer(*LAYERS[label_name])
-        if pin_layer is None or label_layer is None:
-            continue
-        for label in canvas.cell.shapes(label_layer).each():
-            if not label.is_text() or label.dtext.string != name:
-                continue
-            for shape in canvas.cell.shapes(pin_layer).each():
-                if shape.dbox.contains(label.dtext.position()):
-                    return metal, shape.dbox
-    raise ValueError(f"{canvas.cell.name} has no pin {name}")
 
 
 def tap(canvas, x, y, bottom="metal1"):

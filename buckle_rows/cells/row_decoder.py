@@ -6,8 +6,7 @@ from ..primitives import rules
 from ..primitives.draw import Canvas, snap
 from ..primitives.marks import pitch
 from ..primitives.wires import cut, pad, pad_half
-from .column_slice import pin_box
-from .leaves import DEFAULT_SIZES, draw_leaf
+from .leaves import DEFAULT_SIZES, draw_leaf, pin_box
 
 ROWS = 16
 BELOW = 12                          # rows of predecoders and flops under row 0
@@ -123,6 +122,32 @@ def keep_clear(canvas, drawn, metal, box, what):
         raise RuntimeError(f"{canvas.cell.name}: {what} on {metal} crowds the flop's own {metal}")
 
 
+def drawn_metals(child, metals=("metal2", "metal3")):
+    return {metal: db.Region(child.cell.begin_shapes_rec(child.layer(metal))).merged() for metal in metals}
+
+
+def flop_input(canvas, row, flop_x, pad, flop_drawn, what):
+    """Via1 on a flop's input pad, Via2 D_DROP under it and Via3 over the pad, on one Metal3
+    landing between two of the flop's Metal3 tracks; returns the Via3's place. The landings must
+    keep clear of the flop's routing."""
+    d = pad.center()
+    x, drop = flop_x + d.x, d.y - D_DROP
+    cut(canvas, x, row.y(d.y), "via1")
+    landings = (("metal2", db.DBox(d.x - STUB / 2, d.y + REACH - LANDING, d.x + STUB / 2, d.y + REACH)),
+                ("metal3", db.DBox(d.x - D_LANDING[0] / 2, drop - D_LANDING[1] / 2, d.x + D_LANDING[0] / 2,
+                                   drop + D_LANDING[1] / 2)))
+    if d.y + rules.VIA2 / 2 > drop + D_LANDING[1] / 2 - rules.GRID:
+        raise RuntimeError(f"{canvas.cell.name}: D's Via3 is off its Metal3 landing")
+    for metal, local in landings:
+        keep_clear(canvas, flop_drawn, metal, local, what)
+        low, high = sorted((row.y(local.bottom), row.y(local.top)))
+        canvas.rect(metal, flop_x + local.left, low, flop_x + local.right, high)
+    cut(canvas, x, row.y(drop), "via2")
+    y = row.y(d.y)
+    cut(canvas, x, y, "via3")
+    return x, y
+
+
 def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
     """Flops of A[5:2], two 2-to-4 predecoders and a NAND3 row gate with a word driver for each row.
 
@@ -229,8 +254,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
         tap(line, y)
 
     # FLOPS, rows -9 to -12: A2 at the top
-    flop_drawn = {metal: db.Region(cells["flop"].cell.begin_shapes_rec(cells["flop"].layer(metal))).merged()
-                  for metal in ("metal2", "metal3")}
+    flop_drawn = drawn_metals(cells["flop"])
     port_lines = {}
     for place, bit in enumerate(BITS):
         row = Row(-9 - place, height)
@@ -241,24 +265,9 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
         # CK from the channel
         from_channel("CK", low_x, flop["CK"], row)
 
-        # D up to Metal4 and out to its port line. The Via2 sits D_DROP under the pad and the Via3
-        # over it, on one Metal3 landing between two of the flop's Metal3 tracks; the landings must
-        # keep clear of the flop's routing.
+        # D up to Metal4 and out to its port line
+        x, y = flop_input(canvas, row, low_x, flop["D"], flop_drawn, f"the landing on D of A{bit}")
         d = flop["D"].center()
-        x, drop = low_x + d.x, d.y - D_DROP
-        cut(canvas, x, row.y(d.y), "via1")
-        landings = (("metal2", db.DBox(d.x - STUB / 2, d.y + REACH - LANDING, d.x + STUB / 2, d.y + REACH)),
-                    ("metal3", db.DBox(d.x - D_LANDING[0] / 2, drop - D_LANDING[1] / 2, d.x + D_LANDING[0] / 2,
-                                       drop + D_LANDING[1] / 2)))
-        if d.y + rules.VIA2 / 2 > drop + D_LANDING[1] / 2 - rules.GRID:
-            raise RuntimeError(f"{canvas.cell.name}: D's Via3 is off its Metal3 landing")
-        for metal, local in landings:
-            keep_clear(canvas, flop_drawn, metal, local, f"the landing on D of A{bit}")
-            low, high = sorted((row.y(local.bottom), row.y(local.top)))
-            canvas.rect(metal, low_x + local.left, low, low_x + local.right, high)
-        cut(canvas, x, row.y(drop), "via2")
-        y = row.y(d.y)
-        cut(canvas, x, y, "via3")
         port_x = line_x(f"PB{place}")
         canvas.rect("metal4", port_x, y - STUB / 2, x + REACH, y + STUB / 2)
         port_lines[f"A{bit}"] = canvas.rect("metal4", port_x - LINE / 2, -BELOW * height,
