@@ -7,7 +7,7 @@ XSCHEM_HOME = build/xschem-home
 CELLS = bitcell hbt_sense sense_bias dl_load y_switch write_switch cd_load write_driver sense_latch \
         inv_1 inv_2 inv_4 inv_8 inv_16 nand2 nor2 nand3 delay output_driver word_driver flop
 SLICE = column_slice
-LEAVES = bitcell hbt_sense dl_load y_switch write_switch cd_load write_driver sense_latch
+LEAVES = bitcell hbt_sense dl_load y_switch write_switch cd_load write_driver sense_latch flop output_driver
 DECODER = row_decoder
 DECODER_LEAVES = flop inv_1 nor2 nand3 word_driver
 CONTROL = control

@@ -15,10 +15,11 @@ VWL0 wl0 0 PWL(0 0 0.2n 0 0.25n {vdd} 2.5n {vdd} 2.55n 0)
 VWL wl 0 0
 VSE se 0 PWL(0 0 1.0n 0 1.05n {vdd} 2.6n {vdd} 2.65n 0)
 VD d 0 0
+VCK ck 0 0
 VWE we 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
-XDUT wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we se q vdd_slice 0 column_slice
-CQ q 0 5f
+XDUT wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we se ck q vdd_slice 0 column_slice
+CQ q 0 10f
 
 * THREE MORE TAILS ON THE BIAS LINE, their bases at the read level
 VCM cm 0 {vdd-0.07}
@@ -26,6 +27,7 @@ XS1 cm cm so1 sob1 re nbias 0 vdd 0 hbt_sense
 XS2 cm cm so2 sob2 re nbias 0 vdd 0 hbt_sense
 XS3 cm cm so3 sob3 re nbias 0 vdd 0 hbt_sense
 
+.ic v(xdut.xflop.m)={vdd} v(xdut.xflop.mb)=0 v(xdut.xflop.s)=0 v(xdut.xflop.sb)={vdd}
 .ic v(xdut.xb0_0.q)=0 v(xdut.xb0_0.qb)={vdd}
 .ic v(xdut.xb0_1.q)=0 v(xdut.xb0_1.qb)={vdd}
 .ic v(xdut.xb0_2.q)=0 v(xdut.xb0_2.qb)={vdd}

@@ -12,10 +12,11 @@ VRE re 0 {vdd}
 VPD pd 0 0
 VWL wl 0 0
 VD d 0 0
+VCK ck 0 0
 VWE we 0 0
 VSE se 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
-XDUT wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we se q vdd 0 column_slice
+XDUT wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we se ck q vdd 0 column_slice
 
 * THREE MORE TAILS ON THE BIAS LINE, their bases at the read level
 VCM cm 0 {vdd-0.07}
@@ -44,6 +45,7 @@ BLONEG lone_g 0 V = v(nbias)
 VLONED lone_d 0 0.2
 XLONE lone_d lone_g 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 
+.nodeset v(xdut.xflop.m)={vdd} v(xdut.xflop.mb)=0 v(xdut.xflop.s)=0 v(xdut.xflop.sb)={vdd}
 .nodeset v(xdut.xb0_0.q)=0 v(xdut.xb0_0.qb)={vdd}
 .nodeset v(xdut.xb0_1.q)=0 v(xdut.xb0_1.qb)={vdd}
 .nodeset v(xdut.xb0_2.q)=0 v(xdut.xb0_2.qb)={vdd}

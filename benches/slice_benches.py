@@ -40,13 +40,14 @@ def slice_line(name, wl, selected=0, vdd="vdd"):
     nodes |= {f"Y_B{column}": "0" if column == selected else "vdd" for column in COLUMNS}
     nodes |= {f"WS{column}": "0" for column in COLUMNS}
     nodes |= {"LOAD_B": "load_b", "CD": "cd", "CDB": "cdb", "SO": "so", "SOB": "sob", "RE": "re", "NBIAS": "nbias",
-              "SE": "se", "Q": "q", "D": "d", "WE": "we", "VSSA": "0", "VDD": vdd, "VSS": "0"}
+              "SE": "se", "Q": "q", "D": "d", "WE": "we", "CK": "ck", "VSSA": "0", "VDD": vdd, "VSS": "0"}
     return f"{name} " + " ".join(nodes[port] for port in column_slice.ports().split()) + " column_slice"
 
 
 def start(stored):
-    """Written cells and lines near their read levels, so the operating point starts close."""
-    lines = []
+    """Written cells and lines near their read levels, so the operating point starts close. The
+    flop holds 0 with CK low: its master follows D = 0 and its slave keeps Q = 0 for the write driver."""
+    lines = [".nodeset v(xdut.xflop.m)={vdd} v(xdut.xflop.mb)=0 v(xdut.xflop.s)=0 v(xdut.xflop.sb)={vdd}"]
     for row in ROWS:
         for column in COLUMNS:
             high, low = ("{vdd}", "0") if stored(row, column) else ("0", "{vdd}")
@@ -78,6 +79,7 @@ VRE re 0 {{vdd}}
 VPD pd 0 0
 VWL wl 0 0
 VD d 0 0
+VCK ck 0 0
 VWE we 0 0
 VSE se 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
@@ -155,10 +157,11 @@ VWL0 wl0 0 PWL(0 0 0.2n 0 0.25n {{vdd}} 2.5n {{vdd}} 2.55n 0)
 VWL wl 0 0
 VSE se 0 PWL(0 0 1.0n 0 1.05n {{vdd}} 2.6n {{vdd}} 2.65n 0)
 VD d 0 0
+VCK ck 0 0
 VWE we 0 0
 XBIAS pd nbias 0 vdd 0 sense_bias
 {slice_line("XDUT", lambda row: "wl0" if row == 0 else "wl", vdd="vdd_slice")}
-{"CQ q 0 5f" if "Q" in column_slice.ports().split() else "* no latch yet, so no Q"}
+CQ q 0 10f
 
 {TAILS}
 
@@ -295,6 +298,7 @@ VLOAD load_b 0 0
 VRE re 0 {{vdd}}
 VPD pd 0 0
 VD d 0 0
+VCK ck 0 0
 VWE we 0 0
 VSE se 0 0
 VWL wl 0 0

@@ -14,13 +14,14 @@ VLOAD load_b 0 0
 VRE re 0 {vdd}
 VPD pd 0 0
 VD d 0 0
+VCK ck 0 0
 VWE we 0 0
 VSE se 0 0
 VWL wl 0 0
 VWL0 wl0 0 PWL(0 0 1n 0 1.01n {vdd} 4n {vdd} 4.01n 0)
 VWL15 wl15 0 PWL(0 0 4n 0 4.01n {vdd})
 XBIAS pd nbias 0 vdd 0 sense_bias
-XDUT wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl15 dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we se q vdd 0 column_slice
+XDUT wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl15 dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3 load_b 0 vdd vdd vdd 0 0 0 0 cd cdb so sob re nbias 0 d we se ck q vdd 0 column_slice
 
 * THREE MORE TAILS ON THE BIAS LINE, their bases at the read level
 VCM cm 0 {vdd-0.07}
@@ -103,6 +104,7 @@ XQFOLLOW2 c_colf c_follow c_ef 0 npn13G2 Nx=1
 XQFOLLOW3 c_colf c_follow c_ef 0 npn13G2 Nx=1
 XQFOLLOW4 c_colf c_follow c_ef 0 npn13G2 Nx=1
 
+.nodeset v(xdut.xflop.m)={vdd} v(xdut.xflop.mb)=0 v(xdut.xflop.s)=0 v(xdut.xflop.sb)={vdd}
 .nodeset v(xdut.xb0_0.q)=0 v(xdut.xb0_0.qb)={vdd}
 .nodeset v(xdut.xb0_1.q)=0 v(xdut.xb0_1.qb)={vdd}
 .nodeset v(xdut.xb0_2.q)=0 v(xdut.xb0_2.qb)={vdd}
@@ -172,6 +174,7 @@ XQFOLLOW4 c_colf c_follow c_ef 0 npn13G2 Nx=1
 .nodeset v(dl2)={vdd-0.1} v(dlb2)={vdd-0.1}
 .nodeset v(dl3)={vdd-0.1} v(dlb3)={vdd-0.1}
 .nodeset v(cd)={vdd-0.07} v(cdb)={vdd-0.07} v(so)={vdd-0.2} v(sob)={vdd-0.2}
+.ic v(xdut.xflop.m)={vdd} v(xdut.xflop.mb)=0 v(xdut.xflop.s)=0 v(xdut.xflop.sb)={vdd}
 .ic v(xdut.xb0_0.q)=0 v(xdut.xb0_0.qb)={vdd}
 .ic v(xdut.xb0_1.q)=0 v(xdut.xb0_1.qb)={vdd}
 .ic v(xdut.xb0_2.q)=0 v(xdut.xb0_2.qb)={vdd}

@@ -1,4 +1,5 @@
-"""Types out column_slice.spice, the instances of the column slice, in the order the layout stacks them.
+"""Types out column_slice.spice, the instances of the column slice, in the order the layout stacks them
+and its periphery last.
 
 The LVS netlist build/netlist/column_slice.spice is this file behind the leaf cells' netlists.
 Writes beside itself, or into the folder given as its one argument.
@@ -25,5 +26,6 @@ lines += [f"XY{column} DL{column} DLB{column} CD CDB Y_B{column} VDD y_switch" f
 lines += [f"XDL{column} DL{column} DLB{column} LOAD_B VDD dl_load" for column in COLUMNS]
 lines += [f"XB{row}_{column} DL{column} DLB{column} WL{row} VDD VSS bitcell" for row in ROWS for column in COLUMNS]
 lines += [f"XW{column} DL{column} DLB{column} WD WDB WS{column} VSS write_switch" for column in COLUMNS]
-lines += ["XDRIVER D WE WD WDB VDD VSS write_driver", "XLATCH SO SOB SE Q QB VDD VSS sense_latch", ".ends"]
+lines += ["XDRIVER DQ WE WD WDB VDD VSS write_driver", "XLATCH SO SOB SE QL QB VDD VSS sense_latch",
+          "XFLOP D CK DQ VDD VSS flop", "XOUT QL Q VDD VSS output_driver", ".ends"]
 (OUT / "column_slice.spice").write_text("\n".join(lines) + "\n")

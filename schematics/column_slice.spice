@@ -1,6 +1,6 @@
 * column_slice: four columns of bitcells over their read and write path,
 * typed out by schematics/column_slice.py
-.subckt column_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DL0 DLB0 DL1 DLB1 DL2 DLB2 DL3 DLB3 LOAD_B Y_B0 Y_B1 Y_B2 Y_B3 WS0 WS1 WS2 WS3 CD CDB SO SOB RE NBIAS VSSA D WE SE Q VDD VSS
+.subckt column_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DL0 DLB0 DL1 DLB1 DL2 DLB2 DL3 DLB3 LOAD_B Y_B0 Y_B1 Y_B2 Y_B3 WS0 WS1 WS2 WS3 CD CDB SO SOB RE NBIAS VSSA D WE SE CK Q VDD VSS
 XSENSE CD CDB SO SOB RE NBIAS VSSA VDD VSS hbt_sense
 XCDLOAD CD CDB VDD VSS cd_load
 XY0 DL0 DLB0 CD CDB Y_B0 VDD y_switch
@@ -79,6 +79,8 @@ XW0 DL0 DLB0 WD WDB WS0 VSS write_switch
 XW1 DL1 DLB1 WD WDB WS1 VSS write_switch
 XW2 DL2 DLB2 WD WDB WS2 VSS write_switch
 XW3 DL3 DLB3 WD WDB WS3 VSS write_switch
-XDRIVER D WE WD WDB VDD VSS write_driver
-XLATCH SO SOB SE Q QB VDD VSS sense_latch
+XDRIVER DQ WE WD WDB VDD VSS write_driver
+XLATCH SO SOB SE QL QB VDD VSS sense_latch
+XFLOP D CK DQ VDD VSS flop
+XOUT QL Q VDD VSS output_driver
 .ends

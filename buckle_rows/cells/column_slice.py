@@ -6,10 +6,13 @@ from ..primitives.wires import LEVELS, cut, pad, pad_half
 from . import bitcell, hbt_sense
 from .column import close
 from .leaves import DEFAULT_SIZES, draw_leaf, pin_box
+from .row_decoder import REACH, STUB, Row, drawn_metals, flop_input, stack
 
 COLUMNS = 4
 ROWS = 16
-LEAVES = ("bitcell", "dl_load", "y_switch", "write_switch", "cd_load", "hbt_sense", "write_driver", "sense_latch")
+PERIPHERY = ("flop", "output_driver")     # rows at the foot, from the bottom edge
+LEAVES = ("bitcell", "dl_load", "y_switch", "write_switch", "cd_load", "hbt_sense", "write_driver", "sense_latch",
+          *PERIPHERY)
 
 # ROUTING (um; x is measured inside a column unless it names a slice place)
 CHANNEL_MARGIN = rules.METAL1_SPACE    # a bitcell's VDD rail touches its edge
@@ -21,7 +24,9 @@ VDD_X = 1.0
 VSS_X = 1.9
 JOIN = 0.30                            # Metal3 across a column edge, joining the cells' tracks
 SOB_VIA, SO_VIA = 13.2, 20.3           # up the sense amplifier, on its SOB and SO buses
-D_X = 7.4                              # slice place of D on Metal4, clear of SO and the CDB jumper
+D_X = 7.4                              # slice place of the write data on Metal4, clear of SO and the CDB jumper
+CK_X = 0.40                            # slice places of CK (Metal2) and Q (Metal4) down to the bottom edge,
+Q_X = 14.40                            # beside the flop's ends
 TAP_OFFSETS = {"VDD": (0.0,), "VSS": (0.0, 0.6, 1.0, 1.4)}    # along a rail, short of the next VDD strap
 RAIL_GAP = 0.12                        # under the array, so the DL loads' VDD rail clears the first row's (M1.e)
 ROW_GAP = 0.03                         # under the DL loads, so LOAD_B clears the Y switches' VDD rail (M1.e)
@@ -32,15 +37,16 @@ def ports(rows=ROWS):
     lines = " ".join(f"DL{column} DLB{column}" for column in range(COLUMNS))
     selects = " ".join(f"Y_B{column}" for column in range(COLUMNS)) + " " + " ".join(
         f"WS{column}" for column in range(COLUMNS))
-    return f"{words} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VSSA D WE SE Q VDD VSS"
+    return f"{words} {lines} LOAD_B {selects} CD CDB SO SOB RE NBIAS VSSA D WE SE CK Q VDD VSS"
 
 
-def tap(canvas, x, y, bottom="metal1"):
-    """Via cuts from a rail or line on bottom up to a Metal5 strap at (x, y); pad_span draws the pads."""
+def tap(canvas, x, y, bottom="metal1", via1_y=None):
+    """Via cuts from a rail or line on bottom up to a Metal5 strap at (x, y); pad_span draws the pads.
+    Via1 sits at via1_y where the pads stand off the rail's centre."""
     for name, (lower, _) in (("via1", ("metal1", "metal2")), ("via2", ("metal2", "metal3")),
                              ("via3", ("metal3", "metal4")), ("via4", ("metal4", "metal5"))):
         if LEVELS.index(lower) >= LEVELS.index(bottom):
-            cut(canvas, x, y, name)
+            cut(canvas, x, via1_y if name == "via1" and via1_y is not None else y, name)
 
 
 def groups(places):
@@ -76,10 +82,11 @@ def clear(drawn, x, group):
 def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     """Four columns of bitcells over their read and write path, four bitcells wide.
 
-    From the bottom: sense_latch, hbt_sense, cd_load, the Y_B channel, the Y switches, the DL loads, the
-    array with its rows mirrored in pairs, the WS channel and the write switches. Each
-    channel holds one select line a column, which the column's gate bar reaches through a
-    Metal2 jumper. Metal5 straps join the supply rails of every row.
+    From the bottom: the flop's row, the output driver's row, sense_latch, hbt_sense, cd_load, the
+    Y_B channel, the Y switches, the DL loads, the array with its rows mirrored in pairs, the WS
+    channel and the write switches. Each channel holds one select line a column, which the
+    column's gate bar reaches through a Metal2 jumper. Metal5 straps join the supply rails of
+    every row.
     """
     if rows < 2 or rows % 2:
         raise ValueError(f"rows are mirrored in pairs, so {rows} rows will not do")
@@ -96,10 +103,25 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
         for column in range(COLUMNS):
             canvas.place(cells[cell], column * pitch, y)
 
+    # PERIPHERY: the flop's row upside down on the bottom edge and the output driver's row upright
+    # over it, so that they share their VSS rail and the driver's VDD rail meets the latch's. The
+    # driver's input sits under the latch's Q.
+    row_height = heights["flop"]
+    if abs(heights["output_driver"] - row_height) > 1e-6:
+        raise ValueError(f"{name}: the flop and the output driver are not one row high")
+    flop_row, driver_row = Row(0, row_height), Row(1, row_height)
+    _, latch_q = pin_box(cells["sense_latch"], "Q")
+    _, driver_a = pin_box(cells["output_driver"], "A")
+    driver_x = snap(latch_q.center().x - driver_a.center().x)
+    for foot, cell, x in ((flop_row, "flop", 0.0), (driver_row, "output_driver", driver_x)):
+        foot.place(canvas, cells[cell], x)
+        widen(canvas, foot, cells[cell], x, width)
+
     # LATCH, SENSE AMPLIFIER AND CD LOADS
     # The sense amplifier's VSS rail is tapped through the latch's, which it meets, because
     # its VSSA line lies just above it on Metal2.
-    latch_y = 0.0
+    latch_y = snap(2 * row_height)
+    periphery_pins, d_start = periphery(canvas, cells, flop_row, driver_row, driver_x, latch_y)
     canvas.place(cells["sense_latch"], 0, latch_y)
     y = latch_y + heights["sense_latch"]
     canvas.place(cells["hbt_sense"], 0, y)
@@ -217,7 +239,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     stub = snap(drv_y + d_pin.bottom + pad_half())
     cut(canvas, x, stub, "via3")
     canvas.rect("metal4", x - pad_half(), stub - half, D_X + half, stub + pad_half())
-    d_line = canvas.rect("metal4", D_X - half, 0, D_X + half, stub + pad_half())
+    canvas.rect("metal4", D_X - half, d_start, D_X + half, stub + pad_half())
 
     # SUPPLY STRAPS
     # A Metal5 strap pair runs up every column. Each rail is tapped wherever the pads on
@@ -231,12 +253,17 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     _, drv_vss = pin_box(cells["write_driver"], "VSS")
     _, latch_vdd = pin_box(cells["sense_latch"], "VDD")
     _, latch_vss = pin_box(cells["sense_latch"], "VSS")
-    rails = {"VDD": [latch_y + latch_vdd.center().y, hbt_y + heights["hbt_sense"], ys_y + ys_vdd.center().y,
+    _, flop_vdd = pin_box(cells["flop"], "VDD")
+    _, flop_vss = pin_box(cells["flop"], "VSS")
+    # The flop's VDD rail lies on the bottom edge, so its pads stand half a pad above the edge,
+    # over Via1 at the rail's centre.
+    edge = snap(pad_half())
+    rails = {"VDD": [edge, latch_y + latch_vdd.center().y, hbt_y + heights["hbt_sense"], ys_y + ys_vdd.center().y,
                      dl_y + dl_vdd.center().y,
                      array_y + 0.13, array_y + rows * bit_height - 0.13, drv_y + drv_vdd.center().y]
                     + [array_y + index * bit_height for index in range(2, rows, 2)],
-             "VSS": [hbt_y - latch_vss.height() / 2, ws_y + ws_vss.center().y, cd_y + cd_vss.center().y,
-                     drv_y + drv_vss.center().y]}
+             "VSS": [flop_row.y(flop_vss.bottom), hbt_y - latch_vss.height() / 2, ws_y + ws_vss.center().y,
+                     cd_y + cd_vss.center().y, drv_y + drv_vss.center().y]}
     lines_m2 = {"VSS": [array_y + (index + 0.5) * bit_height for index in (0, rows - 1)]}
     drawn = {metal: db.Region(canvas.cell.begin_shapes_rec(canvas.layer(metal))).merged()
              for metal in ("metal2", "metal3", "metal4")}
@@ -256,7 +283,8 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
                 if place is None:
                     continue
                 for y, bottom in group:
-                    tap(canvas, place, y, bottom)
+                    via1_y = flop_row.y(flop_vdd.center().y) if (net, y) == ("VDD", edge) else None
+                    tap(canvas, place, y, bottom, via1_y)
                     tapped[net].add(y)
                     on_rail |= bottom == "metal1"
                 pad_span(canvas, place, group)
@@ -296,14 +324,81 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="column_slice"):
     pins.append(("metal2", "VSSA", canvas.rect("metal2", 0, hbt_y + vssa.bottom, 1.0, hbt_y + vssa.top)))
     _, we = pin_box(cells["write_driver"], "WE")
     pins.append(("metal2", "WE", canvas.rect("metal2", 0, drv_y + we.bottom, 1.0, drv_y + we.top)))
-    pins.append(("metal4", "D", canvas.rect("metal4", D_X - half, 0, D_X + half, 1.0)))
     _, se = pin_box(cells["sense_latch"], "SE")
     pins.append(("metal2", "SE", canvas.rect("metal2", 0, latch_y + se.bottom, 1.0, latch_y + se.top)))
-    _, q = pin_box(cells["sense_latch"], "Q")
-    pins.append(("metal3", "Q", canvas.rect("metal3", q.left, latch_y + q.bottom, q.right, latch_y + q.top)))
+    pins += periphery_pins
     pins.append(("metal5", "VDD", straps["VDD0"]))
     pins.append(("metal5", "VSS", straps["VSS0"]))
     return close(canvas, width, height, pins)
+
+
+def widen(canvas, row, child, x, width):
+    """Carry the rails, n-well and implant that reach the sides of a row cell placed at x on to
+    the slice's edges, as a neighbour of the same row would."""
+    box = child.cell.dbbox()
+    unit = canvas.layout.dbu
+    for layer in ("metal1", "nwell", "psd"):
+        drawn = db.Region(child.cell.begin_shapes_rec(child.layer(layer))).merged()
+        for side, start, end in ((box.left, 0.0, x + box.left), (box.right, x + box.right, width)):
+            if end - start < rules.GRID / 2:
+                continue
+            edge = db.DBox(side - unit, box.bottom, side + unit, box.top).to_itype(unit)
+            for piece in (drawn & db.Region(edge)).merged().each():
+                span = piece.bbox().to_dtype(unit)
+                canvas.rect(layer, start, row.y(span.bottom), end, row.y(span.top))
+
+
+def periphery(canvas, cells, flop_row, driver_row, driver_x, latch_y):
+    """Routes of the flop and the output driver; returns their pins and the y where the write
+    data line starts, at the flop's Q.
+
+    D and CK reach the flop from the bottom edge, D on Metal4 from its landing and CK on Metal2
+    from a Metal1 stub left of the flop. The latch's Q falls on Metal3 on to the driver's input,
+    and the driver's output leaves right of both rows to fall on Metal4 to the bottom edge. The
+    flop's Q rises to Metal4 and runs left to the write data line.
+    """
+    half = hbt_sense.LINE / 2
+    flop = {net: pin_box(cells["flop"], net)[1] for net in ("D", "CK", "Q")}
+    driver = {net: pin_box(cells["output_driver"], net)[1] for net in ("A", "Y")}
+    _, latch_q = pin_box(cells["sense_latch"], "Q")
+    right = driver_x + cells["output_driver"].cell.dbbox().right
+    if Q_X - pad_half() < right:
+        raise ValueError(f"{canvas.cell.name}: Q's vias at x = {Q_X} um reach into the output driver, which ends at "
+                         f"{right:.3f} um")
+    pins = []
+
+    # D
+    x, y = flop_input(canvas, flop_row, 0.0, flop["D"], drawn_metals(cells["flop"]), "the landing on D")
+    canvas.rect("metal4", x - half, 0, x + half, y + REACH)
+    pins.append(("metal4", "D", canvas.rect("metal4", x - half, 0, x + half, 1.0)))
+
+    # CK
+    y = flop_row.y(flop["CK"].center().y)
+    canvas.rect("metal1", CK_X - REACH, y - STUB / 2, flop["CK"].left + rules.GRID, y + STUB / 2)
+    cut(canvas, CK_X, y, "via1")
+    canvas.rect("metal2", CK_X - half, 0, CK_X + half, y + REACH)
+    pins.append(("metal2", "CK", canvas.rect("metal2", CK_X - half, 0, CK_X + half, 1.0)))
+
+    # LATCH Q ON TO THE DRIVER
+    x, y = driver_x + driver["A"].center().x, driver_row.y(driver["A"].center().y)
+    stack(canvas, x, y, top="metal3")
+    canvas.rect("metal3", latch_q.left, y - REACH, latch_q.right, latch_y + latch_q.top)
+
+    # Q, through the gap of the driver's last rail column
+    bar = driver["Y"]
+    y = driver_row.y(bar.center().y)
+    canvas.rect("metal1", driver_x + bar.right - rules.GRID, y - STUB / 2, Q_X + REACH, y + STUB / 2)
+    stack(canvas, Q_X, y)
+    canvas.rect("metal4", Q_X - half, 0, Q_X + half, y + REACH)
+    pins.append(("metal4", "Q", canvas.rect("metal4", Q_X - half, 0, Q_X + half, 1.0)))
+
+    # FLOP Q TO THE WRITE DATA LINE
+    q = flop["Q"].center()
+    x, y = q.x, flop_row.y(q.y)
+    canvas.rect("metal1", x - REACH, y - STUB / 2, x + REACH, y + STUB / 2)
+    stack(canvas, x, y)
+    canvas.rect("metal4", D_X - half, y - half, x + REACH, y + half)
+    return pins, snap(y - half)
 
 
 def gap(canvas, y, height, cell_sizes):
