@@ -1,4 +1,5 @@
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -6,9 +7,10 @@ import klayout.db as db
 import pytest
 
 from buckle_rows.analysis.extract import Extraction
-from buckle_rows.cells import bitcell, column_slice
+from buckle_rows.cells import bitcell, column_slice, leaves, row_frame
 from buckle_rows.checks import geometry
 from buckle_rows.primitives.draw import new_layout
+from buckle_rows.primitives.layers import LAYERS
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -39,7 +41,8 @@ def test_rows_must_come_in_pairs(rows):
 
 
 @pytest.mark.parametrize("script, outputs", [("schematics/column_slice.py", ["schematics/column_slice.spice"]),
-                                             ("benches/slice_benches.py", ["benches/offset.sp", "benches/current.sp", "benches/swing.sp"])])
+                                             ("benches/slice_benches.py", ["benches/offset.sp", "benches/offset_check.sp",
+                                                                          "benches/current.sp", "benches/swing.sp"])])
 def test_committed_files_are_what_the_generator_types(tmp_path, script, outputs):
     subprocess.run([sys.executable, str(ROOT / script), str(tmp_path)], check=True, timeout=60)
     for output in outputs:
@@ -49,6 +52,102 @@ def test_committed_files_are_what_the_generator_types(tmp_path, script, outputs)
 def test_schematic_ports_match_the_layout():
     text = (ROOT / "schematics" / "column_slice.spice").read_text()
     assert f".subckt column_slice {column_slice.ports()}\n" in text
+
+
+# PERIPHERY
+
+def test_periphery_rows_are_exactly_four_bitcells_wide_under_the_latch(drawn):
+    layout, canvas = drawn
+    width = 4 * bitcell.SIZES.cell_width
+    height = row_frame.row_height()
+    foot = db.DBox(-width, 0, 2 * width, 2 * height).to_itype(layout.dbu)
+    for name in LAYERS:
+        shapes = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*LAYERS[name]))) & db.Region(foot)
+        if not shapes.is_empty():
+            box = shapes.bbox().to_dtype(layout.dbu)
+            assert box.left >= 0 and box.right <= width + 1e-6, name
+    metal1 = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*LAYERS["metal1"]))).merged()
+    nwell = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*LAYERS["nwell"]))).merged()
+    for rail in (0.0, height - row_frame.RAIL, 2 * height - row_frame.RAIL):      # VDD, shared VSS, VDD
+        line = db.Region(db.DBox(0, rail, width, rail + row_frame.RAIL).to_itype(layout.dbu))
+        assert (line - metal1).is_empty(), rail
+    for edge in (0.0, 2 * height - 0.3):                                           # the VDD edges
+        band = db.Region(db.DBox(0, edge, width, edge + 0.3).to_itype(layout.dbu))
+        assert (band - nwell).is_empty(), edge
+    [latch] = [instance for instance in canvas.cell.each_inst() if instance.cell.name == "sense_latch"]
+    assert latch.dcplx_trans.disp.y == pytest.approx(2 * height)
+
+
+@pytest.mark.parametrize("port, metal", [("D", "metal4"), ("CK", "metal2"), ("Q", "metal4")])
+def test_periphery_ports_reach_the_bottom_edge(drawn, port, metal):
+    _, canvas = drawn
+    found, box = column_slice.pin_box(canvas, port)
+    assert found == metal
+    assert box.bottom == pytest.approx(0)
+    assert 0 < box.left < box.right < 4 * bitcell.SIZES.cell_width
+
+
+def test_ck_follows_se_in_the_port_list():
+    assert column_slice.ports().split()[-8:] == ["VSSA", "D", "WE", "SE", "CK", "Q", "VDD", "VSS"]
+
+
+# NETLIST
+
+def instances(text):
+    """Instance name to (cell, {pin: net}); any line that is not a comment, the subcircuit's own
+    header or end, or an instance of a leaf cell with all its pins, is an error."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0] in (".subckt", ".ends"):
+            continue
+        if not words[0].upper().startswith("X") or words[-1] not in column_slice.LEAVES:
+            raise ValueError(f"line {number}: not an instance of a slice cell: {line!r}")
+        pins = leaves.CELLS[words[-1]].PORTS.split()
+        if len(words) != len(pins) + 2 or "=" in line:
+            raise ValueError(f"line {number}: {words[-1]} wants {len(pins)} nets: {line!r}")
+        if words[0] in found:
+            raise ValueError(f"line {number}: {words[0]} twice")
+        found[words[0]] = (words[-1], dict(zip(pins, words[1:-1])))
+    return found
+
+
+def only(found, cell):
+    """The pins of the one instance of cell."""
+    pins = [pins for name, pins in found.values() if name == cell]
+    if len(pins) != 1:
+        raise ValueError(f"{len(pins)} instances of {cell}, not one")
+    return pins[0]
+
+
+@pytest.fixture(scope="module")
+def typed():
+    return (ROOT / "schematics" / "column_slice.spice").read_text()
+
+
+def test_flop_feeds_the_write_driver_and_the_latch_feeds_the_output_driver(typed):
+    found = instances(typed)
+    flop, writer = only(found, "flop"), only(found, "write_driver")
+    latch, driver = only(found, "sense_latch"), only(found, "output_driver")
+    assert (flop["D"], flop["CK"], flop["Q"]) == ("D", "CK", "DQ") and writer["D"] == "DQ"
+    assert (latch["Q"], latch["QB"]) == ("QL", "QB") and (driver["A"], driver["Y"]) == ("QL", "Q")
+    assert [pins["VDD"] for pins in (flop, driver)] == ["VDD", "VDD"]
+    assert [pins["VSS"] for pins in (flop, driver)] == ["VSS", "VSS"]
+
+
+def test_a_missing_flop_fails(typed):
+    text = "\n".join(line for line in typed.splitlines() if not line.startswith("XFLOP "))
+    with pytest.raises(ValueError, match="0 instances of flop"):
+        only(instances(text), "flop")
+
+
+@pytest.mark.parametrize("garble", [lambda line: line.rsplit(" ", 2)[0] + " output_driver",
+                                    lambda line: line.replace("output_driver", "inv_4"),
+                                    lambda line: line + " m=2"])
+def test_a_garbled_instance_fails(typed, garble):
+    text = "\n".join(garble(line) if line.startswith("XOUT ") else line for line in typed.splitlines())
+    with pytest.raises(ValueError):
+        instances(text)
 
 
 # TAPS
@@ -89,10 +188,10 @@ def test_a_strap_that_meets_no_rail_fails(monkeypatch):
 
 
 def test_a_rail_left_without_a_tap_fails(monkeypatch):
-    # Taps above 130 um, the write driver's rails, are refused; the straps still meet lower rails.
+    # Taps above 140 um, the write driver's rails, are refused; the straps still meet lower rails.
     real = column_slice.clear
     monkeypatch.setattr(column_slice, "clear", lambda drawn, x, group: real(drawn, x, group)
-                        and max(y for y, _ in group) < 130.0)
+                        and max(y for y, _ in group) < 140.0)
     with pytest.raises(RuntimeError, match="has no tap"):
         column_slice.draw(new_layout())
 
@@ -127,6 +226,71 @@ def test_every_input_of_the_slice_meets_a_source(deck):
     floating = [port for port, node in zip(ports, nodes)
                 if node not in driven and not port.rstrip("0123456789") in LINES]
     assert floating == []
+
+
+SLICE_DECKS = ("offset.sp", "offset_check.sp", "current.sp", "swing.sp")
+FLOP = ("m", "mb", "s", "sb")
+
+
+def starts(deck):
+    """{node: value} of a deck's .ic and .nodeset lines; an entry that is not v(node)=value is an error."""
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or words[0].lower() not in (".ic", ".nodeset"):
+            continue
+        for word in words[1:]:
+            match = re.fullmatch(r"v\(([\w.]+)\)=(\S+)", word)
+            if not match:
+                raise ValueError(f"not a start: {word!r} in {line!r}")
+            found[match.group(1).lower()] = match.group(2)
+    return found
+
+
+def sources(deck):
+    """{node: value} of the deck's DC sources from a node to ground."""
+    return {words[1]: words[3] for words in map(str.split, deck.splitlines())
+            if len(words) == 4 and words[0][0] in "Vv" and words[2] == "0"}
+
+
+def flop_holds(deck):
+    """The level that the slice's flop starts holding on Q, with CK low; an error where CK is not
+    held low, a storage node has no start or the nodes disagree."""
+    [line] = [line for line in deck.splitlines() if line.startswith("XDUT ")]
+    nodes = dict(zip(column_slice.ports().split(), line.split()[1:-1]))
+    held, start = sources(deck), starts(deck)
+    if held.get(nodes["CK"]) != "0":
+        raise ValueError("CK is not held low")
+    if missing := [node for node in FLOP if f"xdut.xflop.{node}" not in start]:
+        raise ValueError(f"no start for the flop's {', '.join(missing)}")
+    levels = {node: start[f"xdut.xflop.{node}"] for node in FLOP}
+    if levels["mb"] != levels["s"] or levels["m"] == levels["s"] or levels["sb"] == levels["s"]:
+        raise ValueError(f"the flop's nodes disagree: {levels}")
+    return levels["s"]
+
+
+@pytest.mark.parametrize("deck", SLICE_DECKS)
+def test_every_slice_deck_starts_the_flop_holding_d(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    [line] = [line for line in text.splitlines() if line.startswith("XDUT ")]
+    d = dict(zip(column_slice.ports().split(), line.split()[1:-1]))["D"]
+    assert flop_holds(text) == sources(text)[d] == "0"
+
+
+def test_a_deck_without_the_flops_start_fails():
+    text = (ROOT / "benches" / "current.sp").read_text()
+    text = "\n".join(line for line in text.splitlines() if "xflop" not in line)
+    with pytest.raises(ValueError, match="no start for the flop's m, mb, s, sb"):
+        flop_holds(text)
+
+
+@pytest.mark.parametrize("garble", [lambda text: text.replace("v(xdut.xflop.s)=0", "v(xdut.xflop.s)"),
+                                    lambda text: text.replace("v(xdut.xflop.s)=0", "v(xdut.xflop.s)={vdd}"),
+                                    lambda text: text.replace("VCK ck 0 0", "VCK ck 0 {vdd}")])
+def test_a_garbled_flop_start_fails(garble):
+    text = garble((ROOT / "benches" / "offset.sp").read_text())
+    with pytest.raises(ValueError):
+        flop_holds(text)
 
 
 def test_a_floating_input_is_found():

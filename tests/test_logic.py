@@ -8,6 +8,7 @@ import pytest
 
 from buckle_rows.cells import logic, row_frame
 from buckle_rows.checks import geometry
+from buckle_rows.description import DEFAULT, load
 from buckle_rows.primitives import rules
 from buckle_rows.primitives.draw import Canvas, new_layout
 from buckle_rows.primitives.layers import LAYERS
@@ -121,3 +122,52 @@ def test_top_implant_band_spans_the_width():
     width = cell.dbbox().width()
     band = db.Region(db.DBox(0, HEIGHT - row_frame.TOP_BAND, width, HEIGHT).to_itype(LAYOUT.dbu))
     assert (band - shapes(cell, "psd")).is_empty()
+
+
+# OUTPUT DRIVER
+
+PIN = re.compile(r"C \{devices/lab_pin\.sym\} \S+ \S+ \S+ \S+ \{name=\S+ lab=(\S+)\}")
+DEVICE = re.compile(r"C \{sg13g2_pr/(sg13_lv_[np]mos)\.sym\} .*?\{name=(\S+)\nl=([\d.]+)u\nw=([\d.]+)u\n", re.S)
+
+
+def typed_devices(text):
+    """(model, w, l, drain, gate, source) of every device of a typed schematic, from its four pin
+    labels (top, bottom, gate, bulk); a device short of a size or a label is an error."""
+    found = []
+    blocks = text.split("C {sg13g2_pr/")[1:]
+    for block in blocks:
+        match = DEVICE.match("C {sg13g2_pr/" + block)
+        labels = PIN.findall(block)
+        if not match or len(labels) != 4:
+            raise ValueError(f"garbled device: {block[:60]!r}")
+        model, _, length, width = match.groups()
+        top, bottom, gate, _ = labels
+        drain, source = (bottom, top) if model.endswith("pmos") else (top, bottom)
+        found.append((model, float(width), float(length), drain, gate, source))
+    return found
+
+
+def stages(found):
+    """{(gate, drain): (nMOS count, pMOS count, widths)} of a chain of inverters."""
+    table = {}
+    for model, width, length, drain, gate, source in found:
+        n, p, sizes = table.get((gate, drain), (0, 0, set()))
+        kind = model[-4]
+        table[(gate, drain)] = (n + (kind == "n"), p + (kind == "p"), sizes | {(kind, width, length)})
+    return table
+
+
+def test_output_driver_schematic_follows_its_sizes():
+    sizes = load(DEFAULT).sizes["output_driver"]
+    found = typed_devices((ROOT / "schematics" / "output_driver.sch").read_text())
+    devices = {("n", sizes.nmos_width, sizes.length), ("p", sizes.pmos_width, sizes.length)}
+    assert stages(found) == {("A", "X"): (sizes.first, sizes.first, devices),
+                             ("X", "Y"): (sizes.second, sizes.second, devices)}
+    assert {source for *_, source in found} == {"VSS", "VDD"}
+
+
+@pytest.mark.parametrize("garble", [lambda text: text.replace("w=0.4u\n", "", 1),
+                                    lambda text: text.replace("lab=X}", "}", 1)])
+def test_a_garbled_typed_device_fails(garble):
+    with pytest.raises(ValueError, match="garbled device"):
+        typed_devices(garble((ROOT / "schematics" / "output_driver.sch").read_text()))
