@@ -1,9 +1,9 @@
 Flop
 ====
 
-``flop`` is the rising-edge D flop of the control block. It is a master-slave pair of transmission-gate
-latches with clocked-inverter feedback, with its own clock inverters, an input inverter and a
-two-finger output inverter. It is drawn in ``buckle_rows/cells/flop.py`` at the common logic-cell
+``flop`` is the rising-edge D flop of the control block, the row decoder and the column slice. It is
+a master-slave pair of transmission-gate latches with clocked-inverter feedback, with its own clock
+inverters, an input inverter and a two-finger output inverter. It is drawn in ``buckle_rows/cells/flop.py`` at the common logic-cell
 height of 2.60 um, in the frame of ``row_frame.py`` (see ``doc/logic.rst``).
 
 Circuit

@@ -2,7 +2,8 @@ Logic cells
 ===========
 
 The row decoder, the word driver and the control block are built from our own static CMOS cells:
-inverters of one, two and four fingers, NAND2, NOR2, NAND3 and a delay stage. They are drawn in
+inverters of one, two and four fingers, NAND2, NOR2, NAND3 and a delay stage. The column slice takes
+the flop and the output driver of its Q from the same set. They are drawn in
 ``buckle_rows/cells/logic.py`` from the same MOS strips as the read path, with sg13_lv_nmos and
 sg13_lv_pmos. The kit's standard cells are neither used nor copied.
 
@@ -104,9 +105,15 @@ Cells
      - 0.30 / 1.0, then 0.30 / 0.13
      - 0.40 / 1.0, then 0.40 / 0.13
      - 4.15
+   * - output_driver
+     - Y = A, buffered
+     - 1 x 0.40 / 0.13, then 4 x 0.40 / 0.13
+     - 1 x 0.60 / 0.13, then 4 x 0.60 / 0.13
+     - 4.81
 
 Every cell is 2.60 um high. The sizes are ``GateSizes`` (finger widths, length and fingers) in the
-tile description, one entry per cell. The description check holds the widths to Act.a, the length to
+tile description, one entry per cell, and ``BufferSizes`` for the output driver, whose two stages
+each have their own finger count. The description check holds the widths to Act.a, the length to
 Gat.a and the fingers to at least one. The drawing raises an error where the frame cannot take the
 sizes: fingers wider than the row holds, a NAND or NOR of more than one finger, or Metal1 islands of
 neighbouring columns that would crowd each other.
@@ -163,6 +170,16 @@ A falling input takes about 1.6 times as long as a rising one, because the 0.40 
 the middle node up more weakly than the 0.30 / 1.0 um nMOS pulls it down. The chain's length and the
 edge it delays must be chosen together when the control block is drawn.
 
+Output driver
+-------------
+
+``output_driver`` drives the slice's Q pin from the sense latch, in the slice benches into 10 fF. It
+is drawn like the delay stage, one inverter of one finger driving an inverter of four fingers at the
+minimum length, so the latch sees one finger's gate and the output has four fingers of drive. The
+cell is 4.81 by 2.60 um (12.5 um2). It passes drc, lvs (10 devices) and pex in
+``signoff run signoff/tile.toml --only drc,lvs,pex``. It has no bench of its own, and it is
+simulated only inside the slice's ``current`` bench (``doc/column_slice.rst``).
+
 Ports
 -----
 
@@ -193,10 +210,14 @@ centred on the gate row. VDD and VSS are the rails across the whole width.
    * - delay
      - A at (1.29, 1.25)
      - Metal1 bar x = 3.61 to 3.77, y = 1.17 to 1.33, on the drain line
+   * - output_driver
+     - A at (1.29, 1.20)
+     - Metal1 bar x = 2.74 to 3.92, y = 1.12 to 1.28, across the drain lines
 
 The netlists for LVS come from ``schematics/<cell>.sch``, which ``schematics/logic.py`` types out
 from the same sizes and the same column nets (``NETWORKS`` in ``logic.py``). The internal nodes are
-N1 and N2 in the nMOS stacks, P1 in the NOR's pMOS stack and X in the delay stage.
+N1 and N2 in the nMOS stacks, P1 in the NOR's pMOS stack and X in the delay stage and the output
+driver.
 
 Verification
 ------------
