@@ -58,7 +58,7 @@ bottom as follows.
      - as under the DL loads
    * - ``write_driver``
      - 2.835
-     - D and WE to WD and WDB
+     - DQ and WE to WD and WDB
 
 The slice is 144.925 um high. The write path sits at the far end of the bit lines, so the read
 path from the array to the latch is as short as the stack allows, and the write data DQ is the only

@@ -173,12 +173,12 @@ edge it delays must be chosen together when the control block is drawn.
 Output driver
 -------------
 
-``output_driver`` drives the slice's Q pin from the sense latch, in the slice benches into 10 fF. It
-is drawn like the delay stage, one inverter of one finger driving an inverter of four fingers at the
-minimum length, so the latch sees one finger's gate and the output has four fingers of drive. The
-cell is 4.81 by 2.60 um (12.5 um2). It passes drc, lvs (10 devices) and pex in
-``signoff run signoff/tile.toml --only drc,lvs,pex``. It has no bench of its own, and it is
-simulated only inside the slice's ``current`` bench (``doc/column_slice.rst``).
+``output_driver`` drives the slice's Q pin from the sense latch, into 10 fF in the slice's
+``current`` bench. It is drawn like the delay stage, one inverter of one finger driving an inverter
+of four fingers at the minimum length, so the latch sees one finger's gate and the output has four
+fingers of drive. The cell is 4.81 by 2.60 um (12.5 um2). It passes drc, lvs (10 devices) and pex in
+``signoff run signoff/tile.toml --only drc,lvs,pex``. It has no bench of its own, and it switches
+only inside the slice's ``current`` bench (``doc/column_slice.rst``).
 
 Ports
 -----
