@@ -8,10 +8,9 @@ from ..primitives import rules
 from ..primitives.draw import Canvas, snap
 from ..primitives.layers import LAYERS
 from ..primitives.wires import cut, pad_half
-from .column_slice import pin_box
 from .flop_row import FLOP_ROUTE, JOG, LANDING, LINE, QB_X, REACH, STUB, drawn_metals, flop_row
 from .leaves import CELLS as LEAVES
-from .leaves import DEFAULT_SIZES, draw_leaf
+from .leaves import DEFAULT_SIZES, draw_leaf, pin_box
 from .row_decoder import Row
 
 COLUMNS = 4

@@ -46,6 +46,28 @@ def keep_clear(canvas, drawn, metal, box, what):
         raise RuntimeError(f"{canvas.cell.name}: {what} on {metal} crowds the flop's own {metal}")
 
 
+def flop_input(canvas, row, flop_x, pad, flop_drawn, what):
+    """Via1 on a flop's input pad, Via2 D_DROP under it and Via3 over the pad, on one Metal3
+    landing between two of the flop's Metal3 tracks; returns the Via3's place. The landings must
+    keep clear of the flop's routing."""
+    d = pad.center()
+    x, drop = flop_x + d.x, d.y - D_DROP
+    cut(canvas, x, row.y(d.y), "via1")
+    landings = (("metal2", db.DBox(d.x - STUB / 2, d.y + REACH - LANDING, d.x + STUB / 2, d.y + REACH)),
+                ("metal3", db.DBox(d.x - D_LANDING[0] / 2, drop - D_LANDING[1] / 2, d.x + D_LANDING[0] / 2,
+                                   drop + D_LANDING[1] / 2)))
+    if d.y + rules.VIA2 / 2 > drop + D_LANDING[1] / 2 - rules.GRID:
+        raise RuntimeError(f"{canvas.cell.name}: D's Via3 is off its Metal3 landing")
+    for metal, local in landings:
+        keep_clear(canvas, flop_drawn, metal, local, what)
+        low, high = sorted((row.y(local.bottom), row.y(local.top)))
+        canvas.rect(metal, flop_x + local.left, low, flop_x + local.right, high)
+    cut(canvas, x, row.y(drop), "via2")
+    y = row.y(d.y)
+    cut(canvas, x, y, "via3")
+    return x, y
+
+
 def flop_row(canvas, row, x, pins, drawn, lines, nets, port_x, port_bottom, inverter=None):
     """A flop at x in row, with an inverter of its Q beside it when inverter is its (x, pins).
 
@@ -65,24 +87,9 @@ def flop_row(canvas, row, x, pins, drawn, lines, nets, port_x, port_bottom, inve
     cut(canvas, lines[nets["CK"]], y, "via1")
     taps.setdefault(nets["CK"], []).append(y)
 
-    # D up to Metal4 and out to its port line. The Via2 sits D_DROP under the pad and the Via3
-    # over it, on one Metal3 landing between two of the flop's Metal3 tracks; the landings must
-    # keep clear of the flop's routing.
+    # D up to Metal4 and out to its port line
     d = flop["D"].center()
-    d_x, drop = x + d.x, d.y - D_DROP
-    cut(canvas, d_x, row.y(d.y), "via1")
-    landings = (("metal2", db.DBox(d.x - STUB / 2, d.y + REACH - LANDING, d.x + STUB / 2, d.y + REACH)),
-                ("metal3", db.DBox(d.x - D_LANDING[0] / 2, drop - D_LANDING[1] / 2, d.x + D_LANDING[0] / 2,
-                                   drop + D_LANDING[1] / 2)))
-    if d.y + rules.VIA2 / 2 > drop + D_LANDING[1] / 2 - rules.GRID:
-        raise RuntimeError(f"{canvas.cell.name}: D's Via3 is off its Metal3 landing")
-    for metal, local in landings:
-        keep_clear(canvas, drawn, metal, local, f"the landing on {nets['D']}")
-        low, high = sorted((row.y(local.bottom), row.y(local.top)))
-        canvas.rect(metal, x + local.left, low, x + local.right, high)
-    cut(canvas, d_x, row.y(drop), "via2")
-    y = row.y(d.y)
-    cut(canvas, d_x, y, "via3")
+    d_x, y = flop_input(canvas, row, x, flop["D"], drawn, f"the landing on {nets['D']}")
     canvas.rect("metal4", port_x, y - STUB / 2, d_x + REACH, y + STUB / 2)
     port_line = canvas.rect("metal4", port_x - LINE / 2, port_bottom, port_x + LINE / 2, y + STUB / 2)
 

@@ -4,9 +4,8 @@ from ..primitives import rules
 from ..primitives.draw import Canvas, snap
 from ..primitives.marks import pitch
 from ..primitives.wires import cut, pad_half
-from .column_slice import pin_box
 from .flop_row import LANDING, QB_X, REACH, STUB, drawn_metals, flop_row, hstub
-from .leaves import DEFAULT_SIZES, draw_leaf
+from .leaves import DEFAULT_SIZES, draw_leaf, pin_box
 
 ROWS = 16
 BELOW = 12                          # rows of predecoders and flops under row 0
@@ -31,16 +30,13 @@ NOR_OUT_Y = 1.55            # nor2: Y leaves its spine above A's stub
 NOR_B_Y = 0.45              # and B below it, from a via beyond the cell
 NOR_B_X = 0.40
 
-
 def ports(rows=ROWS):
     words = " ".join(f"WL{row}" for row in range(rows))
     return f"A2 A3 A4 A5 CK WLEN {words} VDD VSS"
 
-
 def predecoded(row):
     """The predecoded lines of a row: PA from A[3:2] and PB from A[5:4]."""
     return f"PA{row & 3}", f"PB{row >> 2}"
-
 
 def nor_inputs(line):
     """Flop outputs on the NOR of a predecoded line, low bit first: the true output where the
@@ -49,13 +45,11 @@ def nor_inputs(line):
     low = 2 if group == "PA" else 4
     return tuple(f"{'QB' if code >> index & 1 else 'Q'}{low + index}" for index in range(2))
 
-
 def line_x(net):
     for index, names in enumerate(LINES):
         if net in names.split():
             return snap(FIRST_LINE + index * LINE_PITCH)
     raise KeyError(net)
-
 
 class Row:
     """One row of cells; even rows (counting from row 0 of the array) are drawn upside down."""
@@ -78,7 +72,6 @@ class Row:
         low, high = self.y(box.bottom), self.y(box.top)
         return db.DBox(x + box.left, min(low, high), x + box.right, max(low, high))
 
-
 def landing(canvas, metal, x, row, y0, y1, grow=1):
     """A vertical landing from a via at y0 to one at y1 (in the row's own y), at least the metal's
     area; a short one grows up (grow 1) or down (grow -1) in the row's own orientation."""
@@ -89,7 +82,6 @@ def landing(canvas, metal, x, row, y0, y1, grow=1):
         else:
             low = high - LANDING
     return canvas.rect(metal, x - STUB / 2, row.y(low), x + STUB / 2, row.y(high))
-
 
 def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
     """Flops of A[5:2], two 2-to-4 predecoders and a NAND3 row gate with a word driver for each row.
