@@ -61,6 +61,7 @@ FINGERS = Kind("finger count", 1, unit="")
 PAIR_FINGERS = Kind("finger count", 2, "a common-centroid pair", unit="", even=True)
 ODD_FINGERS = Kind("finger count", 1, unit="", odd=True)
 COUNT = Kind("count", 1, unit="")
+PAIRS = Kind("pair count", 0, unit="")
 
 FIELDS = {
     BitcellSizes: dict(access_width=MOS_WIDTH, pulldown_width=MOS_WIDTH, pullup_width=MOS_WIDTH,
@@ -82,7 +83,7 @@ FIELDS = {
                       inverter_pmos=MOS_WIDTH, length=MOS_LENGTH),
     GateSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, length=MOS_LENGTH, fingers=FINGERS),
     BufferSizes: dict(nmos_width=MOS_WIDTH, pmos_width=MOS_WIDTH, length=MOS_LENGTH, first=FINGERS, second=FINGERS),
-    ControlSizes: dict(wlen_stages=COUNT, wlen_pairs=Kind("pair count", 0, unit=""), sense_stages=COUNT,
+    ControlSizes: dict(wlen_stages=COUNT, wlen_pairs=PAIRS, sense_stages=COUNT, sense_pairs=PAIRS,
                        filter_stages=COUNT),
     FlopSizes: dict(latch_nmos=MOS_WIDTH, latch_pmos=MOS_WIDTH, gate_nmos=MOS_WIDTH, gate_pmos=MOS_WIDTH,
                     clock_nmos=MOS_WIDTH, clock_pmos=MOS_WIDTH, storage_nmos=MOS_WIDTH, storage_pmos=MOS_WIDTH,

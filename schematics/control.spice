@@ -22,23 +22,32 @@ XDW5 DW4 DW5 VDD VSS inv_1
 XDW6 DW5 CKD VDD VSS inv_2
 XWLEN CK CKD CEQ WLENB VDD VSS nand3
 XWLENI WLENB WLEN VDD VSS inv_4
-XYS0 READ A1QB A0QB YSB0 VDD VSS nand3
-XYI0 YSB0 YS0 VDD VSS inv_1
+XIWEIN WE WEB VDD VSS inv_1
+XIA0IN A0 A0B VDD VSS inv_1
+XIA1IN A1 A1B VDD VSS inv_1
+XRDIN CE WEB RDB VDD VSS nand2
+XRDINI RDB RD VDD VSS inv_1
+XYD0 RD A1B A0B YD0 VDD VSS nand3
+XFY0 YD0 CK YQ0 VDD VSS flop
+XYI0 YQ0 YS0 VDD VSS inv_1
 XYB0 YS0 Y_B0 VDD VSS inv_4
-XYS1 READ A1QB A0Q YSB1 VDD VSS nand3
-XYI1 YSB1 YS1 VDD VSS inv_1
+XYD1 RD A1B A0 YD1 VDD VSS nand3
+XFY1 YD1 CK YQ1 VDD VSS flop
+XYI1 YQ1 YS1 VDD VSS inv_1
 XYB1 YS1 Y_B1 VDD VSS inv_4
-XYS2 READ A1Q A0QB YSB2 VDD VSS nand3
-XYI2 YSB2 YS2 VDD VSS inv_1
+XYD2 RD A1 A0B YD2 VDD VSS nand3
+XFY2 YD2 CK YQ2 VDD VSS flop
+XYI2 YQ2 YS2 VDD VSS inv_1
 XYB2 YS2 Y_B2 VDD VSS inv_4
-XYS3 READ A1Q A0Q YSB3 VDD VSS nand3
-XYI3 YSB3 YS3 VDD VSS inv_1
+XYD3 RD A1 A0 YD3 VDD VSS nand3
+XFY3 YD3 CK YQ3 VDD VSS flop
+XYI3 YQ3 YS3 VDD VSS inv_1
 XYB3 YS3 Y_B3 VDD VSS inv_4
 XWRITEI WRITEB WRITE VDD VSS inv_1
 XWP CK CKD WRITE WPB VDD VSS nand3
 XWPI WPB WP VDD VSS inv_4
 XWPB WP WPD VDD VSS inv_4
-XWEN WPD WEN VDD VSS inv_2
+XWEN WPD WEN VDD VSS inv_4
 XLB WPD LOAD_B VDD VSS inv_16
 XWS0 WP A1QB A0QB WSB0 VDD VSS nand3
 XWSI0 WSB0 WS0 VDD VSS inv_2
@@ -50,7 +59,8 @@ XWS3 WP A1Q A0Q WSB3 VDD VSS nand3
 XWSI3 WSB3 WS3 VDD VSS inv_2
 XDS1 WLEN DS1 VDD VSS delay
 XDS2 DS1 DS2 VDD VSS delay
-XDS3 DS2 WLD VDD VSS delay
+XDS3 DS2 DS3 VDD VSS inv_1
+XDS4 DS3 WLD VDD VSS inv_2
 XSET WLEN WLD READ SETB VDD VSS nand3
 XCKDI CKD CKDB VDD VSS inv_1
 XRESET CK CKDB RESETB VDD VSS nand2

@@ -66,6 +66,6 @@ TILE = dict(
                   length=0.13),
 
         # control block: delay stages and inv_1 pairs of the timing chains
-        control=dict(wlen_stages=2, wlen_pairs=2, sense_stages=3, filter_stages=2),
+        control=dict(wlen_stages=2, wlen_pairs=2, sense_stages=2, sense_pairs=1, filter_stages=2),
     ),
 )

@@ -24,7 +24,8 @@ PORTS = " ".join(INPUTS + OUTPUTS + ("VDD", "VSS"))
 class ControlSizes:
     wlen_stages: int = 2        # delay stages from CK to the rise of WLEN
     wlen_pairs: int = 2         # and pairs of inv_1 and inv_2 after them
-    sense_stages: int = 3       # delay stages from WLEN to the rise of SE
+    sense_stages: int = 2       # delay stages from WLEN to the rise of SE
+    sense_pairs: int = 1        # and pairs of inv_1 and inv_2 after them
     filter_stages: int = 2      # delay stages of the PD pulse filter
 
 
@@ -37,9 +38,10 @@ class Instance(NamedTuple):
     nets: tuple             # in the cell's port order, without VDD and VSS
 
 
-def column_code(column):
-    """Flop outputs of A[1:0] that are high when this column is addressed, A1's first."""
-    return tuple(f"A{bit}Q" if column >> bit & 1 else f"A{bit}QB" for bit in (1, 0))
+def column_code(column, true="A{bit}Q", false="A{bit}QB"):
+    """Nets of A[1:0] that are high when this column is addressed, A1's first: the flop outputs,
+    or with other patterns the inputs and their complements."""
+    return tuple((true if column >> bit & 1 else false).format(bit=bit) for bit in (1, 0))
 
 
 def chain(prefix, source, stages, last, pairs=0):
@@ -53,9 +55,11 @@ def chain(prefix, source, stages, last, pairs=0):
 def instances(sizes=SIZES):
     """The control block's cells in the order they are drawn, the sense bias last.
 
-    WLEN is CK and CK delayed, gated by CE. Y_B and RE follow the flops. The write pulses (WS,
+    WLEN is CK and CK delayed, gated by CE. Y_B comes from a flop a column and RE from the flops
+    of CE and WE. The write pulses (WS,
     LOAD_B and the write driver's WE) are CK and CK delayed in a write, from a gate of their own
-    beside WLEN's, so that they end ahead of the word line, which is three stages further on. SE is set by WLEN delayed in a read and reset at the next rising CK,
+    beside WLEN's, so that they end ahead of the word line, which is three stages further
+    on. SE is set by WLEN delayed in a read and reset at the next rising CK,
     by a pulse from CK and the CK chain's output, and holds between through a NAND latch. PD
     reaches the bias through a filter that passes only pulses longer than its chain.
     """
@@ -82,11 +86,18 @@ def instances(sizes=SIZES):
     found += [Instance("XWLEN", "nand3", ("CK", "CKD", "CEQ", "WLENB")),
               Instance("XWLENI", "inv_4", ("WLENB", "WLEN"))]
 
-    # COLUMN SELECT OF A READ
+    # COLUMN SELECT OF A READ, decoded ahead of a flop a column, so that each Y_B changes once
+    # at clock to Q and no unaddressed column dips while READ and the address change together
+    found += [Instance("XIWEIN", "inv_1", ("WE", "WEB")),
+              Instance("XIA0IN", "inv_1", ("A0", "A0B")),
+              Instance("XIA1IN", "inv_1", ("A1", "A1B")),
+              Instance("XRDIN", "nand2", ("CE", "WEB", "RDB")),
+              Instance("XRDINI", "inv_1", ("RDB", "RD"))]
     for column in range(COLUMNS):
-        high, low = column_code(column)
-        found += [Instance(f"XYS{column}", "nand3", ("READ", high, low, f"YSB{column}")),
-                  Instance(f"XYI{column}", "inv_1", (f"YSB{column}", f"YS{column}")),
+        high, low = column_code(column, "A{bit}", "A{bit}B")
+        found += [Instance(f"XYD{column}", "nand3", ("RD", high, low, f"YD{column}")),
+                  Instance(f"XFY{column}", "flop", (f"YD{column}", "CK", f"YQ{column}")),
+                  Instance(f"XYI{column}", "inv_1", (f"YQ{column}", f"YS{column}")),
                   Instance(f"XYB{column}", "inv_4", (f"YS{column}", f"Y_B{column}"))]
 
     # WRITE PULSES
@@ -94,7 +105,7 @@ def instances(sizes=SIZES):
               Instance("XWP", "nand3", ("CK", "CKD", "WRITE", "WPB")),
               Instance("XWPI", "inv_4", ("WPB", "WP")),
               Instance("XWPB", "inv_4", ("WP", "WPD")),
-              Instance("XWEN", "inv_2", ("WPD", "WEN"))]
+              Instance("XWEN", "inv_4", ("WPD", "WEN"))]
     found.append(Instance("XLB", "inv_16", ("WPD", "LOAD_B")))
     for column in range(COLUMNS):
         high, low = column_code(column)
@@ -102,7 +113,7 @@ def instances(sizes=SIZES):
                   Instance(f"XWSI{column}", "inv_2", (f"WSB{column}", f"WS{column}"))]
 
     # SENSE ENABLE
-    found += chain("DS", "WLEN", sizes.sense_stages, "WLD")
+    found += chain("DS", "WLEN", sizes.sense_stages, "WLD", sizes.sense_pairs)
     found += [Instance("XSET", "nand3", ("WLEN", "WLD", "READ", "SETB")),
               Instance("XCKDI", "inv_1", ("CKD", "CKDB")),
               Instance("XRESET", "nand2", ("CK", "CKDB", "RESETB")),
@@ -132,30 +143,38 @@ def placement(sizes=SIZES):
     chain_names = {prefix: [item.name for item in instances(sizes) if item.name.startswith(f"X{prefix}")]
                    for prefix in ("DW", "DS", "DP")}
     return {
-        -6: ("XYS0", "XYI0", "XYB0"),
-        -5: ("XYS1", "XYI1", "XYB1"),
-        -4: ("XYS2", "XYI2", "XYB2"),
+        -6: ("XYB0", "XYB1"),
+        -5: ("XYB2", "XYB3"),
+        -4: ("XREAD", "XREADI", "XRE"),
         -3: ("XPDF", "XPDFI"),
-        -2: ("XYS3", "XYI3", "XYB3"),
-        -1: ("XREAD", "XREADI", "XRE"),
-        0: tuple(chain_names["DP"]),
-        1: ("XFCE",),
-        2: ("XFWE", "XIWE"),
-        3: ("XFA0", "XIA0"),
-        4: ("XFA1", "XIA1"),
-        5: ("XWRITE", "XWRITEI"),
-        6: ("XWS0", "XWSI0"),
-        7: ("XWS1", "XWSI1"),
-        8: ("XWS2", "XWSI2"),
-        9: ("XWS3", "XWSI3"),
-        10: ("XWP", "XWPI"),
-        11: ("XWPB", "XWEN", "XLB"),
-        12: ("XWLEN", "XWLENI"),
-        13: ("XCK0", "XCK1"),
-        14: tuple(chain_names["DW"]),
-        15: ("XCKDI", "XRESET"),
-        16: tuple(chain_names["DS"]),
-        17: ("XSET", "XSR1", "XSR2", "XSE"),
+        -2: tuple(chain_names["DP"]),
+        -1: ("XYD0",),
+        0: ("XYD1",),
+        1: ("XFY0", "XYI0"),
+        2: ("XFY1", "XYI1"),
+        3: ("XFY2", "XYI2"),
+        4: ("XFY3", "XYI3"),
+        5: ("XYD2",),
+        6: ("XYD3",),
+        7: ("XIA0IN", "XIA1IN"),
+        8: ("XRDIN", "XRDINI", "XIWEIN"),
+        9: ("XFCE",),
+        10: ("XFWE", "XIWE"),
+        11: ("XFA0", "XIA0"),
+        12: ("XFA1", "XIA1"),
+        13: ("XWRITE", "XWRITEI"),
+        14: ("XWS0", "XWSI0"),
+        15: ("XWS1", "XWSI1"),
+        16: ("XWS2", "XWSI2"),
+        17: ("XWS3", "XWSI3"),
+        18: ("XWP", "XWPI"),
+        19: ("XWPB", "XWEN", "XLB"),
+        20: ("XWLEN", "XWLENI"),
+        21: ("XCK0", "XCK1"),
+        22: tuple(chain_names["DW"]),
+        23: ("XCKDI", "XRESET"),
+        24: tuple(chain_names["DS"]),
+        25: ("XSET", "XSR1", "XSR2", "XSE"),
     }
 
 
@@ -163,9 +182,8 @@ def placement(sizes=SIZES):
 FIRST_LINE = 1.90
 LINE_PITCH = LINE + rules.METALN_SPACE
 FIXED = {"CK": 12, "WLEN": 13}          # under the row decoder's own CK and WLEN lines
-PORT_PLACES = range(4, 8)                 # Metal4 lines down from the flops' D, the higher flop's
-                                        # further left, so that no D route crosses another's line
-FLOP_LINES = 9                          # flop outputs drop from Metal4, a place clear of the port lines
+FLOP_LINES = 4                          # nets that drop from Metal4 over a flop; the places left of
+                                        # them keep Metal4 free for the row decoder's A[5:2] lines
 CELL_GAP = 0.30
 STRAPS = {"VDD": 0.40, "VSS": 1.15}     # Metal4, as in the row decoder
 STRAP = 0.50
@@ -334,10 +352,10 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=None, name="control"):
 
     Rows of logic cells, mirrored in pairs as the row decoder's are, stand right of a channel of
     Metal2 lines. Within a row a net runs on a Metal3 track, and a net of several rows drops to its
-    channel line. The flops send D down on Metal4 port lines to the bottom edge and their outputs
-    back over themselves on Metal4, as in the row decoder. CK and WLEN leave at the top under the
-    row decoder's lines, CLK and PD enter at the bottom, and every other output is a Metal3 pin at
-    the end of its driver's row. The sense bias fills the lower right corner.
+    channel line. The flops take D and send their outputs back over themselves on Metal4, as in
+    the row decoder. CK and WLEN leave at the top under the row decoder's lines, the inputs enter
+    at the bottom, and every other output is a Metal3 pin at the end of its driver's row. The
+    sense bias fills the lower right corner.
     """
     control_sizes = sizes["control"] if "control" in sizes else SIZES
     items = {item.name: item for item in instances(control_sizes)}
@@ -367,14 +385,13 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=None, name="control"):
     for index, names in rows_of.items():
         for instance in names:
             item = items[instance]
-            for pin, net in zip(port_list(item.cell), item.nets):
-                if not (item.cell == "flop" and pin == "D"):
-                    net_rows.setdefault(net, set()).add(index)
+            for net in item.nets:
+                net_rows.setdefault(net, set()).add(index)
     bias = items["XBIAS"]
     bias_pd = pins["sense_bias"]["PD"]
     pd_row = int((-bias_pd.center().y) // height)
     net_rows.setdefault(bias.nets[0], set()).add(pd_row)
-    channel_nets = {net for net, found in net_rows.items() if len(found) > 1} | {"CLK", "PD", "CK", "WLEN"}
+    channel_nets = {net for net, found in net_rows.items() if len(found) > 1} | set(INPUTS) | {"CK", "WLEN"}
     pin_nets = set(OUTPUTS) - {"CK", "WLEN", "NBIAS", "VSSA"}
 
     # BIAS PLACE, relative to the first cell of a row
@@ -429,22 +446,27 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=None, name="control"):
         for net, track in chosen.items():
             if net in channel_nets:
                 taps.setdefault(net, []).append(row[index].y(track))
+    flop_nets = set()
     for index in flop_rows:
         flop_item = items[rows_of[index][0]]
-        _, ck, q = flop_item.nets
+        d, ck, q = flop_item.nets
+        taps.setdefault(d, []).append(row[index].y(d_y))
         taps.setdefault(ck, []).append(row[index].y(flop_pins["CK"].center().y))
-        taps.setdefault(q, []).append(row[index].y(d_y + FLOP_ROUTE))
+        flop_nets.add(d)
+        if q in channel_nets:
+            taps.setdefault(q, []).append(row[index].y(d_y + FLOP_ROUTE))
+            flop_nets.add(q)
         if len(rows_of[index]) > 1:
-            taps.setdefault(items[rows_of[index][1]].nets[1], []).append(row[index].y(d_y - FLOP_ROUTE))
+            qb = items[rows_of[index][1]].nets[1]
+            taps.setdefault(qb, []).append(row[index].y(d_y - FLOP_ROUTE))
+            flop_nets.add(qb)
     spans = {net: [min(ys) - REACH, max(ys) + REACH] for net, ys in taps.items()}
-    for net in ("CLK", "PD"):
+    for net in INPUTS:
         spans[net][0] = bottom
     for net in ("CK", "WLEN"):
         spans[net][1] = top
-    flop_outputs = {net for index in flop_rows for instance in rows_of[index]
-                    for net in items[instance].nets[-1:]}
-    line_at = line_places(spans, FIXED, {net: FLOP_LINES for net in flop_outputs})
-    count = max(max(line_at.values()), max(PORT_PLACES)) + 1
+    line_at = line_places(spans, FIXED, {net: FLOP_LINES for net in flop_nets})
+    count = max(line_at.values()) + 1
     line_x = {net: snap(FIRST_LINE + place * LINE_PITCH) for net, place in line_at.items()}
     x0 = snap(FIRST_LINE + (count - 1) * LINE_PITCH + LINE / 2 + CELL_GAP)
     bias_x = snap(x0 + bias_offset)
@@ -478,8 +500,6 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=None, name="control"):
 
     # FLOP ROWS
     drawn = drawn_metals(cells["flop"])
-    port_lines = {}
-    port_places = dict(zip(sorted(flop_rows, reverse=True), PORT_PLACES))
     for index in flop_rows:
         flop_item = items[rows_of[index][0]]
         d, ck, q = flop_item.nets
@@ -491,9 +511,8 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=None, name="control"):
             inverter = (x0 + offset[inverter_item.name],
                         {**pins[inverter_item.cell], "width": widths[inverter_item.cell]})
         lines = {net: line_x[net] for net in nets.values() if net in line_x}
-        port_x = snap(FIRST_LINE + port_places[index] * LINE_PITCH)
-        port_lines[d], _ = flop_row(canvas, row[index], x0, {"flop": flop_pins, "width": widths["flop"]}, drawn,
-                                    lines, nets, port_x, bottom, inverter=inverter)
+        flop_row(canvas, row[index], x0, {"flop": flop_pins, "width": widths["flop"]}, drawn, lines, nets, None,
+                 bottom, inverter=inverter)
 
     # CHANNEL LINES
     lines = {}
@@ -527,14 +546,12 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=None, name="control"):
     # PORTS
     canvas.rect("boundary", 0, bottom, width, top)
     canvas.merge()
-    for net in ("CLK", "PD"):
+    for net in INPUTS:
         box = lines[net]
         canvas.pin("metal2", net, db.DBox(box.left, bottom, box.right, bottom + EDGE_PIN))
     for net in ("CK", "WLEN"):
         box = lines[net]
         canvas.pin("metal2", net, db.DBox(box.left, top - EDGE_PIN, box.right, top))
-    for net, box in port_lines.items():
-        canvas.pin("metal4", net, db.DBox(box.left, bottom, box.right, bottom + EDGE_PIN))
     for net, box in outputs.items():
         canvas.pin("metal3", net, box)
     for net, pin in (("NBIAS", "NBIAS"), ("VSSA", "VSSA")):

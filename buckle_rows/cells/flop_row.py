@@ -72,10 +72,10 @@ def flop_row(canvas, row, x, pins, drawn, lines, nets, port_x, port_bottom, inve
     """A flop at x in row, with an inverter of its Q beside it when inverter is its (x, pins).
 
     CK comes from its channel line on a Metal1 stub at the pad's height. D rises to Metal4 and
-    runs to a port line at port_x, which falls to port_bottom. Q jogs into the inverter's tie
-    (or just past the flop) and, with QB, climbs to Metal4 and runs back over the flop to its
-    channel line. nets names D, CK, Q and QB; lines gives the x of each channel line. Returns
-    the port line and {net: [y of its stub]}.
+    runs to a port line at port_x, which falls to port_bottom, or with port_x None to its channel
+    line. Q jogs into the inverter's tie (or just past the flop) and, with QB, climbs to Metal4
+    and runs back over the flop to its channel line, where it has one. nets names D, CK, Q and
+    QB; lines gives the x of each channel line. Returns the port line and {net: [y of its stub]}.
     """
     flop = pins["flop"]
     taps = {}
@@ -87,11 +87,16 @@ def flop_row(canvas, row, x, pins, drawn, lines, nets, port_x, port_bottom, inve
     cut(canvas, lines[nets["CK"]], y, "via1")
     taps.setdefault(nets["CK"], []).append(y)
 
-    # D up to Metal4 and out to its port line
+    # D up to Metal4 and out to its port line, or back over the flop to its channel line
     d = flop["D"].center()
     d_x, y = flop_input(canvas, row, x, flop["D"], drawn, f"the landing on {nets['D']}")
-    canvas.rect("metal4", port_x, y - STUB / 2, d_x + REACH, y + STUB / 2)
-    port_line = canvas.rect("metal4", port_x - LINE / 2, port_bottom, port_x + LINE / 2, y + STUB / 2)
+    if port_x is None:
+        port_line = None
+        drop(canvas, lines[nets["D"]], d_x, y)
+        taps.setdefault(nets["D"], []).append(y)
+    else:
+        canvas.rect("metal4", port_x, y - STUB / 2, d_x + REACH, y + STUB / 2)
+        port_line = canvas.rect("metal4", port_x - LINE / 2, port_bottom, port_x + LINE / 2, y + STUB / 2)
 
     # Q on to the inverter, through a jog in the inverter's tie
     q = flop["Q"]
@@ -115,18 +120,26 @@ def flop_row(canvas, row, x, pins, drawn, lines, nets, port_x, port_bottom, inve
         canvas.rect("metal1", inverter_x + out.left, out_y - STUB / 2, qb_x + REACH, out_y + STUB / 2)
         routes.append((nets["QB"], qb_x, out_y, d.y - FLOP_ROUTE))
 
-    # Q and QB up to Metal4 and back over the flop to their lines
+    # Q and QB up to Metal4 and back over the flop to their lines; a Q that only feeds the
+    # inverter stays on Metal1
     for net, stack_x, via_y, route in routes:
+        if net not in lines:
+            continue
         route_y = row.y(route)
         stack(canvas, stack_x, via_y)
         canvas.rect("metal4", stack_x - STUB / 2, min(via_y, route_y) - REACH, stack_x + STUB / 2,
                     max(via_y, route_y) + REACH)
-        hstub(canvas, "metal4", lines[net], stack_x, route_y)
-        cut(canvas, lines[net], route_y, "via3")
-        pad(canvas, "metal3", lines[net], route_y)
-        cut(canvas, lines[net], route_y, "via2")
+        drop(canvas, lines[net], stack_x, route_y)
         taps.setdefault(net, []).append(route_y)
     return port_line, taps
+
+
+def drop(canvas, line_x, x, y):
+    """Metal4 from x back to a channel line at line_x, and down onto it."""
+    hstub(canvas, "metal4", line_x, x, y)
+    cut(canvas, line_x, y, "via3")
+    pad(canvas, "metal3", line_x, y)
+    cut(canvas, line_x, y, "via2")
 
 
 LINE = 0.26                 # Metal2 channel lines and Metal4 port lines
