@@ -95,6 +95,16 @@ def test_nearest_lower_conductor_takes_the_overlap():
     assert found.ground["A"] == pytest.approx(M3_FRINGE * 41 * (1 - fringe_share(sub, 0, HALO)) / 1000, rel=1e-9)
 
 
+def test_piece_across_two_rectangles_of_its_net():
+    # The Metal1 rail P is two rectangles that meet at y = 0 (as where a rail widens in the row
+    # decoder), and the part of it seen between the Metal2 strips has its centre on that edge.
+    cell = cell_with(("metal1", 0, 0, 10, 0.26), ("metal1", 0, -0.26, 5, 0),
+                     ("metal2", 2, -1, 2.2, 1), ("metal2", 3, -1, 3.2, 1), ("metal3", 0, -0.5, 10, 0.5),
+                     labels=[("metal1", "P", 9, 0.13), ("metal3", "A", 1, 0.25)])
+    found = Extraction(cell).capacitance()
+    assert found.between("A", "P") > M3_OVER_M1 * 0.8 * 0.52 / 1000
+
+
 def test_via_chain():
     shapes = [("metal1", -1.0, -0.25, 0.25, 0.25), ("metal2", -0.25, -0.25, 2.25, 0.25),
               ("metal1", 1.75, -0.25, 4.25, 0.25), ("metal2", 3.75, -0.25, 6.25, 0.25),

@@ -461,6 +461,14 @@ class Extraction:
             inside = (owned[:, 0] < x) & (x < owned[:, 2]) & (owned[:, 1] < y) & (y < owned[:, 3])
             hit = inside.any(axis=1)
             result[start:start + 256][hit] = owners[inside.argmax(axis=1)[hit]]
+
+            # A piece that spans two rectangles of its net can have its centre on their shared
+            # edge, so it is looked up again with the edges included.
+            edge = ~hit
+            if edge.any():
+                touching = (owned[:, 0] <= x) & (x <= owned[:, 2]) & (owned[:, 1] <= y) & (y <= owned[:, 3])
+                found = edge & touching.any(axis=1)
+                result[start:start + 256][found] = owners[touching.argmax(axis=1)[found]]
         if (result < 0).any():
             raise ExtractError(f"a {layer} piece belongs to no net")
         return result
