@@ -22,45 +22,42 @@ ARGUMENTS = argparse.ArgumentParser()
 ARGUMENTS.add_argument("out", nargs="?", type=pathlib.Path, default=pathlib.Path(__file__).parent)
 ARGUMENTS.add_argument("--tile", type=pathlib.Path, default=DEFAULT)
 ARGUMENTS.add_argument("--gds", type=pathlib.Path, default=pathlib.Path("build/gds/bitcell.gds"))
-OPTIONS = ARGUMENTS.parse_args()
-TILE = load(OPTIONS.tile)
-CELL = TILE.sizes["bitcell"]
-DRIVER = TILE.sizes["word_driver"]
 EDGE = 0.05                 # um of word line taken as each end's terminal
 
 
-def cell_resistance(gds):
+def cell_resistance(gds, tile):
     """Ohm of the bitcell's word line from edge to edge."""
     wires = extract.extract(str(gds), "bitcell")
-    width = CELL.cell_width
+    width = tile.sizes["bitcell"].cell_width
     return wires.resistance(("metal1", db.DBox(0, WL_BOTTOM, EDGE, WL_TOP)),
                             ("metal1", db.DBox(width - EDGE, WL_BOTTOM, width, WL_TOP)))
 
 
-def row(resistance, prefix="", word="wl", data=True):
+def row(resistance, columns, prefix="", word="wl", data=True):
     """The bitcells of one row on a ladder of their word line's resistance, tapped at each cell's
     middle; the bit lines sit at VDD, as after a precharge."""
     lines = [f"R{prefix}W0 {word} {prefix}t1 {resistance / 2:.4g}"]
-    for index in range(1, TILE.columns + 1):
+    for index in range(1, columns + 1):
         lines.append(f"X{prefix}B{index} vdd vdd {prefix}t{index} vdd 0 bitcell")
-        if index < TILE.columns:
+        if index < columns:
             lines.append(f"R{prefix}W{index} {prefix}t{index} {prefix}t{index + 1} {resistance:.4g}")
     if data:
-        for index in range(1, TILE.columns + 1):
+        for index in range(1, columns + 1):
             high, low = ("{vdd}", "0") if index % 2 else ("0", "{vdd}")
             lines.append(f".ic v(x{prefix}b{index}.q)={high} v(x{prefix}b{index}.qb)={low}")
     return "\n".join(lines)
 
 
-def wordline(resistance):
-    far = f"t{TILE.columns}"
-    pmos = "\n".join(kit_device(f"LONE{finger}", "lone_d", "0", "vdd", "vdd", "pmos", DRIVER.pmos_width,
-                                DRIVER.length, varied=False) for finger in range(1, DRIVER.last + 1))
+def wordline(resistance, tile):
+    driver = tile.sizes["word_driver"]
+    far = f"t{tile.columns}"
+    pmos = "\n".join(kit_device(f"LONE{finger}", "lone_d", "0", "vdd", "vdd", "pmos", driver.pmos_width,
+                                driver.length, varied=False) for finger in range(1, driver.last + 1))
     return f"""\
 Word line of one row, from WLEN through the row gate and the word driver to the far bitcell
 * Typed out by benches/row_benches.py.
 * WLEN comes from one of our inverters, and the row gate's two predecoded inputs are high, so
-* that the word driver sees the row gate's own edge. The word line runs over {TILE.columns} extracted
+* that the word driver sees the row gate's own edge. The word line runs over {tile.columns} extracted
 * bitcells on a ladder of {resistance:.3f} ohm a cell from our extractor, tapped at each cell's middle.
 
 VDD vdd 0 {{vdd}}
@@ -69,11 +66,11 @@ XWLEN in wlen vdd 0 inv_2
 XGATE vdd vdd wlen gate vdd 0 nand3
 XDRIVER gate wl vdd 0 word_driver
 
-{row(resistance)}
+{row(resistance, tile.columns)}
 
 * THE LOAD ALONE, for its capacitance
 VLOAD cload 0 DC {{vdd}} AC 1
-{row(resistance, prefix="c", word="cload", data=False)}
+{row(resistance, tile.columns, prefix="c", word="cload", data=False)}
 
 * THE LAST STAGE'S PULL-UP, its fingers alone at VGS = VDS = -VDD
 VLONE lone_d 0 0
@@ -108,5 +105,11 @@ echo "load_ff = $&load_ff"
 """
 
 
+def main():
+    options = ARGUMENTS.parse_args()
+    tile = load(options.tile)
+    (options.out / "wordline.sp").write_text(wordline(cell_resistance(options.gds, tile), tile))
+
+
 if __name__ == "__main__":
-    (OPTIONS.out / "wordline.sp").write_text(wordline(cell_resistance(OPTIONS.gds)))
+    main()
