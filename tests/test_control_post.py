@@ -162,9 +162,10 @@ def test_a_run_too_short_for_its_windows_fails():
 
 def write_lines(path, waves):
     names = ["time"] + list(control_post.WAVES)
-    ours = {name: waves[name] for name in ("time",)} | {name: waves[ours] for name, ours in control_post.WAVES.items()}
-    rows = np.column_stack([ours[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    columns = {"time": waves["time"]} | {name: waves[ours] for name, ours in control_post.WAVES.items()}
+    rows = np.column_stack([columns[name] for name in names])
+    text = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+    path.write_text(" ".join(names) + "\n" + text + "\n")
 
 
 def test_waveform_file_is_read_by_its_names(tmp_path):

@@ -4,8 +4,9 @@ time after the far end of the word line over the read time of the slice at the r
 The bench writes the main lines with wrdata into its folder. Every line of the signal table
 (architecture, section Control and timing, as built with SE ending at the next rising CLK) is
 checked in every cycle of the pattern, high at 90% and low at 10% of VDD, in windows taken from
-the cycle's CLK edge and the crossings of WLEN and of the far end of the word line. The requirement is the later of CD - CDB at 41 mV
-and SO - SOB at 100 mV in a read of opposite data, from the "after" rows of the read-time study.
+the cycle's CLK edge and the crossings of WLEN and of the far end of the word line. The
+requirement is the later of CD - CDB at 41 mV and SO - SOB at 100 mV in a read of opposite data,
+from the "after" rows of the read-time study.
 """
 
 import csv

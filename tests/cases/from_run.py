@@ -1,9 +1,10 @@
 """Writes the hand checks' figure tables from the run folder of `signoff run signoff/tile.toml`
 (or of `signoff sim ... --out FOLDER`): sense_figures.csv (sense bench, nominal runs),
 slice_figures.csv (current bench, with the latch bench's supply and charge rows),
-offset_samples.csv (offset bench, every mismatch sample) and wordline_figures.csv (wordline bench).
+offset_samples.csv (offset bench, every mismatch sample), wordline_figures.csv (wordline bench) and
+control_figures.csv (control bench and its post step).
 
-    python3 tests/cases/from_run.py [build/signoff/tile] --date 2026-12-24 [--tables sense,slice,offset,wordline]
+    python3 tests/cases/from_run.py [build/signoff/tile] --date 2026-12-24 [--tables sense,slice,offset,wordline,control]
 """
 
 import argparse
@@ -17,6 +18,10 @@ CORNERS = ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125")
 SAMPLES = 40
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)")
 WORDLINE = ("delay_ps", "rise_ps", "lag_ps", "off_ps", "pullup_ua", "load_ff")
+CONTROL = ("select_margin_ns", "write_end_margin_ns", "se_after_wl_ns", "se_high_ns", "latch_delay_ns",
+           "se_high_ratio", "ck_to_wlen_ns", "wlen_to_se_ns", "se_chain_ns", "se_chain_fall_ns", "wlen_far_ns",
+           "pd_filter_ns", "pd_short_errors", "lone_long_ua", "lone_short_ua", "lone_pullup_ua")
+CONTROL_POST = ("signal_checks", "signal_errors", "se_required_ns", "se_after_wl_ratio")
 SENSE = ("tail_ua", "gain_30mv", "so_30mv_mv", "emitter_v", "tail_rc_v", "tail_rc_vss20_v", "tail_rc_vssa_drop_v",
          "settle_ns", "so_settle_ns", "reverse_ns", "offset_mv", "wake_ns", "ref_ua", "vgs_ref_v")
 
@@ -93,7 +98,19 @@ def wordline(spec, source):
           [(corner, *figures(spec / "wordline" / corner / "run.log", WORDLINE).values()) for corner in CORNERS])
 
 
-TABLES = {"sense": sense, "slice": slice_current, "offset": offset, "wordline": wordline}
+def control(spec, source):
+    rows = []
+    for corner in CORNERS:
+        folder = spec / "control" / corner
+        rows.append((corner, *figures(folder / "run.log", CONTROL).values(),
+                     *figures(folder / "post.log", CONTROL_POST).values()))
+    write("control_figures.csv",
+          [f"{source}: control bench, the block with its lines loaded as four slices and the row decoder",
+           "load them; signal_checks to se_after_wl_ratio from its post step (post.log)"],
+          ("corner",) + CONTROL + CONTROL_POST, rows)
+
+
+TABLES = {"sense": sense, "slice": slice_current, "offset": offset, "wordline": wordline, "control": control}
 
 
 def main(argv=None):
