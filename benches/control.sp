@@ -253,7 +253,6 @@ XLONG long_d vdd 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1 mm_ok=0
 XSHORT short_d vdd 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 mm_ok=0
 XPULLUP pullup_d 0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 mm_ok=0
 
-.options klu
 .control
 * FILTER TIME
 tran 20p 2.4n

@@ -204,7 +204,6 @@ VSHORT vdd short_d 0
 VPULLUP pullup_d 0 0
 {nl.join(lone)}
 
-.options klu
 .control
 * FILTER TIME
 tran 20p 2.4n

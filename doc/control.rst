@@ -406,22 +406,25 @@ Both are listed in ``signoff/pending`` until the block is changed and the extrac
 Time step and run time
 ----------------------
 
-The bench runs at a 20 ps step with KLU. A copy of the ss_125 deck at a 5 ps step moved every
+The bench runs at a 20 ps step with ngspice's default solver. A copy of the ss_125 deck at a 5 ps step moved every
 timing figure by at most 4 ps (select margin 0.098 against 0.098 ns, write end margin 0.088 against
 0.088 ns, SE after the far end 1.013 against 1.014 ns, latch delay 0.691 against 0.692 ns) and found
-the same signal error. It took 99 s of one core, against 34 s a corner on average at 20 ps.
+the same signal error. It took 99 s of one core.
 
-On the schematic the bench takes about 34 s a corner on one core (4 min 0 s of CPU for the seven
-corners), and the seven corners took 1 min 42 s on three cores.
+On the schematic the bench takes 35 to 47 s a corner on one core (4 min 0 s to 5 min 26 s of CPU
+for the seven corners in two runs on a shared machine), and the seven corners took 1 min 42 s to
+2 min 12 s on three cores.
 
 We also ran a hand copy of the tt_27 deck with the extracted leaf cells (``signoff extract``, rc)
 behind the schematic of the block, whose own flops and NAND3 gates then took the extracted
-definitions too. It took 250 s on one core. Its figures moved towards the rows: select margin
--0.002 ns (0.029 on the schematic), write end margin 0.040 ns (0.069), latch delay 0.714 ns
-(0.510), SE high ratio 5.04 (7.05), SE after the far end 0.753 ns (0.723), WLEN to far end 0.228 ns
-(0.233). The extracted block adds its own wiring, so the bench must be run and timed again when the
-layout lands. At four to five minutes a corner on one core the seven corners cost about half an hour
-of CPU, which fits the CI budget only if they run side by side.
+definitions too. It took 92 s on one core. With KLU the same deck took 250 s, because every time
+point needed about 35 Newton iterations once the extracted latches hung on the block's SE driver
+(with an ideal SE, or without KLU, 3.5), so the deck does not ask for KLU. The figures moved towards
+the rows: select margin -0.004 ns (0.029 on the schematic), write end margin 0.040 ns (0.069),
+latch delay 0.714 ns (0.510), SE high ratio 5.04 (7.05), SE after the far end 0.753 ns (0.723),
+WLEN to far end 0.228 ns (0.233). The extracted block adds its own wiring, so the bench must be run
+and timed again when the layout lands. At about 1.5 minutes a corner on one core, the seven corners
+cost about 11 minutes of CPU.
 
 Hand check
 ----------
