@@ -6,6 +6,7 @@ Control block over a read, a write, an idle cycle and a read, its lines loaded a
 * slices and to the decoder are not drawn yet and are not included. The tail switch and mirror of
 * each hbt_sense are kit devices of the tile's sizes, the switch's drain held at 0.35 V for the
 * pair's emitters. SO - SOB of every latch is +100 mV for the first read and -100 mV for the second.
+* The first latch drives the slice's output driver into 10 fF, the Q pin.
 * The addressed row gate drives the word driver and the row of 16 bitcells of the wordline
 * bench, so the far end of the word line is timed in the same run.
 
@@ -33,10 +34,15 @@ VPD pd 0 PWL(0 0 {pd_start} 0 {pd_start+50p} {vdd} {pd_start+50p+pd_width} {vdd}
 
 * BLOCK
 XDUT clk ce we a0 a1 pd ck wlen y_b0 y_b1 y_b2 y_b3 ws0 ws1 ws2 ws3 load_b wen re se nbias 0 vdd 0 control
-.ic v(xdut.xfce.m)=0 v(xdut.xfce.mb)={vdd} v(xdut.xfce.s)=0 v(xdut.xfce.sb)={vdd}
-.ic v(xdut.xfwe.m)={vdd} v(xdut.xfwe.mb)=0 v(xdut.xfwe.s)=0 v(xdut.xfwe.sb)={vdd}
-.ic v(xdut.xfa0.m)=0 v(xdut.xfa0.mb)={vdd} v(xdut.xfa0.s)=0 v(xdut.xfa0.sb)={vdd}
-.ic v(xdut.xfa1.m)={vdd} v(xdut.xfa1.mb)=0 v(xdut.xfa1.s)=0 v(xdut.xfa1.sb)={vdd}
+.ic v(xdut.xfce_m)=0 v(xdut.xfce_mb)={vdd} v(xdut.xfce_s)=0 v(xdut.xfce_sb)={vdd}
+.ic v(xdut.xfwe_m)={vdd} v(xdut.xfwe_mb)=0 v(xdut.xfwe_s)=0 v(xdut.xfwe_sb)={vdd}
+.ic v(xdut.xfa0_m)=0 v(xdut.xfa0_mb)={vdd} v(xdut.xfa0_s)=0 v(xdut.xfa0_sb)={vdd}
+.ic v(xdut.xfa1_m)={vdd} v(xdut.xfa1_mb)=0 v(xdut.xfa1_s)=0 v(xdut.xfa1_sb)={vdd}
+.ic v(xdut.xfy0_m)=0 v(xdut.xfy0_mb)={vdd} v(xdut.xfy0_s)={vdd} v(xdut.xfy0_sb)=0
+.ic v(xdut.xfy1_m)={vdd} v(xdut.xfy1_mb)=0 v(xdut.xfy1_s)={vdd} v(xdut.xfy1_sb)=0
+.ic v(xdut.xfy2_m)=0 v(xdut.xfy2_mb)={vdd} v(xdut.xfy2_s)={vdd} v(xdut.xfy2_sb)=0
+.ic v(xdut.xfy3_m)=0 v(xdut.xfy3_mb)={vdd} v(xdut.xfy3_s)={vdd} v(xdut.xfy3_sb)=0
+.ic v(xdut.xfre_m)=0 v(xdut.xfre_mb)={vdd} v(xdut.xfre_s)=0 v(xdut.xfre_sb)={vdd}
 .ic v(xdut.sr)=0 v(xdut.srb)={vdd}
 
 * WIRING, fF
@@ -53,8 +59,8 @@ CWWEN wen 0 0.55f
 CWSE se 0 1.48f
 CWRE re 0 13.23f
 CWNBIAS nbias 0 16.27f
+CWCK ck 0 8.10f
 CWWLEN wlen 0 25.35f
-CWCK ck 0 6.06f
 
 * SELECT LINES AND WRITE PULSES
 * Data, common data and unselected write lines sit at VDD.
@@ -140,6 +146,8 @@ XSL3 so3 sob3 se q3 qb3 vdd 0 sense_latch
 CQ3 q3 0 5f
 CQB3 qb3 0 5f
 .ic v(q3)=0 v(qb3)={vdd}
+XOUT q0 qpin vdd 0 output_driver
+CQPIN qpin 0 10f
 
 * TAILS ON RE AND NBIAS
 VE emitter 0 0.35
@@ -303,6 +311,11 @@ meas tran wlen_fall0 when v(wlen)=$half fall=1 td=3.5n
 meas tran chain_fall_end0 when v(xdut.wld)=$half fall=1 td=3.5n
 meas tran se_fall0 when v(se)=$half fall=1 td=6n
 meas tran q_at0 when v(q0)=$half rise=1 td=1n
+meas tran pin_at0 when v(qpin)=$half rise=1 td=1n
+meas tran pin_low0 when v(qpin)=$tenth rise=1 td=1n
+meas tran pin_high0 when v(qpin)=$ninety rise=1 td=1n
+let clock_q0 = pin_at0 - 1e-09
+let q_edge0 = abs(pin_high0 - pin_low0) * 1e3
 let settled0 = select0
 if re_at0 > settled0
   let settled0 = re_at0
@@ -322,6 +335,11 @@ meas tran wlen_fall3 when v(wlen)=$half fall=1 td=18.5n
 meas tran chain_fall_end3 when v(xdut.wld)=$half fall=1 td=18.5n
 meas tran se_fall3 when v(se)=$half fall=1 td=21n
 meas tran q_at3 when v(q0)=$half fall=1 td=16n
+meas tran pin_at3 when v(qpin)=$half fall=1 td=16n
+meas tran pin_low3 when v(qpin)=$tenth fall=1 td=16n
+meas tran pin_high3 when v(qpin)=$ninety fall=1 td=16n
+let clock_q3 = pin_at3 - 1.6e-08
+let q_edge3 = abs(pin_high3 - pin_low3) * 1e3
 let settled3 = select3
 if re_at3 > settled3
   let settled3 = re_at3
@@ -392,6 +410,14 @@ end
 if wlen_far3 * 1e9 > wlen_far_ns
   let wlen_far_ns = wlen_far3 * 1e9
 end
+let clock_to_q_ns = clock_q0 * 1e9
+if clock_q3 * 1e9 > clock_to_q_ns
+  let clock_to_q_ns = clock_q3 * 1e9
+end
+let q_edge_ps = q_edge0 * 1e9
+if q_edge3 * 1e9 > q_edge_ps
+  let q_edge_ps = q_edge3 * 1e9
+end
 let se_high_ratio = se_high_ns / latch_delay_ns
 echo "select_margin_ns = $&select_margin_ns"
 echo "write_end_margin_ns = $&write_end_margin_ns"
@@ -403,6 +429,8 @@ echo "wlen_to_se_ns = $&wlen_to_se_ns"
 echo "se_chain_ns = $&se_chain_ns"
 echo "se_chain_fall_ns = $&se_chain_fall_ns"
 echo "wlen_far_ns = $&wlen_far_ns"
+echo "clock_to_q_ns = $&clock_to_q_ns"
+echo "q_edge_ps = $&q_edge_ps"
 echo "se_high_ratio = $&se_high_ratio"
 
 * LONE DEVICES

@@ -28,7 +28,7 @@ ARGUMENTS.add_argument("--tile", type=pathlib.Path, default=DEFAULT)
 ARGUMENTS.add_argument("--gds", type=pathlib.Path, default=pathlib.Path("build/gds"))
 
 RAMP = 50e-12
-SLICE_FLOPS = 1             # the D flop at each slice's foot, not drawn yet
+SLICE_FLOPS = 1             # the D flop at each slice's foot
 DECODER_FLOPS = 4           # A[5:2]
 PD_SHORT = 12e-9            # start of the short PD pulse, in the idle cycle
 SWAP = 13e-9                # SO - SOB turns from +100 to -100 mV, between the reads
@@ -39,7 +39,8 @@ END = edge(len(PATTERN) - 1) + 1e-9
 SLICE_LINES = ([(f"Y_B{k}", f"Y_B{k}", "y_switch", "Y_B", 1) for k in range(COLUMNS)]
                + [(f"WS{k}", f"WS{k}", "write_switch", "WS", 1) for k in range(COLUMNS)]
                + [("LOAD_B", "LOAD_B", "dl_load", "LOAD_B", COLUMNS), ("WEN", "WE", "write_driver", "WE", 1),
-                  ("SE", "SE", "sense_latch", "SE", 1), ("RE", "RE", None, None, 0), ("NBIAS", "NBIAS", None, None, 0)])
+                  ("SE", "SE", "sense_latch", "SE", 1), ("RE", "RE", None, None, 0), ("NBIAS", "NBIAS", None, None, 0),
+                  ("CK", "CK", "flop", "CK", SLICE_FLOPS)])
 
 
 def ns(seconds):
@@ -64,7 +65,7 @@ def wires(gds, tile):
         found[port] = slices * (column_slice.total(slice_port) - own)
     decoder = extract.extract(str(gds / "row_decoder.gds"), "row_decoder").capacitance()
     found["WLEN"] = decoder.total("WLEN") - tile.rows * leaf("nand3", "A")
-    found["CK"] = decoder.total("CK") - DECODER_FLOPS * leaf("flop", "CK")
+    found["CK"] += decoder.total("CK") - DECODER_FLOPS * leaf("flop", "CK")
     if negative := [port for port, value in found.items() if value < 0]:
         raise ValueError(f"less wiring than the leaf cells' own on {', '.join(negative)}")
     return found
@@ -81,12 +82,13 @@ def levels(value):
     return "PWL(" + " ".join(f"{ns(time) if time else 0} {'{vdd}' if high else 0}" for time, high in points) + ")"
 
 
-def start_of_flop(name, data, stored):
-    """.ic of a flop holding `stored` with `data` at its D while CK is low."""
+def start_of_flop(name, data, stored, joint="."):
+    """.ic of a flop holding `stored` with `data` at its D while CK is low. Inside the extracted
+    block the flop's nodes are flat, joined to its name by an underscore."""
     def level(high):
         return "{vdd}" if high else "0"
-    return (f".ic v({name}.m)={level(not data)} v({name}.mb)={level(data)} "
-            f"v({name}.s)={level(stored)} v({name}.sb)={level(not stored)}")
+    return (f".ic v({name}{joint}m)={level(not data)} v({name}{joint}mb)={level(data)} "
+            f"v({name}{joint}s)={level(stored)} v({name}{joint}sb)={level(not stored)}")
 
 
 def control(tile, capacitance, resistance):
@@ -97,7 +99,11 @@ def control(tile, capacitance, resistance):
               "A0": lambda cycle: bool(cycle.column & 1), "A1": lambda cycle: bool(cycle.column & 2)}
 
     sources = "\n".join(f"V{port} {port.lower()} 0 {levels(value)}" for port, value in inputs.items())
-    flops = "\n".join(start_of_flop(f"xdut.xf{port.lower()}", value(first), False) for port, value in inputs.items())
+    flops = [start_of_flop(f"xdut.xf{port.lower()}", value(first), False, "_") for port, value in inputs.items()]
+    flops += [start_of_flop(f"xdut.xfy{k}", not (first.kind == "read" and first.column == k), True, "_")
+              for k in range(COLUMNS)]
+    flops.append(start_of_flop("xdut.xfre", first.kind == "read", False, "_"))
+    flops = "\n".join(flops)
     wiring = "\n".join(f"CW{port} {port.lower()} 0 {value:.2f}f" for port, value in capacitance.items())
 
     loads = []
@@ -114,6 +120,7 @@ def control(tile, capacitance, resistance):
         latches += [f"RSO{s} so_drive so{s} 2k", f"RSOB{s} sob_drive sob{s} 2k",
                     f"XSL{s} so{s} sob{s} se q{s} qb{s} vdd 0 sense_latch", f"CQ{s} q{s} 0 5f", f"CQB{s} qb{s} 0 5f",
                     f".ic v(q{s})=0 v(qb{s})={{vdd}}"]
+    latches += ["XOUT q0 qpin vdd 0 output_driver", "CQPIN qpin 0 10f"]
 
     tails = ["VE emitter 0 " + f"{EMITTER}"]
     for s in range(slices):
@@ -148,6 +155,7 @@ Control block over a read, a write, an idle cycle and a read, its lines loaded a
 * slices and to the decoder are not drawn yet and are not included. The tail switch and mirror of
 * each hbt_sense are kit devices of the tile's sizes, the switch's drain held at {EMITTER} V for the
 * pair's emitters. SO - SOB of every latch is +100 mV for the first read and -100 mV for the second.
+* The first latch drives the slice's output driver into 10 fF, the Q pin.
 * The addressed row gate drives the word driver and the row of {tile.columns} bitcells of the wordline
 * bench, so the far end of the word line is timed in the same run.
 
@@ -267,6 +275,11 @@ def measures(tile):
                   f"meas tran chain_fall_end{index} when v(xdut.wld)=$half fall=1 td={ns(edge(index) + PERIOD / 2)}",
                   f"meas tran se_fall{index} when v(se)=$half fall=1 td={next_edge}",
                   f"meas tran q_at{index} when v(q0)=$half {q_edge}=1 td={at}",
+                  f"meas tran pin_at{index} when v(qpin)=$half {q_edge}=1 td={at}",
+                  f"meas tran pin_low{index} when v(qpin)=$tenth {q_edge}=1 td={at}",
+                  f"meas tran pin_high{index} when v(qpin)=$ninety {q_edge}=1 td={at}",
+                  f"let clock_q{index} = pin_at{index} - {edge(index):.4g}",
+                  f"let q_edge{index} = abs(pin_high{index} - pin_low{index}) * 1e3",
                   f"let settled{index} = select{index}",
                   f"if re_at{index} > settled{index}",
                   f"  let settled{index} = re_at{index}",
@@ -303,7 +316,8 @@ def measures(tile):
              ("latch_delay_ns", "latch", reads, "most"), ("ck_to_wlen_ns", "ck_wlen", active, "most"),
              ("wlen_to_se_ns", "wlen_se", reads, "least"), ("se_chain_ns", "chain", reads, "least"),
              ("se_chain_fall_ns", "chain_fall", reads, "least"),
-             ("wlen_far_ns", "wlen_far", active, "most")]
+             ("wlen_far_ns", "wlen_far", active, "most"), ("clock_to_q_ns", "clock_q", reads, "most"),
+             ("q_edge_ps", "q_edge", reads, "most")]
     for figure, name, cycles, pick in worst:
         lines.append(f"let {figure} = {name}{cycles[0]} * 1e9")
         for index in cycles[1:]:

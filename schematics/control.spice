@@ -7,11 +7,10 @@ XFCE CE CK CEQ VDD VSS flop
 XFWE WE CK WEQ VDD VSS flop
 XFA0 A0 CK A0Q VDD VSS flop
 XFA1 A1 CK A1Q VDD VSS flop
-XIWE WEQ WEQB VDD VSS inv_1
 XIA0 A0Q A0QB VDD VSS inv_1
 XIA1 A1Q A1QB VDD VSS inv_1
-XREAD CEQ WEQB READB VDD VSS nand2
-XREADI READB READ VDD VSS inv_4
+XFRE RD CK READ VDD VSS flop
+XIRE READ READB VDD VSS inv_1
 XRE READB RE VDD VSS inv_4
 XWRITE CEQ WEQ WRITEB VDD VSS nand2
 XDW1 CK DW1 VDD VSS delay

@@ -55,8 +55,8 @@ def chain(prefix, source, stages, last, pairs=0):
 def instances(sizes=SIZES):
     """The control block's cells in the order they are drawn, the sense bias last.
 
-    WLEN is CK and CK delayed, gated by CE. Y_B comes from a flop a column and RE from the flops
-    of CE and WE. The write pulses (WS,
+    WLEN is CK and CK delayed, gated by CE. Y_B comes from a flop a column and RE from a flop of
+    the read, each decoded ahead of its flop. The write pulses (WS,
     LOAD_B and the write driver's WE) are CK and CK delayed in a write, from a gate of their own
     beside WLEN's, so that they end ahead of the word line, which is three stages further
     on. SE is set by WLEN delayed in a read and reset at the next rising CK,
@@ -72,12 +72,12 @@ def instances(sizes=SIZES):
     # INPUT FLOPS
     for port in ("CE", "WE", "A0", "A1"):
         found.append(Instance(f"XF{port}", "flop", (port, "CK", f"{port}Q")))
-    for port in ("WE", "A0", "A1"):
+    for port in ("A0", "A1"):
         found.append(Instance(f"XI{port}", "inv_1", (f"{port}Q", f"{port}QB")))
 
-    # READ AND WRITE
-    found += [Instance("XREAD", "nand2", ("CEQ", "WEQB", "READB")),
-              Instance("XREADI", "inv_4", ("READB", "READ")),
+    # READ AND WRITE: the read is decoded ahead of a flop of its own, like the column selects
+    found += [Instance("XFRE", "flop", ("RD", "CK", "READ")),
+              Instance("XIRE", "inv_1", ("READ", "READB")),
               Instance("XRE", "inv_4", ("READB", "RE")),
               Instance("XWRITE", "nand2", ("CEQ", "WEQ", "WRITEB"))]
 
@@ -145,7 +145,7 @@ def placement(sizes=SIZES):
     return {
         -6: ("XYB0", "XYB1"),
         -5: ("XYB2", "XYB3"),
-        -4: ("XREAD", "XREADI", "XRE"),
+        -4: ("XRE",),
         -3: ("XPDF", "XPDFI"),
         -2: tuple(chain_names["DP"]),
         -1: ("XYD0",),
@@ -158,23 +158,24 @@ def placement(sizes=SIZES):
         6: ("XYD3",),
         7: ("XIA0IN", "XIA1IN"),
         8: ("XRDIN", "XRDINI", "XIWEIN"),
-        9: ("XFCE",),
-        10: ("XFWE", "XIWE"),
-        11: ("XFA0", "XIA0"),
-        12: ("XFA1", "XIA1"),
-        13: ("XWRITE", "XWRITEI"),
-        14: ("XWS0", "XWSI0"),
-        15: ("XWS1", "XWSI1"),
-        16: ("XWS2", "XWSI2"),
-        17: ("XWS3", "XWSI3"),
-        18: ("XWP", "XWPI"),
-        19: ("XWPB", "XWEN", "XLB"),
-        20: ("XWLEN", "XWLENI"),
-        21: ("XCK0", "XCK1"),
-        22: tuple(chain_names["DW"]),
-        23: ("XCKDI", "XRESET"),
-        24: tuple(chain_names["DS"]),
-        25: ("XSET", "XSR1", "XSR2", "XSE"),
+        9: ("XFRE", "XIRE"),
+        10: ("XFCE",),
+        11: ("XFWE",),
+        12: ("XFA0", "XIA0"),
+        13: ("XFA1", "XIA1"),
+        14: ("XWRITE", "XWRITEI"),
+        15: ("XWS0", "XWSI0"),
+        16: ("XWS1", "XWSI1"),
+        17: ("XWS2", "XWSI2"),
+        18: ("XWS3", "XWSI3"),
+        19: ("XWP", "XWPI"),
+        20: ("XWPB", "XWEN", "XLB"),
+        21: ("XWLEN", "XWLENI"),
+        22: ("XCK0", "XCK1"),
+        23: tuple(chain_names["DW"]),
+        24: ("XCKDI", "XRESET"),
+        25: tuple(chain_names["DS"]),
+        26: ("XSET", "XSR1", "XSR2", "XSE"),
     }
 
 
