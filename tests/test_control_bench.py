@@ -65,12 +65,24 @@ def test_every_input_of_the_block_meets_a_source():
 
 
 def test_flops_start_as_after_an_idle_cycle_with_the_first_inputs_in_their_masters():
+    # inside the extracted block a flop's nodes are flat: xfce_m, not xfce.m
     text = DECK.read_text()
     for port in ("CE", "WE", "A0", "A1"):
         data = level(source(f"V{port}"), 0.0) == 1.0
-        line = f".ic v(xdut.xf{port.lower()}.m)={'0' if data else '{vdd}'} "
+        line = f".ic v(xdut.xf{port.lower()}_m)={'0' if data else '{vdd}'} "
         assert line in text
-        assert f"v(xdut.xf{port.lower()}.s)=0 " in text
+        assert f"v(xdut.xf{port.lower()}_s)=0 " in text
+
+
+def test_column_and_read_flops_start_unselected_with_the_first_read_in_their_masters():
+    text = DECK.read_text()
+    first = PATTERN[0]
+    for column in range(control.COLUMNS):
+        selected = first.kind == "read" and first.column == column
+        assert f".ic v(xdut.xfy{column}_m)={'{vdd}' if selected else '0'} " in text
+        assert f"v(xdut.xfy{column}_s)={{vdd}} " in text
+    assert f".ic v(xdut.xfre_m)={'0' if first.kind == 'read' else '{vdd}'} " in text
+    assert "v(xdut.xfre_s)=0 " in text
 
 
 def test_the_input_levels_follow_the_pattern():

@@ -31,13 +31,14 @@ def units(width, length=None):
     return width * (length or inverter.length) / ((inverter.nmos_width + inverter.pmos_width) * inverter.length)
 
 
-def stages(fo4, long_ua, short_ua, pullup_ua, count=SIZES.sense_stages):
-    """ns from WLEN rising to the end of the chain of `count` delay stages.
+def stages(fo4, long_ua, short_ua, pullup_ua, count=SIZES.sense_stages, pairs=SIZES.sense_pairs):
+    """ns from WLEN rising to the end of the chain of `count` delay stages and `pairs` pairs of inv_1
+    and inv_2.
 
     A rising input edge passes the long inverter's nMOS and the short inverter's pMOS. The short
     inverter sees the long one's slow edge, and its delay is sqrt(step delay^2 + (edge / 2)^2)
-    (Rabaey, Digital Integrated Circuits, delay under an input ramp). The last stage drives the
-    NAND3 that sets SE."""
+    (Rabaey, Digital Integrated Circuits, delay under an input ramp). An inverter of the pairs is
+    its load and its own drain over its strength in inv_1s. The chain drives the NAND3 that sets SE."""
     if not all(math.isfinite(value) and value > 0 for value in (fo4, long_ua, short_ua, pullup_ua)):
         raise FiguresError(f"no chain from FO4 {fo4} ns and {long_ua}, {short_ua}, {pullup_ua} uA")
     delay, inverter, gate = SIZES_OF["delay"], SIZES_OF["inv_1"], SIZES_OF["nand3"]
@@ -48,11 +49,19 @@ def stages(fo4, long_ua, short_ua, pullup_ua, count=SIZES.sense_stages):
     own = units(delay.nmos_width + delay.pmos_width)
     long_gate = units(delay.nmos_width + delay.pmos_width, delay.length)
     long_delay = tau * (own + own) / long_drive
+    nand = units(gate.nmos_width + gate.pmos_width)
+    strengths = [SIZES_OF[name].fingers for _ in range(pairs) for name in ("inv_1", "inv_2")]
     total = 0.0
     for stage in range(count):
-        load = long_gate if stage < count - 1 else units(gate.nmos_width + gate.pmos_width)
+        if stage < count - 1:
+            load = long_gate
+        else:
+            load = strengths[0] if strengths else nand
         step = tau * (load + own) / short_drive
         total += long_delay + math.hypot(step, POLE_EDGE * long_delay / 2)
+    for index, strength in enumerate(strengths):
+        load = strengths[index + 1] if index + 1 < len(strengths) else nand
+        total += tau * (load + strength) / strength
     return total
 
 
@@ -101,12 +110,23 @@ def test_one_stage_by_hand():
     long_delay = 0.01 * 1.4 / 0.2
     edge = POLE_EDGE * long_delay
     expected = long_delay + math.hypot(0.01 * 1.65 / (0.4 / 0.6), edge / 2)
-    assert stages(0.05, 20.0, 100.0, 100.0, count=1) == pytest.approx(expected)
+    assert stages(0.05, 20.0, 100.0, 100.0, count=1, pairs=0) == pytest.approx(expected)
     assert expected == pytest.approx(0.07 + 0.11383, abs=1e-4)
 
 
 def test_a_longer_chain_takes_longer():
     assert stages(0.07, 40.0, 150.0, 130.0, count=4) > stages(0.07, 40.0, 150.0, 130.0, count=3)
+    assert stages(0.07, 40.0, 150.0, 130.0, pairs=2) > stages(0.07, 40.0, 150.0, 130.0, pairs=1)
+
+
+def test_a_pair_by_hand():
+    # tau 0.01 ns, as in the stage above: the pair adds inv_1 into inv_2, (2 + 1) / 1 tau, and inv_2
+    # into the NAND3, (0.95 + 2) / 2 tau, and the delay stage now drives inv_1's 1.0 unit, not 0.95
+    edge = POLE_EDGE * 0.07 / 2
+    expected = (math.hypot(0.01 * 1.7 / (0.4 / 0.6), edge) - math.hypot(0.01 * 1.65 / (0.4 / 0.6), edge)
+                + 0.01 * 3 + 0.01 * 2.95 / 2)
+    difference = stages(0.05, 20.0, 100.0, 100.0, count=1, pairs=1) - stages(0.05, 20.0, 100.0, 100.0, count=1, pairs=0)
+    assert difference == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("factor", [0.5, 2.0])
