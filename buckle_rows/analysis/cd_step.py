@@ -27,10 +27,7 @@ class StepError(ValueError):
 
 def read_log(path):
     """Figures echoed by the deck, name = number, from the run's log."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise StepError(f"no run log {path}")
-    return spice.figures(path.read_text(errors="replace"), NEEDED, path, StepError)
+    return spice.log_figures(path, NEEDED, StepError)
 
 
 def factors(start, gain):

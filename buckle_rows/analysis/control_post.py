@@ -63,10 +63,7 @@ def edge(cycle):
 # INPUTS
 
 def read_log(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ControlError(f"no run log {path}")
-    return spice.figures(path.read_text(errors="replace"), NEEDED, path, ControlError)
+    return spice.log_figures(path, NEEDED, ControlError)
 
 
 def read_requirement(path, corner):

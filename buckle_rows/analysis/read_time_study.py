@@ -47,9 +47,7 @@ PLAN = {
 def read_times(path):
     """{figure: ps or None} of one run's log; None where the read never reached the level."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise StudyError(f"no run log {path}")
-    found = spice.figures(path.read_text(errors="replace"), (COMPLETE,), path, StudyError)
+    found = spice.log_figures(path, (COMPLETE,), StudyError)
     times = {name: found.get(name) for name in FIGURES}
     for name, value in times.items():
         if value is not None and value <= 0:

@@ -1,6 +1,7 @@
 """Lines of our ngspice decks and the figures that they echo."""
 
 import math
+import pathlib
 import re
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
@@ -33,3 +34,11 @@ def figures(text, needed, source, error=ValueError):
     if missing := [name for name in needed if name not in found]:
         raise error(f"{source}: the deck printed no {', '.join(missing)}")
     return found
+
+
+def log_figures(path, needed, error=ValueError):
+    """figures() of a run's log file; a missing file raises `error` as well."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise error(f"no run log {path}")
+    return figures(path.read_text(errors="replace"), needed, path, error)
