@@ -11,6 +11,7 @@ from buckle_rows.cells import bitcell, column_slice, leaves, row_frame
 from buckle_rows.checks import geometry
 from buckle_rows.primitives.draw import new_layout
 from buckle_rows.primitives.layers import LAYERS
+import netlists
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -94,22 +95,8 @@ def test_ck_follows_se_in_the_port_list():
 # NETLIST
 
 def instances(text):
-    """Instance name to (cell, {pin: net}); any line that is not a comment, the subcircuit's own
-    header or end, or an instance of a leaf cell with all its pins, is an error."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*") or words[0] in (".subckt", ".ends"):
-            continue
-        if not words[0].upper().startswith("X") or words[-1] not in column_slice.LEAVES:
-            raise ValueError(f"line {number}: not an instance of a slice cell: {line!r}")
-        pins = leaves.CELLS[words[-1]].PORTS.split()
-        if len(words) != len(pins) + 2 or "=" in line:
-            raise ValueError(f"line {number}: {words[-1]} wants {len(pins)} nets: {line!r}")
-        if words[0] in found:
-            raise ValueError(f"line {number}: {words[0]} twice")
-        found[words[0]] = (words[-1], dict(zip(pins, words[1:-1])))
-    return found
+    return netlists.instances(text, {cell: leaves.CELLS[cell].PORTS.split() for cell in column_slice.LEAVES},
+                              "slice")
 
 
 def only(found, cell):

@@ -10,6 +10,7 @@ from buckle_rows.description import DEFAULT, DescriptionError, load
 from buckle_rows.primitives import rules
 from buckle_rows.primitives.draw import new_layout
 from test_description import variant
+import netlists
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PINS = {"flop": "D CK Q", "inv_1": "A Y", "inv_2": "A Y", "inv_4": "A Y", "inv_8": "A Y", "inv_16": "A Y",
@@ -34,20 +35,7 @@ def typed(tmp_path_factory):
 
 
 def instances(text):
-    """Instance name to (cell, {pin: net}); a line that is no comment, header, end or whole instance
-    of a known cell is an error."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or line.startswith("*") or words[0] in (".subckt", ".ends"):
-            continue
-        if not words[0].startswith("X") or words[-1] not in PINS:
-            raise ValueError(f"line {number}: not an instance of a control cell: {line!r}")
-        pins = PINS[words[-1]].split() + ["VDD", "VSS"]
-        if len(words) != len(pins) + 2 or "=" in line:
-            raise ValueError(f"line {number}: {words[-1]} wants {len(pins)} nets: {line!r}")
-        found[words[0]] = (words[-1], dict(zip(pins, words[1:-1])))
-    return found
+    return netlists.instances(text, {cell: pins.split() + ["VDD", "VSS"] for cell, pins in PINS.items()}, "control")
 
 
 def evaluate(found, inputs, clock, delayed):

@@ -7,6 +7,7 @@ import pytest
 from buckle_rows.cells import row_decoder, row_frame
 from buckle_rows.cells.bitcell import WL_BOTTOM, WL_TOP
 from buckle_rows.primitives.draw import new_layout
+import netlists
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PINS = {"flop": "D CK Q VDD VSS", "inv_1": "A Y VDD VSS", "nor2": "A B Y VDD VSS", "nand3": "A B C Y VDD VSS",
@@ -33,22 +34,7 @@ def typed(tmp_path_factory):
 
 
 def instances(text):
-    """Instance name to (subcircuit, {pin: net}); any line that is not a comment, the subcircuit's
-    own header or end, or an instance of a known cell with all its pins, is an error."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or line.startswith("*") or words[0] in (".subckt", ".ends"):
-            continue
-        if not words[0].upper().startswith("X") or words[-1] not in PINS:
-            raise ValueError(f"line {number}: not an instance of a decoder cell: {line!r}")
-        pins = PINS[words[-1]].split()
-        if len(words) != len(pins) + 2 or "=" in line:
-            raise ValueError(f"line {number}: {words[-1]} wants {len(pins)} nets: {line!r}")
-        if words[0] in found:
-            raise ValueError(f"line {number}: {words[0]} twice")
-        found[words[0]] = (words[-1], dict(zip(pins, words[1:-1])))
-    return found
+    return netlists.instances(text, {cell: pins.split() for cell, pins in PINS.items()}, "decoder")
 
 
 def evaluate(found, address, wlen):
