@@ -347,3 +347,63 @@ benches, not the plan, so they had no review of their own.
      - ``tests/test_hbt_wires.py`` (a description with loads twice as long doubles the load and
        changes the collector mismatch), ``tests/test_cd_step.py`` (the swing study's resized
        description keeps a second description's other sizes)
+
+Review of the control block
+---------------------------
+
+The control block, its bench and the slice periphery went through a design review by one reviewer
+who had no part in them and got the requirements and the change. The block was then drawn only as
+a schematic. The reviewer's written report was not saved in the repository before the machine it
+ran on was shut down, so the rows below keep its findings as they were noted while the fixes were
+made, without its severities. Figures marked as the reviewer's come from its runs; the others come
+from the extracted control bench of 2026-12-25 (``signoff sim signoff/tile.toml control -j 7``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - item
+     - failing case
+     - fix, or the rule for the part that carries it
+   * - K1
+     - The column selects were decoded after the flops from the read term and the address. In a
+       write after a read the address flops switched before the read term fell, and the Y_B of the
+       new column dipped to 0.53 to 0.81 V early in the write cycle at every corner (our schematic
+       run of 2026-12-24, ``control_signal_errors`` missed).
+     - Fixed: the read and the column code are decoded from the inputs ahead of a flop a column and
+       a flop of the read, so each Y_B and RE changes once, at clock to Q. ``control_signal_errors``
+       is 0 at every corner, and ``tests/test_control.py`` holds one flop a column.
+   * - K2
+     - The selected Y_B reached 10% of VDD 3 to 41 ps after WLEN rose at the cold corners, since
+       WLEN's chain gains more in the cold than the decode behind the flops.
+     - Fixed by the same change, which takes the decode out of the path after the clock. The
+       select margin is 0.160 (ff_m40) to 0.354 ns (ss_125) on the extracted block.
+   * - K3
+     - SE now ends at the next rising CLK, so it stays high 0.3 to 0.47 ns into the next cycle
+       (the reviewer's figure).
+     - Kept, as the plan's fallback for the SE high time. The signal table says so, and the bench
+       checks SE against WLEN in each cycle. The tile's read bench reads opposite data in two
+       successive cycles, so a latch upset while SE is still high would show there as a wrong Q.
+   * - K4
+     - The SE chain of three delay stages set SE so late that CLK had to stay high for about 2.0 ns
+       at ss_125 (the reviewer's estimate) for SE to be set before WLEN falls.
+     - The chain was cut to two delay stages and a pair of inverters, and still meets
+       ``control_se_after_wl`` with a ratio of 2.11 (ss_m40) or more. The minimum CLK high time is
+       a datasheet figure and waits for the datasheet.
+   * - K5
+     - WE of the four write drivers came from an ``inv_2``, the slowest of the write pulses to end.
+     - Fixed: an ``inv_4``. The write end margin is 0.025 (ff_125) to 0.046 ns (ss_m40).
+   * - K6
+     - The PD filter has no sharp threshold: a pulse a little shorter than its delay still moves PDF
+       part way. The filter time is longest at ss_125, so a width rejected there is not rejected at
+       ff_m40. NBIAS reaches 10% 1.2 to 2.0 ns after PD rises (the reviewer's figure).
+     - The bench applies a pulse 30% shorter than the filter time of its own corner, and
+       ``control_pd_short`` is 0 at every corner. The datasheet must quote the rejected width as
+       0.7 times the ff_m40 filter time (0.36 ns) and the power-down delay separately. It waits
+       for the datasheet.
+   * - K7
+     - CLK must stay low for at least about 1.2 ns (the reviewer's estimate). If CKD is still high
+       when CLK rises again, WLEN rises without its delay and the reset pulse of the SE latch does
+       not come.
+     - The minimum CLK low time is a datasheet figure, measured with the datasheet, and waits for
+       it.
