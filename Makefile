@@ -12,11 +12,15 @@ DECODER = row_decoder
 DECODER_LEAVES = flop inv_1 nor2 nand3 word_driver
 CONTROL = control
 CONTROL_LEAVES = flop inv_1 inv_2 inv_4 inv_8 inv_16 nand2 nand3 delay sense_bias
+TILE_LEAVES = bitcell hbt_sense dl_load y_switch write_switch cd_load write_driver sense_latch flop output_driver \
+              inv_1 inv_2 inv_4 inv_8 inv_16 nand2 nor2 nand3 delay word_driver sense_bias
+TILE_BLOCKS = schematics/$(SLICE).spice schematics/$(DECODER).spice schematics/$(CONTROL).spice schematics/tile.spice
 SOURCES = $(shell find buckle_rows -name '*.py')
 
-GDS = $(CELLS:%=build/gds/%.gds) build/gds/$(SLICE).gds build/gds/$(DECODER).gds build/gds/$(CONTROL).gds
+GDS = $(CELLS:%=build/gds/%.gds) build/gds/$(SLICE).gds build/gds/$(DECODER).gds build/gds/$(CONTROL).gds \
+      build/gds/tile.gds
 NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/$(SLICE).spice build/netlist/$(DECODER).spice \
-           build/netlist/$(CONTROL).spice
+           build/netlist/$(CONTROL).spice build/netlist/tile.spice
 
 .PHONY: all gds netlists test check check-geometry signoff clean
 
@@ -51,6 +55,10 @@ build/netlist/$(DECODER).spice: schematics/$(DECODER).spice $(DECODER_LEAVES:%=b
 # and the control block's
 build/netlist/$(CONTROL).spice: schematics/$(CONTROL).spice $(CONTROL_LEAVES:%=build/netlist/%.spice)
 	cat $(CONTROL_LEAVES:%=build/netlist/%.spice) $< > $@
+
+# and the tile's, every subcircuit once
+build/netlist/tile.spice: $(TILE_BLOCKS) $(TILE_LEAVES:%=build/netlist/%.spice)
+	cat $(TILE_LEAVES:%=build/netlist/%.spice) $(TILE_BLOCKS) > $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@ import argparse
 import pathlib
 import sys
 
+from . import tile as tile_module
 from .cells import ASSEMBLIES, CELLS, draw_leaf
 from .description import DEFAULT, DescriptionError, load
 from .primitives.draw import new_layout, write_gds
@@ -13,7 +14,7 @@ def main(argv=None):
     parser.add_argument("--tile", default=str(DEFAULT), help="tile description (default: %(default)s)")
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     args = parser.parse_args(argv)
-    known = sorted(CELLS) + sorted(ASSEMBLIES)
+    known = sorted(CELLS) + sorted(ASSEMBLIES) + ["tile"]
     names = args.cells or known
     unknown = [name for name in names if name not in known]
     if unknown:
@@ -29,7 +30,9 @@ def main(argv=None):
     drawn = []
     for name in names:
         layout = new_layout()
-        if name in ASSEMBLIES:
+        if name == "tile":
+            canvas = tile_module.draw(layout, tile)
+        elif name in ASSEMBLIES:
             canvas = ASSEMBLIES[name].draw(layout, tile.sizes, rows=tile.rows)
         else:
             canvas = draw_leaf(name, layout, tile.sizes)

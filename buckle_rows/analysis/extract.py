@@ -60,7 +60,7 @@ CUT_SIDE = {"cont": 0.16, "via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19
 # LAYERS, bottom up; level is Magic's plane order, and diffusion and poly share a plane
 DRAWN = {name: LAYERS[name] for name in ("activ", "gatpoly", "cont", "metal1", "via1", "metal2", "via2", "metal3",
                                          "via3", "metal4", "via4", "metal5")}
-LABELS = {metal: LAYERS[label] for metal, (_, label) in PIN_LAYERS.items()}
+LABELS = {metal: LAYERS[label] for metal, (_, label) in PIN_LAYERS.items() if metal in DRAWN}
 LEVEL = {"diff": 2, "poly": 2, "metal1": 4, "metal2": 5, "metal3": 6, "metal4": 7, "metal5": 8}
 CONDUCTORS = list(LEVEL)
 STACK = ["diff", "poly", "cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5"]

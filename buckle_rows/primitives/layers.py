@@ -22,6 +22,10 @@ LAYERS = {
     "metal5": (67, 0),
     "metal5_pin": (67, 2),
     "metal5_label": (67, 25),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "topmetal1_pin": (126, 2),
+    "topmetal1_label": (126, 25),
     "nwell": (31, 0),
     "boundary": (189, 4),
 }
@@ -32,4 +36,5 @@ PIN_LAYERS = {
     "metal3": ("metal3_pin", "metal3_label"),
     "metal4": ("metal4_pin", "metal4_label"),
     "metal5": ("metal5_pin", "metal5_label"),
+    "topmetal1": ("topmetal1_pin", "topmetal1_label"),
 }
