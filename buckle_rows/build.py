@@ -30,7 +30,7 @@ def main(argv=None):
     for name in names:
         layout = new_layout()
         if name in ASSEMBLIES:
-            canvas = ASSEMBLIES[name].draw(layout, tile.sizes, rows=tile.rows)
+            canvas = ASSEMBLIES[name](layout, tile.sizes, rows=tile.rows)
         else:
             canvas = draw_leaf(name, layout, tile.sizes)
         drawn.append((name, layout, canvas))

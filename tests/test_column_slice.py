@@ -7,10 +7,11 @@ import klayout.db as db
 import pytest
 
 from buckle_rows.analysis.extract import Extraction
-from buckle_rows.cells import bitcell, column_slice, leaves, row_frame
+from buckle_rows.cells import ASSEMBLIES, bitcell, column_slice, leaves, row_frame
 from buckle_rows.checks import geometry
 from buckle_rows.primitives.draw import new_layout
 from buckle_rows.primitives.layers import LAYERS
+from buckle_rows.trim import KEPT
 import netlists
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -290,3 +291,60 @@ def test_extraction_of_the_slice_names_the_read_path(drawn):
     found = Extraction(canvas.cell).capacitance()
     for net in ("DL0", "DLB0", "CD", "CDB"):
         assert 5 < found.total(net) < 50
+
+
+# TRIMMED SLICE
+
+@pytest.fixture(scope="module")
+def trimmed():
+    layout = new_layout()
+    return layout, ASSEMBLIES["column_slice_trim"](layout)
+
+
+def test_trimmed_slice_is_the_slice_with_a_row_for_each_kept_address(drawn, trimmed):
+    layout, canvas = trimmed
+    box, whole = canvas.cell.dbbox(), drawn[1].cell.dbbox()
+    removed = (column_slice.ROWS - len(KEPT)) * row_frame.row_height()
+    assert canvas.cell.name == "column_slice_trim"
+    assert box.width() == pytest.approx(whole.width())
+    assert box.height() == pytest.approx(whole.height() - removed)
+    bitcells = [instance for instance in canvas.cell.each_inst() if instance.cell.name == "bitcell"]
+    assert len(bitcells) == len(KEPT) * column_slice.COLUMNS
+    assert geometry.check_layout(layout) == []
+    assert geometry.check_pitch([("column_slice_trim.gds", layout)]) == []
+
+
+def test_trimmed_word_lines_are_the_first_rows_of_the_slice(drawn, trimmed):
+    _, canvas = trimmed
+    for place in range(len(KEPT)):
+        assert column_slice.pin_box(canvas, f"WL{place}") == column_slice.pin_box(drawn[1], f"WL{place}")
+    with pytest.raises(ValueError):
+        column_slice.pin_box(canvas, f"WL{len(KEPT)}")
+    for port in column_slice.ports(len(KEPT)).split():
+        column_slice.pin_box(canvas, port)
+
+
+def test_committed_trimmed_netlist_is_what_the_generator_types(tmp_path):
+    options = ["--rows", str(len(KEPT)), "--name", "column_slice_trim"]
+    subprocess.run([sys.executable, str(ROOT / "schematics" / "column_slice.py"), str(tmp_path), *options],
+                   check=True, timeout=60)
+    text = (tmp_path / "column_slice_trim.spice").read_text()
+    assert text == (ROOT / "schematics" / "column_slice_trim.spice").read_text()
+    assert f".subckt column_slice_trim {column_slice.ports(len(KEPT))}\n" in text
+    assert "typed out by schematics/column_slice.py --rows" in text
+
+
+def test_trimmed_netlist_is_the_whole_one_without_the_rows_past_the_kept_count():
+    whole = instances((ROOT / "schematics" / "column_slice.spice").read_text())
+    trim = instances((ROOT / "schematics" / "column_slice_trim.spice").read_text())
+    kept = {name for name, (_, pins) in whole.items() if pins.get("WL") in {f"WL{place}" for place in range(len(KEPT))}}
+    assert set(trim) == {name for name, (cell, _) in whole.items() if cell != "bitcell"} | kept
+    assert all(trim[name] == whole[name] for name in trim)
+
+
+@pytest.mark.parametrize("options", [["--rows", "3", "--name", "trim"], ["--rows", "2"]])
+def test_a_slice_generator_call_that_cannot_be_typed_fails(tmp_path, options):
+    result = subprocess.run([sys.executable, str(ROOT / "schematics" / "column_slice.py"), str(tmp_path), *options],
+                            capture_output=True, timeout=60)
+    assert result.returncode != 0
+    assert list(tmp_path.iterdir()) == []

@@ -1,12 +1,16 @@
 import pathlib
+import re
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
-from buckle_rows.cells import row_decoder, row_frame
+from buckle_rows.cells import ASSEMBLIES, row_decoder, row_frame
 from buckle_rows.cells.bitcell import WL_BOTTOM, WL_TOP
 from buckle_rows.primitives.draw import new_layout
+from buckle_rows.primitives.layers import LAYERS
+from buckle_rows.trim import KEPT
 import netlists
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -27,10 +31,31 @@ def drawn():
 
 
 @pytest.fixture(scope="module")
+def trimmed():
+    return ASSEMBLIES["row_decoder_trim"](new_layout())
+
+
+def generate(folder, *options):
+    return subprocess.run([sys.executable, str(ROOT / "schematics" / "row_decoder.py"), str(folder), *options],
+                          capture_output=True, text=True, timeout=60)
+
+
+def trim_options():
+    return "--kept", ",".join(str(address) for address in KEPT), "--name", "row_decoder_trim"
+
+
+@pytest.fixture(scope="module")
 def typed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("typed")
-    subprocess.run([sys.executable, str(ROOT / "schematics" / "row_decoder.py"), str(folder)], check=True, timeout=60)
+    assert generate(folder).returncode == 0
     return (folder / "row_decoder.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def typed_trim(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("typed_trim")
+    assert generate(folder, *trim_options()).returncode == 0
+    return (folder / "row_decoder_trim.spice").read_text()
 
 
 def instances(text):
@@ -56,8 +81,17 @@ def evaluate(found, address, wlen):
 
 
 def word_lines(found, address, wlen):
+    """The addresses of the word lines that are high."""
     nets = evaluate(found, address, wlen)
-    return [row for row in range(row_decoder.ROWS) if nets[f"WL{row}"]]
+    return sorted(int(net[2:]) for net, level in nets.items() if re.fullmatch(r"WL\d+", net) and level)
+
+
+def word_line_span(place):
+    """Bottom and top of the word line of the row at a place, upside down at even places."""
+    height = row_frame.row_height()
+    if place % 2 == 0:
+        return (place + 1) * height - WL_TOP, (place + 1) * height - WL_BOTTOM
+    return place * height + WL_BOTTOM, place * height + WL_TOP
 
 
 # DRAWING
@@ -75,10 +109,7 @@ def test_every_word_line_leaves_at_the_right_edge_at_its_rows_height(drawn):
     right = drawn.cell.dbbox().right
     for row in range(row_decoder.ROWS):
         metal, box = row_decoder.pin_box(drawn, f"WL{row}")
-        if row % 2 == 0:
-            low, high = (row + 1) * height - WL_TOP, (row + 1) * height - WL_BOTTOM
-        else:
-            low, high = row * height + WL_BOTTOM, row * height + WL_TOP
+        low, high = word_line_span(row)
         assert metal == "metal1"
         assert box.right == pytest.approx(right)
         assert (box.bottom, box.top) == (pytest.approx(low), pytest.approx(high))
@@ -137,3 +168,91 @@ def test_a_garbled_line_fails(typed, garble):
     text = "\n".join(garble(line) if line.startswith("XG3 ") else line for line in typed.splitlines())
     with pytest.raises(ValueError):
         instances(text)
+
+
+# TRIMMED DECODER
+
+def test_trimmed_decoder_keeps_the_flop_and_predecoder_rows_under_a_row_for_each_kept_address(drawn, trimmed):
+    height = row_frame.row_height()
+    box, whole = trimmed.cell.dbbox(), drawn.cell.dbbox()
+    assert trimmed.cell.name == "row_decoder_trim"
+    assert (box.left, box.right) == (pytest.approx(whole.left), pytest.approx(whole.right))
+    assert (box.bottom, box.top) == (pytest.approx(-12 * height), pytest.approx(len(KEPT) * height))
+    below = db.DBox(whole.left, whole.bottom, whole.right, 0).to_itype(drawn.layout.dbu)
+    for name in LAYERS:
+        shapes = [db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))) & db.Region(below)
+                  for canvas in (drawn, trimmed)]
+        # channel lines that no kept row uses end at their predecoder
+        assert ((shapes[1] - shapes[0]) if name == "metal2" else (shapes[0] ^ shapes[1])).is_empty(), name
+
+
+def test_trimmed_word_lines_are_named_by_address_at_their_places(trimmed):
+    right = trimmed.cell.dbbox().right
+    for place, address in enumerate(KEPT):
+        metal, box = row_decoder.pin_box(trimmed, f"WL{address}")
+        low, high = word_line_span(place)
+        assert metal == "metal1"
+        assert box.right == pytest.approx(right)
+        assert (box.bottom, box.top) == (pytest.approx(low), pytest.approx(high))
+    for address in set(range(row_decoder.ROWS)) - set(KEPT):
+        with pytest.raises(ValueError):
+            row_decoder.pin_box(trimmed, f"WL{address}")
+
+
+def test_every_port_of_the_trimmed_decoder_has_a_pin(trimmed):
+    assert row_decoder.ports(kept=KEPT) == "A2 A3 A4 A5 CK WLEN " + " ".join(f"WL{a}" for a in KEPT) + " VDD VSS"
+    for port in row_decoder.ports(kept=KEPT).split():
+        row_decoder.pin_box(trimmed, port)
+
+
+def test_trimmed_channel_lines_end_at_their_last_row(trimmed):
+    height = row_frame.row_height()
+    unit = trimmed.layout.dbu
+    metal2 = db.Region(trimmed.cell.shapes(trimmed.layout.layer(*LAYERS["metal2"])))
+    for net in [f"PA{code}" for code in range(4)] + [f"PB{code}" for code in range(4)] + ["WLEN"]:
+        places = [place for place, address in enumerate(KEPT)
+                  if net == "WLEN" or net in row_decoder.predecoded(address)]
+        top = (max(places) + 1) * height if places else 0
+        x = row_decoder.line_x(net)
+        above = db.DBox(x - row_decoder.LINE / 2, top, x + row_decoder.LINE / 2, len(KEPT) * height + 1)
+        assert (metal2 & db.Region(above.to_itype(unit))).is_empty(), net
+
+
+@pytest.mark.parametrize("kept, problem", [((0,), "mirrored in pairs"), ((0, 15, 3), "mirrored in pairs"),
+                                           ((), "mirrored in pairs"), ((0, 0), "twice"), ((5, 7, 5, 9), "twice"),
+                                           ((0, 16), "outside"), ((-1, 15), "outside")])
+def test_an_odd_repeated_or_outside_kept_list_fails(tmp_path, kept, problem):
+    with pytest.raises(ValueError, match=problem):
+        row_decoder.draw(new_layout(), kept=kept)
+    with pytest.raises(ValueError, match=problem):
+        row_decoder.ports(kept=kept)
+    result = generate(tmp_path, "--kept", ",".join(str(address) for address in kept) or ",", "--name", "trim")
+    assert result.returncode != 0
+    assert not (tmp_path / "trim.spice").exists()
+
+
+def test_a_trimmed_netlist_needs_a_name_of_its_own(tmp_path):
+    result = generate(tmp_path, "--kept", "0,15")
+    assert result.returncode != 0 and "--name" in result.stderr
+
+
+def test_committed_trimmed_netlist_is_what_the_generator_types(typed_trim):
+    assert typed_trim == (ROOT / "schematics" / "row_decoder_trim.spice").read_text()
+    assert f".subckt row_decoder_trim {row_decoder.ports(kept=KEPT)}\n" in typed_trim
+    assert "typed out by schematics/row_decoder.py --kept" in typed_trim
+
+
+def test_trimmed_netlist_keeps_the_flops_and_predecoders_and_the_kept_rows(typed, typed_trim):
+    whole, trim = instances(typed), instances(typed_trim)
+    kept = {f"X{kind}{address}" for kind in "GD" for address in KEPT}
+    assert set(trim) == {name for name in whole if not re.fullmatch(r"X[GD]\d+", name)} | kept
+    assert all(trim[name] == whole[name] for name in trim)
+
+
+@pytest.mark.parametrize("address", range(16))
+def test_trimmed_decoder_raises_exactly_a_kept_word_line(typed_trim, address):
+    found = instances(typed_trim)
+    nets = evaluate(found, address, True)
+    assert sorted(int(net[2:]) for net in nets if re.fullmatch(r"WL\d+", net)) == sorted(KEPT)
+    assert word_lines(found, address, True) == ([address] if address in KEPT else [])
+    assert word_lines(found, address, False) == []

@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from ..primitives import rules
@@ -16,6 +18,7 @@ BITS = (2, 3, 4, 5)                 # A[5:2]; A[3:2] make PA, A[5:4] make PB
 LINES = ("PB0", "PB1", "PB2", "PB3", "Q2", "QB2", "Q3", "QB3", "Q4 PA0", "QB4 PA1", "Q5 PA2", "QB5 PA3", "CK", "WLEN")
 LINE = 0.26
 LINE_PITCH = LINE + rules.METALN_SPACE
+SHORTEST_LINE = snap(math.ceil(rules.METAL2_AREA / LINE / rules.GRID) * rules.GRID)
 FIRST_LINE = 1.90
 CELL_GAP = 0.30                     # from the last line to the cells under the rows
 STRAPS = {"VDD": 0.40, "VSS": 1.15}    # Metal4, each rail tapped at its left end
@@ -30,8 +33,23 @@ NOR_OUT_Y = 1.55            # nor2: Y leaves its spine above A's stub
 NOR_B_Y = 0.45              # and B below it, from a via beyond the cell
 NOR_B_X = 0.40
 
-def ports(rows=ROWS):
-    words = " ".join(f"WL{row}" for row in range(rows))
+def kept_rows(rows=ROWS, kept=None):
+    """The addresses of the drawn word rows, bottom up; every address when kept is None."""
+    if kept is None:
+        return tuple(range(rows))
+    kept = tuple(kept)
+    outside = [address for address in kept if not isinstance(address, int) or not 0 <= address < rows]
+    if outside:
+        raise ValueError(f"row address {outside[0]!r} is outside 0 to {rows - 1}")
+    repeated = sorted({address for address in kept if kept.count(address) > 1})
+    if repeated:
+        raise ValueError(f"row address {repeated[0]} is kept twice")
+    if not kept or len(kept) % 2:
+        raise ValueError(f"{len(kept)} kept rows will not do, because rows are mirrored in pairs")
+    return kept
+
+def ports(rows=ROWS, kept=None):
+    words = " ".join(f"WL{address}" for address in kept_rows(rows, kept))
     return f"A2 A3 A4 A5 CK WLEN {words} VDD VSS"
 
 def predecoded(row):
@@ -83,16 +101,20 @@ def landing(canvas, metal, x, row, y0, y1, grow=1):
             low = high - LANDING
     return canvas.rect(metal, x - STUB / 2, row.y(low), x + STUB / 2, row.y(high))
 
-def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
+def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder", kept=None):
     """Flops of A[5:2], two 2-to-4 predecoders and a NAND3 row gate with a word driver for each row.
 
     Row r of the array spans y = r Hb to (r + 1) Hb, mirrored as the array's rows are; the
     predecoders and flops are rows -1 to -12 beneath them. The predecoded lines, WLEN, CK and the
     flop outputs run on Metal2 in a channel at the left, and every gate reaches them through a
     stub on Metal1 or Metal3. The supply rails reach Metal4 straps at the left edge.
+
+    kept names the addresses whose word rows are drawn, at places 0, 1, ... from the bottom; each
+    row gate decodes its own address and its word line is named after it.
     """
     if rows != ROWS:
         raise ValueError(f"A[5:2] select 16 rows, not {rows}")
+    addresses = kept_rows(rows, kept)
     canvas = Canvas(layout, name)
     cells = {cell: draw_leaf(cell, layout, sizes) for cell in ("nand3", "word_driver", "nor2", "flop", "inv_1")}
     widths = {cell: snap(child.cell.dbbox().width()) for cell, child in cells.items()}
@@ -125,12 +147,12 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
 
     # WORD ROWS
     word_lines = {}
-    for index in range(rows):
+    for index, address in enumerate(addresses):
         row = Row(index, height)
         row.place(canvas, cells["nand3"], row_x)
         row.place(canvas, cells["word_driver"], driver_x)
         gate = pins["nand3"]
-        plain, high = predecoded(index)
+        plain, high = predecoded(address)
 
         from_channel("WLEN", row_x, gate["A"], row)
 
@@ -153,7 +175,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
         canvas.rect("metal2", x - STUB / 2, row.y(a.y - REACH), x + STUB / 2, row.y(spine.top))
         cut(canvas, x, row.y(a.y), "via1")
         box = row.box(driver_x, pins["word_driver"]["WL"])
-        word_lines[index] = canvas.rect("metal1", box.right - 0.3, box.bottom, box.right, box.top)
+        word_lines[address] = canvas.rect("metal1", box.right - 0.3, box.bottom, box.right, box.top)
 
     # PREDECODERS, rows -1 to -8: PA3 at the top, PB0 at the bottom
     order = [f"PA{code}" for code in range(4)] + [f"PB{code}" for code in range(4)]
@@ -206,25 +228,28 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
             for y in places:
                 tap(net, y)
 
-    bottom, top = snap(-BELOW * height), snap(rows * height)
+    bottom, top = snap(-BELOW * height), snap(len(addresses) * height)
 
-    # CHANNEL LINES, from their lowest to their highest stub; CK and WLEN run on down to the bottom edge
+    # CHANNEL LINES, from their lowest to their highest stub; CK and WLEN run on down to the bottom edge.
+    # A predecoded line that no drawn row takes has its predecoder's stub alone, so it is lengthened
+    # upwards to the Metal2 area; the net sharing its place ends below it.
     lines = {}
     for net, places in taps.items():
         low = bottom if net in ("CK", "WLEN") else min(places) - REACH
-        lines[net] = canvas.rect("metal2", line_x(net) - LINE / 2, low, line_x(net) + LINE / 2, max(places) + REACH)
+        high = max(max(places) + REACH, low + SHORTEST_LINE)
+        lines[net] = canvas.rect("metal2", line_x(net) - LINE / 2, low, line_x(net) + LINE / 2, high)
 
     # RAILS across the channel and their taps on the straps; VDD where the boundary index is even
     straps = {net: canvas.rect("metal4", x - STRAP / 2, bottom, x + STRAP / 2, top) for net, x in STRAPS.items()}
-    for boundary in range(-BELOW, rows + 1):
+    for boundary in range(-BELOW, len(addresses) + 1):
         y = snap(boundary * height)
         net = "VDD" if boundary % 2 == 0 else "VSS"
         starts = [(index, row_x if index >= 0 else low_x) for index in (boundary - 1, boundary)
-                  if -BELOW <= index < rows]
+                  if -BELOW <= index < len(addresses)]
         for index, start in starts:
             low, high = (y - RAIL, y) if index < boundary else (y, y + RAIL)
             canvas.rect("metal1", 0, low, start + rules.GRID, high)
-        centre = y if len(starts) == 2 else (y - RAIL / 2 if boundary == rows else y + RAIL / 2)
+        centre = y if len(starts) == 2 else (y - RAIL / 2 if boundary == len(addresses) else y + RAIL / 2)
         x = STRAPS[net]
         for via, metal in (("via1", "metal2"), ("via2", "metal3"), ("via3", None)):
             cut(canvas, x, centre, via)
@@ -241,8 +266,8 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder"):
     for net in ("CK", "WLEN"):
         box = lines[net]
         canvas.pin("metal2", net, db.DBox(box.left, bottom, box.right, bottom + 1.0))
-    for index, box in word_lines.items():
-        canvas.pin("metal1", f"WL{index}", box)
+    for address, box in word_lines.items():
+        canvas.pin("metal1", f"WL{address}", box)
     for net, box in straps.items():
         canvas.pin("metal4", net, box)
     return canvas
