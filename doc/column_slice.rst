@@ -133,6 +133,32 @@ driver's input. The latch's QB keeps its name. The slice passes drc, lvs (550 de
 with device sizes, every leaf cell flattened) and pex, and the geometry check, in
 ``signoff run signoff/tile.toml --only drc,lvs,pex -j 3`` of 2026-12-24 on this branch.
 
+Trimmed slice
+-------------
+
+The trimmed tile uses ``column_slice_trim``, the slice drawn with two bitcell rows
+(``column_slice.draw(..., rows=2)``, one row for each address in ``KEPT`` of
+``buckle_rows/trim.py``). Everything else in the stack is the whole slice's, so the trimmed slice is
+15.20 um wide and 108.525 um high, 36.40 um (14 rows) less than the whole one. Its word lines are
+named by place, WL0 and WL1, at the same heights as in the whole slice, and the tile joins WL1 to
+the decoder's WL15. The ports are the whole slice's with only those two word lines.
+
+The netlist ``schematics/column_slice_trim.spice`` is typed by ``schematics/column_slice.py --rows 2
+--name column_slice_trim``, and ``make`` builds the GDS and the LVS netlist beside the whole slice's.
+The trimmed slice is clean in ``make check-geometry`` (column pitch, guard rings, centroids).
+
+.. list-table:: ``column_slice_trim``, ``signoff run signoff/tile.toml --only drc,lvs,pex -j 2`` (2026-12-25)
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC
+     - no violation
+   * - LVS
+     - 214 devices and 33 ports match, in the configured port order
+   * - PEX
+     - 368.8 fF of wiring capacitance
+
 Extraction
 ----------
 
