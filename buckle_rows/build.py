@@ -3,9 +3,12 @@ import pathlib
 import sys
 
 from . import tile as tile_module
+from .trim import KEPT
 from .cells import ASSEMBLIES, CELLS, draw_leaf
 from .description import DEFAULT, DescriptionError, load
 from .primitives.draw import new_layout, write_gds
+
+TILES = {"tile": None, "tile_trim": KEPT}      # the whole tile, and the trimmed one with its kept rows
 
 
 def main(argv=None):
@@ -14,7 +17,7 @@ def main(argv=None):
     parser.add_argument("--tile", default=str(DEFAULT), help="tile description (default: %(default)s)")
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     args = parser.parse_args(argv)
-    known = sorted(CELLS) + sorted(ASSEMBLIES) + ["tile"]
+    known = sorted(CELLS) + sorted(ASSEMBLIES) + sorted(TILES)
     names = args.cells or known
     unknown = [name for name in names if name not in known]
     if unknown:
@@ -30,10 +33,10 @@ def main(argv=None):
     drawn = []
     for name in names:
         layout = new_layout()
-        if name == "tile":
-            canvas = tile_module.draw(layout, tile)
+        if name in TILES:
+            canvas = tile_module.draw(layout, tile, name=name, kept=TILES[name])
         elif name in ASSEMBLIES:
-            canvas = ASSEMBLIES[name].draw(layout, tile.sizes, rows=tile.rows)
+            canvas = ASSEMBLIES[name](layout, tile.sizes, rows=tile.rows)
         else:
             canvas = draw_leaf(name, layout, tile.sizes)
         drawn.append((name, layout, canvas))

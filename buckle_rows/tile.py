@@ -256,6 +256,8 @@ def draw(layout, tile, name="tile", kept=None):
     slice_straps = {"VDD": column_slice.VDD_X, "VSS": column_slice.VSS_X}
     decoder_top = floor.decoder[1] + blocks["decoder"].cell.dbbox().top
     for net, y in STRIPES:
+        if y + STRIPE / 2 > floor.height:
+            continue
         box = canvas.rect("topmetal1", 0.0, y - STRIPE / 2, floor.width, y + STRIPE / 2)
         canvas.pin("topmetal1", net, box)
         if y + GRID_PAD / 2 < decoder_top:
