@@ -83,10 +83,8 @@ signoff: all
 	signoff run signoff/tile.toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-# The trimmed decoder is left out: the block check reads a word line's row from its name, and
-# the trimmed decoder names its lines by address (WL15 at the second row).
 check-geometry: gds
-	$(PYTHON) -m buckle_rows.checks.geometry $(filter-out build/gds/$(DECODER_TRIM).gds,$(GDS)) \
+	$(PYTHON) -m buckle_rows.checks.geometry $(GDS) \
 	    --rows word_driver,row_decoder
 
 check: all test check-geometry signoff

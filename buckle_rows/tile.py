@@ -81,7 +81,7 @@ def at(instance_origin, box):
     return db.DBox(box.left + x, box.bottom + y, box.right + x, box.top + y)
 
 
-def plan(blocks, names):
+def plan(blocks):
     """Places of the blocks and of the channel lines, from the drawn blocks' pins."""
     slice_box = blocks["slice"].cell.dbbox()
     control_box = blocks["control"].cell.dbbox()
@@ -90,9 +90,8 @@ def plan(blocks, names):
     decoder_origin = (0.0, snap(control_origin[1] + control_box.top + ROW_GAP - decoder_box.bottom))
 
     # the array's first row meets the decoder's: word line 0 at the same height in both
-    first = names[0]
     slice_wl = pin_box(blocks["slice"], "WL0")[1].center().y
-    decoder_wl = pin_box(blocks["decoder"], f"WL{first}")[1].center().y
+    decoder_wl = pin_box(blocks["decoder"], "WL0")[1].center().y
     slice_y = snap(decoder_origin[1] + decoder_wl - slice_wl)
 
     feed_x = snap(control_box.right + CHANNEL_GAP + FEED / 2)
@@ -122,7 +121,7 @@ def draw(layout, tile, name="tile", kept=None):
                                                 kept=tuple(kept))),
               "control": control.draw(layout, sizes),
               "count": count}
-    floor = plan(blocks, rows)
+    floor = plan(blocks)
     canvas.floor = floor
     canvas.place(blocks["control"], *floor.control)
     canvas.place(blocks["decoder"], *floor.decoder)
@@ -148,7 +147,7 @@ def draw(layout, tile, name="tile", kept=None):
 
     # WORD LINES across the channel, on Metal1 as in the array
     for position, row in enumerate(rows):
-        _, box = pin_box(blocks["decoder"], f"WL{row}")
+        _, box = pin_box(blocks["decoder"], f"WL{position}")
         box = at(floor.decoder, box)
         target = slice_pin(f"WL{position}")[1]
         canvas.rect("metal1", box.right - rules.GRID, target.bottom, first_slice + rules.GRID, target.top)
@@ -273,7 +272,7 @@ def draw(layout, tile, name="tile", kept=None):
 
     # PROBES for the benches: the measured row's word line at its driver, and the last slice's lines
     last = count - 1
-    _, box = pin_box(blocks["decoder"], f"WL{rows[-1]}")
+    _, box = pin_box(blocks["decoder"], f"WL{len(rows) - 1}")
     box = at(floor.decoder, box)
     canvas.label("metal1", f"WL{rows[-1]}", box.center().x, box.center().y)
     for port in ("SO", "SOB", "CD", "CDB"):

@@ -230,8 +230,9 @@ The trimmed tile keeps only the near and the far row of the array (addresses 0 a
 the whole decoder and places the kept rows at places 0, 1, ... from the origin. Place p spans
 y = p Hb to (p + 1) Hb and is mirrored by the parity of p, as row p of the whole decoder is. Each
 row gate decodes its own address, so the gate at place 1 takes PA3 and PB3, and the word-line pin
-is named after the address. The kept list must hold an even number of distinct addresses from 0
-to 15, because rows are mirrored in pairs, and the drawing and the generator refuse any other.
+is named after its place (WL1 for address 15), as the trimmed slice names its rows. The tile's
+netlist joins place 1 to its net WL15. The kept list must hold an even number of distinct
+addresses from 0 to 15, because rows are mirrored in pairs, and the drawing and the generator refuse any other.
 
 .. list-table:: ``row_decoder_trim`` (y in um)
    :header-rows: 1
@@ -247,17 +248,17 @@ to 15, because rows are mirrored in pairs, and the drawing and the generator ref
    * - 1
      - 15
      - WLEN, PA3, PB3
-     - WL15 at y = 2.70 to 2.98
+     - WL1 at y = 2.70 to 2.98
 
 The cell is 25.825 um wide, as the whole decoder is, and 36.40 um high (y = -31.20 to 5.20). The
 channel lines run only as far as a kept row takes them: PA0 and PB0 end at place 0, and PA3, PB3
 and WLEN at place 1. PA1, PA2, PB1 and PB2 feed no kept row, so each is only the stub of its
 predecoder's output, lengthened upwards to 0.555 um for the Metal2 area (M2.d). The ports are those
-of the whole decoder with WL0 and WL15 as the only word lines.
+of the whole decoder with WL0 and WL1 as the only word lines.
 
 The netlist ``schematics/row_decoder_trim.spice`` is typed by ``schematics/row_decoder.py --kept
 0,15 --name row_decoder_trim``, with the instance names of the whole decoder (XG15 and XD15 for
-address 15), and ``make`` builds ``build/gds/row_decoder_trim.gds`` and the LVS netlist beside the
+address 15) and the word lines named by place, and ``make`` builds ``build/gds/row_decoder_trim.gds`` and the LVS netlist beside the
 whole decoder's.
 
 .. list-table:: ``row_decoder_trim``, ``signoff run signoff/tile.toml --only drc,lvs,pex -j 2`` (2026-12-25)
@@ -273,14 +274,14 @@ whole decoder's.
      - 198.9 fF of wiring capacitance
 
 ``tests/test_row_decoder.py`` checks that the trimmed drawing equals the whole one below row 0
-(Metal2 aside, where it only loses line length), that WL0 and WL15 sit at the word-line heights of
+(Metal2 aside, where it only loses line length), that WL0 and WL1 sit at the word-line heights of
 places 0 and 1, that no channel line runs past its last kept row, and that odd, repeated and
 out-of-range lists fail. With its logic evaluated, the typed netlist raises WL0 for address 0 and
-WL15 for address 15, and neither for the other 14 addresses or with WLEN low. The whole decoder's
+WL1 for address 15, and neither for the other 14 addresses or with WLEN low. The whole decoder's
 GDS is unchanged by the option (XOR against the build before it).
 
-The trimmed decoder is left out of ``make check-geometry``. The block check takes a word line's row
-from its pin name, so it would look for WL15 at row 15 and for WL1 to WL14.
+``make check-geometry`` holds the trimmed decoder as a block of two rows, which its names by place
+allow.
 
 Open points
 -----------

@@ -47,9 +47,9 @@ lines = [f"* {args.name}: flops of A[5:2], two 2-to-4 predecoders (NOR2) and a N
 lines += [f"XF{bit} A{bit} CK Q{bit} VDD VSS flop" for bit in row_decoder.BITS]
 lines += [f"XI{bit} Q{bit} QB{bit} VDD VSS inv_1" for bit in row_decoder.BITS]
 lines += [f"X{line} {' '.join(row_decoder.nor_inputs(line))} {line} VDD VSS nor2" for line in LINES]
-for row in addresses:
+for place, row in enumerate(addresses):
     plain, high = row_decoder.predecoded(row)
     lines.append(f"XG{row} WLEN {plain} {high} WLB{row} VDD VSS nand3")
-    lines.append(f"XD{row} WLB{row} WL{row} VDD VSS word_driver")
+    lines.append(f"XD{row} WLB{row} WL{place} VDD VSS word_driver")
 lines.append(".ends")
 (pathlib.Path(args.out) / f"{args.name}.spice").write_text("\n".join(lines) + "\n")

@@ -1,6 +1,6 @@
 * row_decoder_trim: flops of A[5:2], two 2-to-4 predecoders (NOR2) and a NAND3 row gate with a word
 * driver for each of the rows 0 and 15, typed out by schematics/row_decoder.py --kept 0,15 --name row_decoder_trim
-.subckt row_decoder_trim A2 A3 A4 A5 CK WLEN WL0 WL15 VDD VSS
+.subckt row_decoder_trim A2 A3 A4 A5 CK WLEN WL0 WL1 VDD VSS
 XF2 A2 CK Q2 VDD VSS flop
 XF3 A3 CK Q3 VDD VSS flop
 XF4 A4 CK Q4 VDD VSS flop
@@ -20,5 +20,5 @@ XPB3 QB4 QB5 PB3 VDD VSS nor2
 XG0 WLEN PA0 PB0 WLB0 VDD VSS nand3
 XD0 WLB0 WL0 VDD VSS word_driver
 XG15 WLEN PA3 PB3 WLB15 VDD VSS nand3
-XD15 WLB15 WL15 VDD VSS word_driver
+XD15 WLB15 WL1 VDD VSS word_driver
 .ends

@@ -81,7 +81,7 @@ def evaluate(found, address, wlen):
 
 
 def word_lines(found, address, wlen):
-    """The addresses of the word lines that are high."""
+    """The numbers of the word lines that are high: addresses, or places in the trimmed decoder."""
     nets = evaluate(found, address, wlen)
     return sorted(int(net[2:]) for net, level in nets.items() if re.fullmatch(r"WL\d+", net) and level)
 
@@ -186,21 +186,21 @@ def test_trimmed_decoder_keeps_the_flop_and_predecoder_rows_under_a_row_for_each
         assert ((shapes[1] - shapes[0]) if name == "metal2" else (shapes[0] ^ shapes[1])).is_empty(), name
 
 
-def test_trimmed_word_lines_are_named_by_address_at_their_places(trimmed):
+def test_trimmed_word_lines_are_named_by_their_places(trimmed):
     right = trimmed.cell.dbbox().right
     for place, address in enumerate(KEPT):
-        metal, box = row_decoder.pin_box(trimmed, f"WL{address}")
+        metal, box = row_decoder.pin_box(trimmed, f"WL{place}")
         low, high = word_line_span(place)
         assert metal == "metal1"
         assert box.right == pytest.approx(right)
         assert (box.bottom, box.top) == (pytest.approx(low), pytest.approx(high))
-    for address in set(range(row_decoder.ROWS)) - set(KEPT):
+    for place in range(len(KEPT), row_decoder.ROWS):
         with pytest.raises(ValueError):
-            row_decoder.pin_box(trimmed, f"WL{address}")
+            row_decoder.pin_box(trimmed, f"WL{place}")
 
 
 def test_every_port_of_the_trimmed_decoder_has_a_pin(trimmed):
-    assert row_decoder.ports(kept=KEPT) == "A2 A3 A4 A5 CK WLEN " + " ".join(f"WL{a}" for a in KEPT) + " VDD VSS"
+    assert row_decoder.ports(kept=KEPT) == "A2 A3 A4 A5 CK WLEN " + " ".join(f"WL{place}" for place in range(len(KEPT))) + " VDD VSS"
     for port in row_decoder.ports(kept=KEPT).split():
         row_decoder.pin_box(trimmed, port)
 
@@ -246,6 +246,9 @@ def test_trimmed_netlist_keeps_the_flops_and_predecoders_and_the_kept_rows(typed
     whole, trim = instances(typed), instances(typed_trim)
     kept = {f"X{kind}{address}" for kind in "GD" for address in KEPT}
     assert set(trim) == {name for name in whole if not re.fullmatch(r"X[GD]\d+", name)} | kept
+    for place, address in enumerate(KEPT):
+        cell, pins = whole[f"XD{address}"]
+        whole[f"XD{address}"] = (cell, {**pins, "WL": f"WL{place}"})      # word lines by place
     assert all(trim[name] == whole[name] for name in trim)
 
 
@@ -253,6 +256,6 @@ def test_trimmed_netlist_keeps_the_flops_and_predecoders_and_the_kept_rows(typed
 def test_trimmed_decoder_raises_exactly_a_kept_word_line(typed_trim, address):
     found = instances(typed_trim)
     nets = evaluate(found, address, True)
-    assert sorted(int(net[2:]) for net in nets if re.fullmatch(r"WL\d+", net)) == sorted(KEPT)
-    assert word_lines(found, address, True) == ([address] if address in KEPT else [])
+    assert sorted(int(net[2:]) for net in nets if re.fullmatch(r"WL\d+", net)) == list(range(len(KEPT)))
+    assert word_lines(found, address, True) == ([KEPT.index(address)] if address in KEPT else [])
     assert word_lines(found, address, False) == []

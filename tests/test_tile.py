@@ -98,7 +98,7 @@ def test_channel_lines_keep_their_pitch(drawn):
 def test_word_lines_meet_at_the_array():
     blocks = {"slice": column_slice.draw(new_layout(), DESCRIPTION.sizes), "decoder": row_decoder.draw(new_layout()),
               "control": control.draw(new_layout(), DESCRIPTION.sizes), "count": 4}
-    floor = tile.plan(blocks, list(range(16)))
+    floor = tile.plan(blocks)
     slice_wl = floor.slice_y + pin_box(blocks["slice"], "WL15")[1].center().y
     decoder_wl = floor.decoder[1] + pin_box(blocks["decoder"], "WL15")[1].center().y
     assert slice_wl == pytest.approx(decoder_wl)

@@ -49,7 +49,7 @@ def kept_rows(rows=ROWS, kept=None):
     return kept
 
 def ports(rows=ROWS, kept=None):
-    words = " ".join(f"WL{address}" for address in kept_rows(rows, kept))
+    words = " ".join(f"WL{place}" for place in range(len(kept_rows(rows, kept))))
     return f"A2 A3 A4 A5 CK WLEN {words} VDD VSS"
 
 def predecoded(row):
@@ -110,7 +110,8 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder", kept=None):
     stub on Metal1 or Metal3. The supply rails reach Metal4 straps at the left edge.
 
     kept names the addresses whose word rows are drawn, at places 0, 1, ... from the bottom; each
-    row gate decodes its own address and its word line is named after it.
+    row gate decodes its own address, and its word line is named after its place, as the trimmed
+    slice names its rows, so that the geometry check holds both as blocks of rows.
     """
     if rows != ROWS:
         raise ValueError(f"A[5:2] select 16 rows, not {rows}")
@@ -267,7 +268,7 @@ def draw(layout, sizes=DEFAULT_SIZES, rows=ROWS, name="row_decoder", kept=None):
         box = lines[net]
         canvas.pin("metal2", net, db.DBox(box.left, bottom, box.right, bottom + 1.0))
     for address, box in word_lines.items():
-        canvas.pin("metal1", f"WL{address}", box)
+        canvas.pin("metal1", f"WL{addresses.index(address)}", box)
     for net, box in straps.items():
         canvas.pin("metal4", net, box)
     return canvas
