@@ -27,7 +27,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/$(SLICE).spice build/n
            build/netlist/$(CONTROL).spice build/netlist/$(SLICE_TRIM).spice build/netlist/$(DECODER_TRIM).spice \
            build/netlist/tile.spice build/netlist/tile_trim.spice
 
-.PHONY: all gds netlists test check check-geometry signoff clean
+.PHONY: all gds netlists test check check-geometry vssa-drop signoff clean
 
 all: gds netlists
 
@@ -87,7 +87,11 @@ check-geometry: gds
 	$(PYTHON) -m buckle_rows.checks.geometry $(GDS) \
 	    --rows word_driver,row_decoder
 
-check: all test check-geometry signoff
+# the drop of the tile's quiet return at the far slice, which the sense bench applies
+vssa-drop: gds
+	$(PYTHON) -m buckle_rows.analysis.vssa_drop
+
+check: all test check-geometry vssa-drop signoff
 
 clean:
 	rm -rf build

@@ -87,8 +87,9 @@ echo "tail_rc_vss20_v = $&tail_rc_vss20_v"
 alter vslice dc = 0
 
 * QUIET RETURN OF THE FAR SLICE RAISED BY ITS LINE DROP
-* 1.7 mV is the hand estimate for four slices on the VSSA line (doc/sense_amplifier.rst).
-alter vtail dc = 1.7e-3
+* 1.95 mV covers the drop of the tile's VSSA line at the far slice, 1.913 mV in our extraction
+* of the drawn tile with the largest tail current (python3 -m buckle_rows.analysis.vssa_drop).
+alter vtail dc = 1.95e-3
 op
 let tail_rc_vssa_drop_v = 2 * v(vdd) - v(so1) - v(sob1)
 echo "tail_rc_vssa_drop_v = $&tail_rc_vssa_drop_v"

@@ -25,7 +25,8 @@ ROW_GAP = 0.60
 CHANNEL_GAP = 0.40              # from the control block to the first line
 LINE_PITCH = 0.60               # signal lines on Metal4, pads 0.29 wide
 LINE = 0.26
-FEED = 2.0                      # VSSA, as wide as its line in the slices
+FEED = 4.0                      # VSSA, on Metal3 and Metal4
+FEED_TO_SLICE_METAL3 = 0.30     # the feed's Metal3 stops short of the slice's own
 FEED_GAP = 0.40                 # between the feed and the first signal line
 SLICE_GAP = 0.40                # from the last line to the first slice
 
@@ -194,21 +195,25 @@ def draw(layout, tile, name="tile", kept=None):
         else:
             raise ValueError(f"slice line {slice_port} is on {target_metal}")
 
-    # VSSA FEED: the bias's Metal2 pin on to a wide Metal4 line and along the slices' own line,
-    # joined to VSS at its foot beside the bias and nowhere else
+    # VSSA FEED: the bias's Metal2 pin on to a wide line of Metal3 and Metal4 in parallel, and along
+    # the slices' own line on Metal2 and Metal3, joined to VSS at its foot beside the bias and
+    # nowhere else. Via fields along the whole overlaps keep the cuts out of the drop.
     _, source = control_pin("VSSA")
     source = at(floor.control, source)
     x = floor.places["VSSA"]
     left, right = x - FEED / 2, x + FEED / 2
     _, target = slice_pin("VSSA")
+    short_of_slice = snap(first_slice - FEED_TO_SLICE_METAL3)
     canvas.rect("metal2", source.right - rules.GRID, source.bottom, right, source.top)
-    canvas.rect("metal3", left, source.bottom, right, source.top)
-    canvas.rect("metal4", left, source.bottom, right, target.top)
-    canvas.rect("metal3", left, target.bottom, right, target.top)
+    riser = db.DBox(left, source.bottom, right, target.top)
+    for metal in ("metal3", "metal4"):
+        canvas.rect(metal, riser.left, riser.bottom, riser.right, riser.top)
+    array(canvas, "via2", db.DBox(left, source.bottom, right, source.top))
+    array(canvas, "via3", riser)
+    run = db.DBox(left, target.bottom, short_of_slice, target.top)
+    canvas.rect("metal3", run.left, run.bottom, run.right, run.top)
     canvas.rect("metal2", left, target.bottom, first_slice + rules.GRID, target.top)
-    for box in (source, target):
-        for via in ("via2", "via3"):
-            array(canvas, via, db.DBox(left, box.bottom, right, box.top))
+    array(canvas, "via2", run)
     join = db.DBox(left, source.bottom, right, source.top)
     array(canvas, "via4", join)
     canvas.rect("metal5", left, source.bottom, right, source.top)
@@ -291,8 +296,8 @@ def array(canvas, name, box):
     margin = rules.VIA1 / 2 + rules.VIA_ENDCAP
     columns = int((box.width() - 2 * margin) / pitch + 1e-9) + 1
     rows_ = int((box.height() - 2 * margin) / pitch + 1e-9) + 1
-    x0 = box.center().x - (columns - 1) * pitch / 2
-    y0 = box.center().y - (rows_ - 1) * pitch / 2
+    x0 = snap(box.center().x - (columns - 1) * pitch / 2)
+    y0 = snap(box.center().y - (rows_ - 1) * pitch / 2)
     for i in range(columns):
         for j in range(rows_):
             cut(canvas, x0 + i * pitch, y0 + j * pitch, name)
@@ -304,8 +309,8 @@ def top_array(canvas, box):
     margin = TOP_VIA / 2 + TOP_VIA            # TV1.d, the larger enclosure
     columns = int((box.width() - 2 * margin) / pitch + 1e-9) + 1
     rows_ = int((box.height() - 2 * margin) / pitch + 1e-9) + 1
-    x0 = box.center().x - (columns - 1) * pitch / 2
-    y0 = box.center().y - (rows_ - 1) * pitch / 2
+    x0 = snap(box.center().x - (columns - 1) * pitch / 2)
+    y0 = snap(box.center().y - (rows_ - 1) * pitch / 2)
     for i in range(columns):
         for j in range(rows_):
             x, y = x0 + i * pitch, y0 + j * pitch

@@ -220,7 +220,8 @@ fault.
        and ``sense_tail_rc_vssa_drop`` (VSSA 1.7 mV up, 0.331 to 0.408 V), run of 2026-12-24, and
        ``tests/test_sense_hand.py``. The old tails gave 0.274 to 0.367 V in the first case
        (``signoff sim signoff/tile.toml sense`` before the change). The extracted drop of the
-       tile's VSSA line needs the tile and stands in ``signoff/pending``.
+       drawn tile's VSSA line, feed included, is 1.913 mV at the far slice
+       (``buckle_rows.analysis.vssa_drop``, 2026-12-25), and the bench now raises VSSA by 1.95 mV.
 
 Two observations of that run change what the loads and SE must do:
 

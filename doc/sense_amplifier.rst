@@ -100,10 +100,17 @@ far slice's VSSA sits at
     V = (Rs / W) I (4 x 11.91 + (3 + 2 + 1) x 15.20) = 0.0515 x 228e-6 x 138.8 = 1.63 mV
 
 above the joint. The typical sheet gives 1.39 mV, and the ss_m40 tails (158 uA) 1.13 mV. The
-``sense`` bench raises the far slice's VSSA by 1.7 mV. Every 10 um of the same line between
+``sense`` bench first raised the far slice's VSSA by 1.7 mV. Every 10 um of the same line between
 ``sense_bias`` and the first slice adds 0.47 mV, so the tile must keep that feed short or wider.
-``tests/test_sense_hand.py`` repeats the estimate from the drawn cell and checks the bench's value
-against it.
+
+The drawn tile feeds the line from the joint beside ``sense_bias`` through 38.3 um of Metal3 and
+Metal4 in parallel, 4 um wide, and 10.4 um of Metal2 and Metal3 along the slices' line
+(``doc/tile.rst``). Our extraction of the drawn tile, with 228 uA into the via row of every slice,
+puts the far slice 1.913 mV and the first slice 1.027 mV above the joint
+(``python3 -m buckle_rows.analysis.vssa_drop``, 2026-12-25, typical sheet of 88 milliohm per
+square). The same stretches by hand give 1.987 and 1.072 mV (``tests/test_vssa_drop.py``). The
+``sense`` bench now raises the far slice's VSSA by 1.95 mV, and ``tests/test_sense_hand.py`` checks
+that this covers the extracted drop and lies within 10% of it.
 
 Layout
 ------
@@ -329,8 +336,9 @@ Gain and I Rc moved by under 0.2%, and the tail, wake-up and tail settling by un
 Two more cases hold I Rc inside its 0.30 to 0.45 V rows (``sense_tail_rc_vss20`` and
 ``sense_tail_rc_vssa_drop``). In the first the measured slice's VSS is raised by 20 mV while its
 VSSA stays at the bias cell's potential, as a far slice sees the array's read currents. In the
-second its VSSA is raised by the 1.7 mV estimate above with VSS at the bias cell's potential, the
-lowest combination. Before the change the tail sources were on VSS, and the first case was run with
+second its VSSA is raised by the line's drop with VSS at the bias cell's potential, the lowest
+combination. The table below is from the run with the 1.7 mV estimate; the bench now applies the
+tile's extracted 1.95 mV, and the sign-off run of the tile gives its figures. Before the change the tail sources were on VSS, and the first case was run with
 ``signoff sim signoff/tile.toml sense --samples 0`` on the unchanged cells (2026-12-24).
 
 .. list-table:: I Rc (V) with the VSS differences

@@ -6,7 +6,9 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from buckle_rows.analysis import vssa_drop
 from buckle_rows.cells import hbt_sense
+from buckle_rows.description import DEFAULT, load
 from buckle_rows.primitives import rppd
 from buckle_rows.primitives.draw import new_layout
 from buckle_rows.primitives.layers import LAYERS
@@ -120,14 +122,22 @@ def quiet_taps():
     return hbt_sense.QUIET_TOP - hbt_sense.QUIET_BOTTOM, sum(centres) / len(centres)
 
 
-def test_bench_raises_the_far_quiet_return_by_the_line_drop(figures):
-    width, tap = quiet_taps()
-    tail = max(figure["tail_ua"] for figure in figures.values()) * 1e-6
-    hand = line_drop(METAL2_SHEET, width, tail, tap)
+def test_bench_raises_the_far_quiet_return_by_the_tiles_extracted_drop(figures):
+    tail = max(figure["tail_ua"] for figure in figures.values())
+    assert tail == pytest.approx(vssa_drop.TAIL_UA, rel=1e-5)
+    _, extracted = vssa_drop.worst(vssa_drop.drops(load(DEFAULT)))
     section = control_section("QUIET RETURN OF THE FAR SLICE RAISED BY ITS LINE DROP")
     raised = [float(line.split("=")[1]) for line in section if line.startswith("alter vtail dc")]
-    assert raised[0] >= hand and agrees(raised[0], hand, 0.10)
+    assert raised[0] >= extracted * 1e-3 and agrees(raised[0], extracted * 1e-3, 0.10)
     assert raised[-1] == 0
+
+
+def test_the_line_alone_stays_under_the_tiles_drop():
+    # the hand estimate of the slices' own line at the high-end sheet, fed at the first slice's edge
+    width, tap = quiet_taps()
+    hand = line_drop(METAL2_SHEET, width, vssa_drop.TAIL_UA * 1e-6, tap)
+    _, extracted = vssa_drop.worst(vssa_drop.drops(load(DEFAULT)))
+    assert hand < extracted * 1e-3
 
 
 @pytest.mark.parametrize("name", CORNERS)
