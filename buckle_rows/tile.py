@@ -13,6 +13,13 @@ from .primitives.wires import cut
 
 PORTS = "CLK CE PD WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VSS"
 
+
+def probes(tile, kept):
+    """Nets that the trimmed tile brings out for its benches: the far row's word line, SE, and the
+    last slice's SO, SOB, CD and CDB."""
+    last = tile.columns // tile.mux - 1
+    return [f"WL{kept[-1]}", "SE", f"SO{last}", f"SOB{last}", f"CD{last}", f"CDB{last}"]
+
 # STRIP under the control block (um): the clock to the slices' flops, and the edge pins
 STRIP = 2.0
 CLOCK_Y = 1.0
@@ -275,16 +282,17 @@ def draw(layout, tile, name="tile", kept=None):
                 for column in range(column_slice.COLUMNS):
                     grid_cut(canvas, slice_x + column * sizes["bitcell"].cell_width + slice_straps[net], y)
 
-    # PROBES for the benches: the measured row's word line at its driver, and the last slice's lines
+    # PROBES for the benches: the measured row's word line at its driver, and the last slice's lines.
+    # The trimmed tile, which the benches run, has them as ports, so that lvs holds each label.
     last = count - 1
-    _, box = pin_box(blocks["decoder"], f"WL{len(rows) - 1}")
-    box = at(floor.decoder, box)
-    canvas.label("metal1", f"WL{rows[-1]}", box.center().x, box.center().y)
-    for port in ("SO", "SOB", "CD", "CDB"):
-        metal, box = slice_pin(port, last)
-        canvas.label(metal, f"{port}{last}", box.center().x, box.center().y)
-    metal, box = slice_pin("SE", last)
-    canvas.label(metal, "SE", box.center().x, box.center().y)
+    mark = canvas.label if kept is None else (lambda metal, text, x, y: canvas.pin(metal, text, probe_box))
+    _, probe_box = pin_box(blocks["decoder"], f"WL{len(rows) - 1}")
+    probe_box = at(floor.decoder, probe_box)
+    mark("metal1", f"WL{rows[-1]}", probe_box.center().x, probe_box.center().y)
+    for port in ("SO", "SOB", "CD", "CDB", "SE"):
+        metal, probe_box = slice_pin(port, last)
+        text = "SE" if port == "SE" else f"{port}{last}"
+        mark(metal, text, probe_box.center().x, probe_box.center().y)
 
     canvas.rect("boundary", 0.0, 0.0, floor.width, floor.height)
     return canvas
@@ -339,7 +347,8 @@ def netlist(tile, name="tile", kept=None):
     count = tile.columns // tile.mux
     words = " ".join(f"WL{row}" for row in rows)
     columns = range(column_slice.COLUMNS)
-    lines = [f".subckt {name} {PORTS}",
+    ports = PORTS if kept is None else PORTS + " " + " ".join(probes(tile, rows))
+    lines = [f".subckt {name} {ports}",
              "XCONTROL CLK CE WE A0 A1 PD CK WLEN " + " ".join(f"Y_B{k}" for k in columns) + " "
              + " ".join(f"WS{k}" for k in columns) + " LOAD_B WEN RE SE NBIAS VSS VDD VSS control",
              f"XDECODER A2 A3 A4 A5 CK WLEN {words} VDD VSS {decoder_name}"]

@@ -1,5 +1,5 @@
 * tile_trim: the tile with rows 0, 15 only, typed out by schematics/tile_trim.py
-.subckt tile_trim CLK CE PD WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VSS
+.subckt tile_trim CLK CE PD WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VSS WL15 SE SO3 SOB3 CD3 CDB3
 XCONTROL CLK CE WE A0 A1 PD CK WLEN Y_B0 Y_B1 Y_B2 Y_B3 WS0 WS1 WS2 WS3 LOAD_B WEN RE SE NBIAS VSS VDD VSS control
 XDECODER A2 A3 A4 A5 CK WLEN WL0 WL15 VDD VSS row_decoder_trim
 XSLICE0 WL0 WL15 DL0_0 DLB0_0 DL1_0 DLB1_0 DL2_0 DLB2_0 DL3_0 DLB3_0 LOAD_B Y_B0 Y_B1 Y_B2 Y_B3 WS0 WS1 WS2 WS3 CD0 CDB0 SO0 SOB0 RE NBIAS VSS D0 WEN SE CK Q0 VDD VSS column_slice_trim

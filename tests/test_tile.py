@@ -110,3 +110,27 @@ def test_blocks_do_not_overlap(drawn):
         for other in boxes[index + 1:]:
             overlap = box & other
             assert overlap.empty() or overlap.area() < 1e-6, (box, other)
+
+
+# TRIMMED TILE
+
+def test_the_trimmed_tile_brings_out_its_probes():
+    drawn = tile.draw(new_layout(), DESCRIPTION, name="tile_trim", kept=(0, 15))
+    names = {pin.name for pin in top_pins(drawn.cell) if pin.box is not None}
+    assert tile.probes(DESCRIPTION, (0, 15)) == ["WL15", "SE", "SO3", "SOB3", "CD3", "CDB3"]
+    assert set(tile.probes(DESCRIPTION, (0, 15))) | set(tile.PORTS.split()) <= names
+    text = tile.netlist(DESCRIPTION, name="tile_trim", kept=(0, 15))
+    assert text.splitlines()[0] == f".subckt tile_trim {tile.PORTS} WL15 SE SO3 SOB3 CD3 CDB3"
+
+
+def test_the_whole_tile_labels_its_probes_without_ports(drawn, typed):
+    found = {pin.name: pin for pin in top_pins(drawn.cell)}
+    for name in tile.probes(DESCRIPTION, list(range(16))):
+        assert found[name].box is None
+    assert typed.splitlines()[2] == f".subckt tile {tile.PORTS}"
+
+
+def test_the_trimmed_decoder_feeds_the_far_row_by_address():
+    text = tile.netlist(DESCRIPTION, name="tile_trim", kept=(0, 15))
+    decoder = [line for line in text.splitlines() if line.startswith("XDECODER ")][0].split()
+    assert decoder[7:9] == ["WL0", "WL15"] and decoder[-1] == "row_decoder_trim"
