@@ -1,0 +1,470 @@
+Tile
+====
+
+``tile`` is the 16x16 SRAM tile with a 4:1 column mux. It holds four ``column_slice`` cells side by
+side, one for each bit of the word, with the ``row_decoder`` on their left and the ``control`` block
+under the decoder. A channel of Metal4 lines between the control block and the first slice carries
+the control block's outputs to the slices' select lines, a clock strip along the bottom edge takes
+CK to the slices' flops, and TopMetal1 stripes carry the supplies across the whole tile. The tile is
+drawn in ``buckle_rows/tile.py`` from the drawn blocks' own pins, and its LVS netlist
+``schematics/tile.spice`` is typed out by ``schematics/tile.py``. The blocks are described in the
+notes Column slice, Row decoder and Control block (``doc/column_slice.rst``, ``doc/row_decoder.rst``
+and ``doc/control.rst``).
+
+Every signal port leaves at the bottom edge, and the supplies leave on the TopMetal1 stripes at the
+left and right edges. ``make`` builds ``build/gds/tile.gds`` and the LVS netlist
+``build/netlist/tile.spice``, which is ``schematics/tile.spice`` behind the netlists of the blocks
+and the leaf cells.
+
+Floorplan
+---------
+
+The control block sits in the lower left corner on top of the clock strip, and the row decoder
+stands on it with a 0.60 um gap between the control block's top row and the decoder's bottom row,
+because their boundary rails differ (``ROW_GAP``). The slices are placed so that the array's first
+row meets the decoder's row 0, with word line 0 at the same height in both. That height is set by
+the column under the decoder (the 2.00 um strip, the control block's 85.80 um, the gap and the
+decoder's 31.20 um of flops and predecoders below row 0), so the slices' foot lies 23.96 um above
+the bottom edge and the control block reaches 21.96 um below it. This settles the open point of
+Control block, section Layout, where the block was found taller than the space under the decoder.
+
+.. figure:: tile_floorplan.png
+
+   The tile's floorplan, drawn from the GDS of ``make`` by ``python3 -m
+   buckle_rows.analysis.floorplan build/gds/tile.gds doc/tile_floorplan.png`` (2026-12-25). The
+   outlines are the placed instances' bounding boxes. The coloured shapes are the tile's own
+   wiring outside the blocks (the word lines on Metal1, the clock line on Metal3, the channel lines
+   and the D and Q leads on Metal4), and the crosses are the probe labels. The detail below the
+   plan shows the ten pins of the crowded left corner of the bottom edge.
+
+The same command prints the outline, each block's place and size, the channel, every pin with its
+layer and edge, the probe labels and the drawn densities. The figures in the tables below come
+from that output unless a table names another run.
+
+.. list-table:: Placed blocks, from ``build/gds/tile.gds`` (um)
+   :header-rows: 1
+
+   * - block
+     - lower left corner
+     - width x height
+     - holds
+   * - ``control``
+     - (0, 2.000)
+     - 28.210 x 85.800
+     - CLK buffer, the flops of CE, WE and A[1:0], column decoder, timing chains, ``sense_bias``
+   * - ``row_decoder``
+     - (0, 88.400)
+     - 25.825 x 72.800
+     - the flops of A[5:2], both predecoders and the 16 word rows, row 0 at y = 119.60
+   * - ``column_slice`` 0 to 3
+     - (39.015 + 15.20 k, 23.960)
+     - 15.200 x 144.925
+     - four columns of the array with their read and write path, slice k serving D\ *k* and Q\ *k*
+
+The channel takes the 10.805 um between the control block's right edge (x = 28.210) and the first
+slice (x = 39.015). Its 14 lines run from x = 28.610 to 38.470, the VSSA feed first and then the
+13 signal lines. The decoder's right edge lies at x = 25.825, so the word lines cross 13.19 um of
+channel to reach the array. Above the decoder 7.685 um of the tile's height is left empty, and the
+23.96 um under the slices hold only the clock line, its drops to the slices and the D and Q
+leads.
+
+Areas
+-----
+
+Every area below is the bounding box of a cell as written in the GDS of ``make``
+(``Cell.dbbox()`` in klayout.db), read by the floorplan command of the figures. The same
+figures appear as ``*.area_um2`` in the ``signoff run`` of section Verification.
+
+.. list-table:: Areas (um and um\ :sup:`2`)
+   :header-rows: 1
+
+   * - cell
+     - width x height
+     - area
+   * - ``tile``
+     - 99.815 x 168.885
+     - 16857.256
+   * - ``tile_trim``
+     - 99.815 x 132.485
+     - 13223.990
+   * - ``control``
+     - 28.210 x 85.800
+     - 2420.418
+   * - ``row_decoder``
+     - 25.825 x 72.800
+     - 1880.060
+   * - ``row_decoder_trim``
+     - 25.825 x 36.400
+     - 940.030
+   * - ``column_slice``
+     - 15.200 x 144.925
+     - 2202.860
+   * - ``column_slice_trim``
+     - 15.200 x 108.525
+     - 1649.580
+
+The blocks of the tile cover 13111.918 um\ :sup:`2`, 77.8% of its outline, and those of the trimmed
+tile 9958.768 um\ :sup:`2`, 75.3%. The rest is the channel, the clock strip, the space under the
+slices and the space over the decoder.
+
+Ports
+-----
+
+The ports are those of ``schematics/tile.spice``, in its order. Each signal pin is a 1.00 um pin
+shape from the bottom edge on the line that carries it. The layers and places were read from
+``build/gds/tile.gds`` by the floorplan command.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer and edge
+     - x (um)
+     - reaches
+   * - CLK
+     - in
+     - Metal2, bottom
+     - 1.77 to 2.03
+     - the control block's input pins, on its channel lines
+   * - CE
+     - in
+     - Metal2, bottom
+     - 4.59 to 4.85
+     - as CLK
+   * - PD
+     - in
+     - Metal2, bottom
+     - 2.24 to 2.50
+     - as CLK
+   * - WE
+     - in
+     - Metal2, bottom
+     - 5.06 to 5.32
+     - as CLK
+   * - A0, A1
+     - in
+     - Metal2, bottom
+     - 3.65 to 3.91, 4.12 to 4.38
+     - as CLK
+   * - A2, A3, A4, A5
+     - in
+     - Metal5, bottom
+     - 1.77 to 2.03, 2.24 to 2.50, 2.71 to 2.97, 3.18 to 3.44
+     - the decoder's Metal4 port lines, over the control block
+   * - D0 to D3
+     - in
+     - Metal4, bottom
+     - 42.225 to 42.465, then every 15.20
+     - the D flop of slice k
+   * - Q0 to Q3
+     - out
+     - Metal4, bottom
+     - 53.295 to 53.535, then every 15.20
+     - the output driver of slice k
+   * - VDD
+     - supply
+     - TopMetal1, left and right
+     - stripes at y = 36.0, 76.0, 116.0 and 156.0
+     - the blocks' Metal4 and Metal5 straps
+   * - VSS
+     - supply
+     - TopMetal1, left and right
+     - stripes at y = 16.4, 56.0, 96.0 and 136.0
+     - the blocks' straps, and VSSA at y = 16.4
+
+A2 to A5 fall on Metal5 from the decoder's port lines over the control block, so A2 and A3 share
+their places with CLK and PD on another metal. The trimmed
+tile has the same pins, except that its height ends the stripes at y = 116.0 (VDD) and 96.0 (VSS).
+
+Routing
+-------
+
+We route on the metals that the blocks leave free at the tile level. Metal4 runs vertically in the
+channel and Metal5 horizontally above the control block, and the blocks' own lines are met on the
+metal they are drawn on.
+
+Word lines
+~~~~~~~~~~
+
+Each word line leaves the decoder's Metal1 pin at its right edge and runs on Metal1, as in the
+array, across the channel to the first slice's WL pin. Inside the array it runs on through the
+bitcells of all four slices, which abut. The channel's Metal4 lines cross over the word lines.
+
+Select and timing lines
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Thirteen lines go from the control block to the slices. Each leaves the control block's Metal3 pin
+at the end of its driver's row, rises through Via3 and Via4 to Metal5 and runs along Metal5 to its
+channel line. It falls on Metal4 to the height of the slice's line, drops there through Via3 and
+Via2 (and Via1 for a Metal1 line), and runs on the slice's own metal into the first slice. The
+lines cross every slice and the slices abut, so one route serves all four. Via places along pins
+that lie side by side are staggered (``STAGGER``). NBIAS leaves ``sense_bias`` on Metal1, which runs
+on to the channel clear of the block's other shapes and climbs there to Metal4.
+
+.. list-table:: Channel lines, from ``buckle_rows/tile.py`` (x of the line centres, um)
+   :header-rows: 1
+
+   * - x
+     - control port
+     - slice port and its metal
+   * - 29.61
+     - VSSA, 2.00 um wide
+     - VSSA, Metal2
+   * - 31.14 to 32.94
+     - Y_B0 to Y_B3
+     - Y_B0 to Y_B3, Metal1
+   * - 33.54 to 35.34
+     - WS0 to WS3
+     - WS0 to WS3, Metal1
+   * - 35.94
+     - LOAD_B
+     - LOAD_B, Metal1
+   * - 36.54
+     - WEN
+     - WE, Metal2
+   * - 37.14
+     - RE
+     - RE, Metal2
+   * - 37.74
+     - SE
+     - SE, Metal2
+   * - 38.34
+     - NBIAS
+     - NBIAS, Metal2
+
+The signal lines are 0.26 um wide at a pitch of 0.60 um, with 0.29 um via pads. The first line is
+0.40 um from the feed, and the last is 0.40 um from the first slice. The drawing refuses a control
+pin that is not on Metal3 (NBIAS aside) and a slice line that is not on Metal1 or Metal2.
+
+Clock
+~~~~~
+
+CK and WLEN cross the row gap to the decoder on their Metal2 lines, and VDD and VSS on their Metal4
+straps, each drawn from the control block's top edge to the decoder's bottom edge. For the slices,
+the control block's CK line (x = 7.54 um) runs on down on Metal2 from its lowest tap to the clock
+strip. The line's place in the control block is free below that tap. In the strip a Metal3 line at
+y = 1.00 um runs from there to the last slice, and a Metal2 drop at each slice goes up to the
+slice's CK pin (x = 0.40 um in the slice).
+
+VSSA
+~~~~
+
+The sense amplifiers' tails and the bias reference return on VSSA, which must carry no array current
+(Design review, finding F1). The bias's Metal2 VSSA pin runs on to a 2.00 um Metal4 feed at the left
+of the channel, which rises to the slices' VSSA line and runs along it on Metal2 into the first
+slice. At its foot beside the bias the feed is joined to VSS, and nowhere else. That join is an
+array of 16 Via4 cuts onto a Metal5 plate and one TopVia1 onto the VSS stripe at y = 16.4 um, and
+the drawing fails if that stripe is not VSS. In ``schematics/tile.spice`` VSSA is therefore VSS. The
+drop along the feed to the far slice is not estimated yet (see Open points).
+
+Supplies
+~~~~~~~~
+
+Eight TopMetal1 stripes, 2.00 um wide (``STRIPES``), cross the tile at a 20 um pitch, alternating VSS
+and VDD from VSS at y = 16.4 um. Each is a pin of its net. A stripe below the decoder's top reaches
+the Metal4 strap of the control block or the decoder (both at x = 0.40 um for VDD and 1.15 um for
+VSS) through Via4, a Metal5 landing and a TopVia1 kept TV1.d from the tile's edge. A stripe above
+the slices' foot has a TopVia1 in every column onto the slice's Metal5 straps (VDD at x = 1.0 um,
+VSS at x = 1.9 um in each column), 16 cuts a stripe. The VSS stripe at y = 16.4 um lies below the
+slices and taps only the control block and the VSSA join. A stripe that would pass the tile's top
+edge is left out, which drops two stripes in the trimmed tile.
+
+Probe labels
+------------
+
+The benches probe internal nets by name, so the tile places text labels (no pin shapes) on them.
+They are read back by the floorplan command, which lists a label without a pin shape as a probe.
+
+.. list-table:: Probe labels in ``build/gds/tile.gds``
+   :header-rows: 1
+
+   * - label
+     - layer
+     - place (um)
+     - on
+   * - WL15
+     - Metal1
+     - (25.675, 158.840)
+     - the measured row's word line at its driver, on the decoder's pin
+   * - SE
+     - Metal2
+     - (85.115, 49.490)
+     - the strobe line at the last slice
+   * - SO3, SOB3
+     - Metal3
+     - (91.465, 95.080), (86.265, 95.080)
+     - the sense outputs of slice 3
+   * - CD3, CDB3
+     - Metal3
+     - (87.665, 105.720), (90.065, 105.720)
+     - the common data lines of slice 3
+
+The trimmed tile has the same labels, WL15 at (25.675, 122.440) and the others at the places of
+the whole tile. The measured row is the last kept row (``rows[-1]`` in ``draw``), row 15 in both. No
+check holds the labels yet.
+
+Trimmed tile
+------------
+
+``tile_trim`` is the tile drawn by the same ``draw`` with the kept row addresses ``KEPT = (0, 15)``
+of ``buckle_rows/trim.py``. It keeps the row next to the DL loads and the far row, so the benches
+can read both ends of the data lines. Its slices are ``column_slice_trim`` (two
+bitcell rows) and its decoder is ``row_decoder_trim`` (word rows for addresses 0 and 15 only), as
+described in Column slice, section Trimmed slice, and Row decoder, section Trimmed decoder. The
+control block, the channel, the clock strip and every route are those of the whole tile. The
+netlist ``schematics/tile_trim.spice`` is typed out by ``schematics/tile_trim.py``, and ``make``
+builds ``build/gds/tile_trim.gds``.
+
+The tile is trimmed because the read and pattern benches must stay under 2 minutes a corner on one
+core, and the CD-short fault repeats the pattern row at all seven corners in turn. A lumped tile of
+16 rows took 13.4 to 41.5 minutes for one 80 ns pattern run on one thread (buckle-rows
+architecture, section Repository), far over that budget. The trimmed tile is 36.40 um lower (14 bitcell rows) and holds 1633 devices against 3369.
+
+.. figure:: tile_trim_floorplan.png
+
+   The trimmed tile's floorplan, drawn by ``python3 -m buckle_rows.analysis.floorplan
+   build/gds/tile_trim.gds doc/tile_trim_floorplan.png`` (2026-12-25).
+
+The 14 missing rows still load every data line with their cells' drain junctions and their share
+of the bit-line wire. That capacitance has to be measured on the extracted whole tile and added to
+the trimmed tile's data lines in the benches. This is not done yet.
+
+Verification
+------------
+
+.. list-table:: ``signoff run signoff/tile.toml --only drc,lvs,pex -j 1 -v`` of 2026-12-25 on commit bbbf91a
+   :header-rows: 1
+
+   * - check
+     - ``tile``
+     - ``tile_trim``
+   * - DRC
+     - no violation, and the density item fails (below)
+     - no violation (density rules run only on ``tile``, which has ``density = true``)
+   * - LVS
+     - 3369 devices and 20 ports match, in the configured port order
+     - 1633 devices and 20 ports match, in the configured port order
+   * - PEX (``parasitics = "c"``)
+     - 3721.9 fF of wiring (``tile.wiring_fF``)
+     - 2510.0 fF of wiring (``tile_trim.wiring_fF``)
+
+The device counts add up from the blocks' lvs items in the same run: 4 x 550 (``column_slice``) +
+592 (``row_decoder``) + 577 (``control``) = 3369, and 4 x 214 + 200 + 577 = 1633 for the trimmed
+tile. The blocks' own wiring in that run sums to 3369.7 fF (4 x 603.2 + 403.8 + 553.1), so the
+tile's routes and what they couple to add about 352 fF, and 282.8 fF in the trimmed tile. The run
+took 1 min 52 s of wall time (``time``), with drc reported at 92 s and lvs and pex at 111 s each.
+
+The finished tile misses nine of the kit's global density rules (AFil.g, GFil.g, M1.j to M5.j,
+TM1.c and TM2.c), which stay on ``signoff/pending`` as ``tile:drc:tile/density``. Fill is being
+written separately. The kit's density script in the same run gave the figures below, beside the
+merged drawn area over the bounding box that the floorplan command prints.
+
+.. list-table:: Density of ``tile`` (%)
+   :header-rows: 1
+
+   * - layer
+     - kit's script, drc run above
+     - floorplan command
+     - minimum
+   * - Activ
+     - 12.37
+     - 11.8
+     - 35
+   * - GatPoly
+     - 4.83
+     - 4.8
+     - 15
+   * - Metal1
+     - 18.60
+     - 18.6
+     - 35
+   * - Metal2
+     - 11.22
+     - 11.2
+     - 35
+   * - Metal3
+     - 6.75
+     - 6.7
+     - 35
+   * - Metal4
+     - 5.47
+     - 5.5
+     - 35
+   * - Metal5
+     - 14.68
+     - 14.7
+     - 35
+   * - TopMetal1
+     - 9.47
+     - 9.5
+     - 25
+   * - TopMetal2
+     - 0.00
+     - not drawn
+     - 25
+
+The two agree except for Activ, where the kit's script counts 0.6% more than the drawn Activ layer.
+We have not traced that difference. The trimmed tile, with no density rule run, draws 10.8% Activ,
+4.0% GatPoly and 14.4% Metal1 by the floorplan command.
+
+``tests/test_tile.py`` checks the typed netlist against the generator and the drawing's pins,
+channel pitch and block overlaps. ``tests/test_floorplan.py`` checks the floorplan command's reading
+on a small GDS that it writes: block outlines numbered from the left, pins with their layer and
+edge, a label without a pin shape read as a probe, the channel lines clear of the blocks, and
+failures for a GDS with no top cell or two top cells, a missing file and a file that is no layout.
+``python3 -m pytest -q tests`` passed 1147 tests on 2026-12-25 on this branch, in 78 s and in 95 s
+in two runs.
+
+CI time
+-------
+
+The table is filled from the CI run of ``make check``. The second column holds the one-core runs
+made on this branch on 2026-12-25, each named in its row, and is not a CI figure.
+
+.. list-table:: CI time
+   :header-rows: 1
+
+   * - step
+     - CI run
+     - one-core run on this branch
+   * - ``make``
+     - not measured yet
+     - 37 s from an empty ``build`` (``time make -j1``)
+   * - tests
+     - not measured yet
+     - 78 s and 95 s in two runs (``python3 -m pytest -q tests``, 1147 tests)
+   * - drc
+     - not measured yet
+     - 92 s (the run of section Verification)
+   * - lvs
+     - not measured yet
+     - 111 s (the same run)
+   * - pex
+     - not measured yet
+     - 111 s (the same run)
+   * - spec
+     - not measured yet
+     - not measured yet
+   * - faults (each fault copy's build and check)
+     - not measured yet
+     - not measured yet
+   * - total ``make check``
+     - not measured yet
+     - not measured yet
+
+The check times of ``signoff run`` overlap, so they do not add up to the run's 1 min 52 s.
+
+Open points
+-----------
+
+- The data-line capacitance of the 14 rows missing from the trimmed tile is not measured on the
+  extracted whole tile yet, and the benches do not add it.
+- The read and pattern benches on the extracted trimmed tile are not written, so the 2 minute
+  budget a corner is not measured yet.
+- The VSSA drop along the feed to the far slice is not estimated, and the sense bench does not
+  raise the far slice's VSSA by it yet (Design review, finding F1).
+- No check holds the probe labels.
+- The density rules fail until the fill is in.
+- Row decoder, section Floorplan says the tile places the decoder against the array. The tile
+  leaves the channel between them, and the word lines cross it on 13.19 um of Metal1.
