@@ -57,13 +57,13 @@ from that output unless a table names another run.
      - 25.825 x 72.800
      - the flops of A[5:2], both predecoders and the 16 word rows, row 0 at y = 119.60
    * - ``column_slice`` 0 to 3
-     - (39.015 + 15.20 k, 23.960)
+     - (41.015 + 15.20 k, 23.960)
      - 15.200 x 144.925
      - four columns of the array with their read and write path, slice k serving D\ *k* and Q\ *k*
 
-The channel takes the 10.805 um between the control block's right edge (x = 28.210) and the first
-slice (x = 39.015). Its 14 lines run from x = 28.610 to 38.470, the VSSA feed first and then the
-13 signal lines. The decoder's right edge lies at x = 25.825, so the word lines cross 13.19 um of
+The channel takes the 12.805 um between the control block's right edge (x = 28.210) and the first
+slice (x = 41.015). Its 14 lines run from x = 28.610 to 40.470, the VSSA feed first and then the
+13 signal lines. The decoder's right edge lies at x = 25.825, so the word lines cross 15.19 um of
 channel to reach the array. Above the decoder 7.685 um of the tile's height is left empty, and the
 23.96 um under the slices hold only the clock line, its drops to the slices and the D and Q
 leads.
@@ -82,11 +82,11 @@ figures appear as ``*.area_um2`` in the ``signoff run`` of section Verification.
      - width x height
      - area
    * - ``tile``
-     - 99.815 x 168.885
-     - 16857.256
+     - 101.815 x 168.885
+     - 17195.026
    * - ``tile_trim``
-     - 99.815 x 132.485
-     - 13223.990
+     - 101.815 x 132.485
+     - 13488.960
    * - ``control``
      - 28.210 x 85.800
      - 2420.418
@@ -103,8 +103,8 @@ figures appear as ``*.area_um2`` in the ``signoff run`` of section Verification.
      - 15.200 x 108.525
      - 1649.580
 
-The blocks of the tile cover 13111.918 um\ :sup:`2`, 77.8% of its outline, and those of the trimmed
-tile 9958.768 um\ :sup:`2`, 75.3%. The rest is the channel, the clock strip, the space under the
+The blocks of the tile cover 13111.918 um\ :sup:`2`, 76.3% of its outline, and those of the trimmed
+tile 9958.768 um\ :sup:`2`, 73.8%. The rest is the channel, the clock strip, the space under the
 slices and the space over the decoder.
 
 Ports
@@ -155,12 +155,12 @@ shape from the bottom edge on the line that carries it. The layers and places we
    * - D0 to D3
      - in
      - Metal4, bottom
-     - 42.225 to 42.465, then every 15.20
+     - 44.225 to 44.465, then every 15.20
      - the D flop of slice k
    * - Q0 to Q3
      - out
      - Metal4, bottom
-     - 53.295 to 53.535, then every 15.20
+     - 55.295 to 55.535, then every 15.20
      - the output driver of slice k
    * - VDD
      - supply
@@ -174,8 +174,9 @@ shape from the bottom edge on the line that carries it. The layers and places we
      - the blocks' straps, and VSSA at y = 16.4
 
 A2 to A5 fall on Metal5 from the decoder's port lines over the control block, so A2 and A3 share
-their places with CLK and PD on another metal. The trimmed
-tile has the same pins, except that its height ends the stripes at y = 116.0 (VDD) and 96.0 (VSS).
+their places with CLK and PD on another metal. The trimmed tile has the same pins, except that its
+height ends the stripes at y = 116.0 (VDD) and 96.0 (VSS), and it adds the probe ports of section
+Probes.
 
 Routing
 -------
@@ -208,28 +209,28 @@ on to the channel clear of the block's other shapes and climbs there to Metal4.
    * - x
      - control port
      - slice port and its metal
-   * - 29.61
-     - VSSA, 2.00 um wide
+   * - 30.61
+     - VSSA, 4.00 um wide on Metal3 and Metal4
      - VSSA, Metal2
-   * - 31.14 to 32.94
+   * - 33.14 to 34.94
      - Y_B0 to Y_B3
      - Y_B0 to Y_B3, Metal1
-   * - 33.54 to 35.34
+   * - 35.54 to 37.34
      - WS0 to WS3
      - WS0 to WS3, Metal1
-   * - 35.94
+   * - 37.94
      - LOAD_B
      - LOAD_B, Metal1
-   * - 36.54
+   * - 38.54
      - WEN
      - WE, Metal2
-   * - 37.14
+   * - 39.14
      - RE
      - RE, Metal2
-   * - 37.74
+   * - 39.74
      - SE
      - SE, Metal2
-   * - 38.34
+   * - 40.34
      - NBIAS
      - NBIAS, Metal2
 
@@ -251,12 +252,22 @@ VSSA
 ~~~~
 
 The sense amplifiers' tails and the bias reference return on VSSA, which must carry no array current
-(Design review, finding F1). The bias's Metal2 VSSA pin runs on to a 2.00 um Metal4 feed at the left
-of the channel, which rises to the slices' VSSA line and runs along it on Metal2 into the first
-slice. At its foot beside the bias the feed is joined to VSS, and nowhere else. That join is an
-array of 16 Via4 cuts onto a Metal5 plate and one TopVia1 onto the VSS stripe at y = 16.4 um, and
-the drawing fails if that stripe is not VSS. In ``schematics/tile.spice`` VSSA is therefore VSS. The
-drop along the feed to the far slice is not estimated yet (see Open points).
+(Design review, finding F1). The bias's Metal2 VSSA pin runs on into the channel to a feed of
+Metal3 and Metal4 in parallel, 4.00 um wide, which rises 38.3 um to the slices' VSSA line. There it
+runs 10.4 um along that line on Metal2 and Metal3 in parallel into the first slice (the Metal3
+stops 0.30 um short of the slice's own). Via fields fill the whole overlaps, so the cuts add little.
+At its foot beside the bias the feed is joined to VSS, and nowhere else: 32 Via4 cuts onto a Metal5
+plate and four TopVia1 cuts onto the VSS stripe at y = 16.4 um. The drawing fails if that stripe
+is not VSS. In ``schematics/tile.spice`` VSSA is therefore VSS.
+
+With 228 uA (the largest tail current of the seven corners) into the via row of every slice's VSSA
+line, our extraction of the drawn tile puts the four taps 1.027, 1.470, 1.766 and 1.913 mV above
+the joint (``python3 -m buckle_rows.analysis.vssa_drop``, printed by ``make check``, 2026-12-25).
+The same stretches by hand, at the extractor's 88 milliohm per square and without the cuts, give
+1.072 mV at the first slice and 1.987 mV at the far one (``tests/test_vssa_drop.py``, which allows
+15%). The first layout of the feed, 2.00 um of Metal4 alone with via arrays at its ends only, gave
+4.22 mV at the far slice, 3.34 mV of it in the feed. The ``sense`` bench raises the far slice's
+VSSA by 1.95 mV, which covers the extracted drop (Sense amplifier, section on the quiet return).
 
 Supplies
 ~~~~~~~~
@@ -270,13 +281,16 @@ VSS at x = 1.9 um in each column), 16 cuts a stripe. The VSS stripe at y = 16.4 
 slices and taps only the control block and the VSSA join. A stripe that would pass the tile's top
 edge is left out, which drops two stripes in the trimmed tile.
 
-Probe labels
-------------
+Probes
+------
 
-The benches probe internal nets by name, so the tile places text labels (no pin shapes) on them.
-They are read back by the floorplan command, which lists a label without a pin shape as a probe.
+The benches probe internal nets by name. The whole tile places text labels without pin shapes on
+them, and the trimmed tile, which the benches run, makes them ports (``probes`` in
+``buckle_rows/tile.py``): its pins carry pin shapes, and ``schematics/tile_trim.spice`` lists the
+nets after the tile's own ports. Lvs of the trimmed tile thereby holds every probe against the net
+of its name. The floorplan command lists a label without a pin shape as a probe.
 
-.. list-table:: Probe labels in ``build/gds/tile.gds``
+.. list-table:: Probes in ``build/gds/tile.gds``
    :header-rows: 1
 
    * - label
@@ -289,20 +303,19 @@ They are read back by the floorplan command, which lists a label without a pin s
      - the measured row's word line at its driver, on the decoder's pin
    * - SE
      - Metal2
-     - (85.115, 49.490)
+     - (87.115, 49.490)
      - the strobe line at the last slice
    * - SO3, SOB3
      - Metal3
-     - (91.465, 95.080), (86.265, 95.080)
+     - (93.465, 95.080), (88.265, 95.080)
      - the sense outputs of slice 3
    * - CD3, CDB3
      - Metal3
-     - (87.665, 105.720), (90.065, 105.720)
+     - (89.665, 105.720), (92.065, 105.720)
      - the common data lines of slice 3
 
-The trimmed tile has the same labels, WL15 at (25.675, 122.440) and the others at the places of
-the whole tile. The measured row is the last kept row (``rows[-1]`` in ``draw``), row 15 in both. No
-check holds the labels yet.
+In the trimmed tile WL15 lies at (25.675, 122.440) and the others at the places of the whole tile.
+The measured row is the last kept row (``rows[-1]`` in ``draw``), row 15 in both.
 
 Trimmed tile
 ------------
@@ -324,7 +337,7 @@ architecture, section Repository), far over that budget. The trimmed tile is 36.
 .. figure:: tile_trim_floorplan.png
 
    The trimmed tile's floorplan, drawn by ``python3 -m buckle_rows.analysis.floorplan
-   build/gds/tile_trim.gds doc/tile_trim_floorplan.png`` (2026-12-25).
+   build/gds/tile_trim.gds doc/tile_trim_floorplan.png`` (2026-12-25). Its probes are pins.
 
 The 14 missing rows still load every data line with their cells' drain junctions and their share
 of the bit-line wire. That capacitance has to be measured on the extracted whole tile and added to
@@ -333,7 +346,7 @@ the trimmed tile's data lines in the benches. This is not done yet.
 Verification
 ------------
 
-.. list-table:: ``signoff run signoff/tile.toml --only drc,lvs,pex -j 1 -v`` of 2026-12-25 on commit bbbf91a
+.. list-table:: ``signoff run signoff/tile.toml --only drc,lvs,pex -j 3 -v`` of 2026-12-25 on the 4.00 um VSSA feed
    :header-rows: 1
 
    * - check
@@ -344,21 +357,21 @@ Verification
      - no violation (density rules run only on ``tile``, which has ``density = true``)
    * - LVS
      - 3369 devices and 20 ports match, in the configured port order
-     - 1633 devices and 20 ports match, in the configured port order
+     - 1633 devices and 26 ports match (the tile's 20 and the six probes), in the configured order
    * - PEX (``parasitics = "c"``)
-     - 3721.9 fF of wiring (``tile.wiring_fF``)
-     - 2510.0 fF of wiring (``tile_trim.wiring_fF``)
+     - 3731.2 fF of wiring (``tile.wiring_fF``)
+     - 2515.1 fF of wiring (``tile_trim.wiring_fF``)
 
-The device counts add up from the blocks' lvs items in the same run: 4 x 550 (``column_slice``) +
-592 (``row_decoder``) + 577 (``control``) = 3369, and 4 x 214 + 200 + 577 = 1633 for the trimmed
-tile. The blocks' own wiring in that run sums to 3369.7 fF (4 x 603.2 + 403.8 + 553.1), so the
-tile's routes and what they couple to add about 352 fF, and 282.8 fF in the trimmed tile. The run
-took 1 min 52 s of wall time (``time``), with drc reported at 92 s and lvs and pex at 111 s each.
+The device counts add up from the blocks' lvs items: 4 x 550 (``column_slice``) + 592
+(``row_decoder``) + 577 (``control``) = 3369, and 4 x 214 + 200 + 577 = 1633 for the trimmed tile.
+The blocks' own wiring sums to 3369.7 fF (4 x 603.2 + 403.8 + 553.1), so the tile's routes and what
+they couple to add about 362 fF, and about 288 fF in the trimmed tile. An earlier run with the
+2.00 um Metal4 feed gave 3721.9 and 2510.0 fF.
 
 The finished tile misses nine of the kit's global density rules (AFil.g, GFil.g, M1.j to M5.j,
-TM1.c and TM2.c), which stay on ``signoff/pending`` as ``tile:drc:tile/density``. Fill is being
-written separately. The kit's density script in the same run gave the figures below, beside the
-merged drawn area over the bounding box that the floorplan command prints.
+TM1.c and TM2.c), which stay on ``signoff/pending`` as ``tile:drc:tile/density``. The kit's density
+script in the same run gave the figures below, beside the merged drawn area over the bounding box
+that the floorplan command prints.
 
 .. list-table:: Density of ``tile`` (%)
    :header-rows: 1
@@ -368,32 +381,32 @@ merged drawn area over the bounding box that the floorplan command prints.
      - floorplan command
      - minimum
    * - Activ
-     - 12.37
-     - 11.8
+     - 12.12
+     - 11.5
      - 35
    * - GatPoly
-     - 4.83
-     - 4.8
+     - 4.74
+     - 4.7
      - 15
    * - Metal1
-     - 18.60
-     - 18.6
+     - 18.29
+     - 18.3
      - 35
    * - Metal2
-     - 11.22
-     - 11.2
+     - 11.04
+     - 11.0
      - 35
    * - Metal3
-     - 6.75
-     - 6.7
+     - 7.60
+     - 7.6
      - 35
    * - Metal4
-     - 5.47
-     - 5.5
+     - 5.83
+     - 5.8
      - 35
    * - Metal5
-     - 14.68
-     - 14.7
+     - 14.45
+     - 14.4
      - 35
    * - TopMetal1
      - 9.47
@@ -405,16 +418,15 @@ merged drawn area over the bounding box that the floorplan command prints.
      - 25
 
 The two agree except for Activ, where the kit's script counts 0.6% more than the drawn Activ layer.
-We have not traced that difference. The trimmed tile, with no density rule run, draws 10.8% Activ,
-4.0% GatPoly and 14.4% Metal1 by the floorplan command.
+We have not traced that difference. The trimmed tile, with no density rule run, draws 10.5% Activ,
+3.9% GatPoly and 14.2% Metal1 by the floorplan command.
 
 ``tests/test_tile.py`` checks the typed netlist against the generator and the drawing's pins,
 channel pitch and block overlaps. ``tests/test_floorplan.py`` checks the floorplan command's reading
 on a small GDS that it writes: block outlines numbered from the left, pins with their layer and
 edge, a label without a pin shape read as a probe, the channel lines clear of the blocks, and
 failures for a GDS with no top cell or two top cells, a missing file and a file that is no layout.
-``python3 -m pytest -q tests`` passed 1147 tests on 2026-12-25 on this branch, in 78 s and in 95 s
-in two runs.
+``python3 -m pytest -q tests`` passed 1163 tests on 2026-12-25 on this branch, in 45 s.
 
 CI time
 -------
@@ -433,7 +445,7 @@ made on this branch on 2026-12-25, each named in its row, and is not a CI figure
      - 37 s from an empty ``build`` (``time make -j1``)
    * - tests
      - not measured yet
-     - 78 s and 95 s in two runs (``python3 -m pytest -q tests``, 1147 tests)
+     - 45 s (``python3 -m pytest -q tests``, 1163 tests, 2026-12-25)
    * - drc
      - not measured yet
      - 92 s (the run of section Verification)
@@ -462,9 +474,6 @@ Open points
   extracted whole tile yet, and the benches do not add it.
 - The read and pattern benches on the extracted trimmed tile are not written, so the 2 minute
   budget a corner is not measured yet.
-- The VSSA drop along the feed to the far slice is not estimated, and the sense bench does not
-  raise the far slice's VSSA by it yet (Design review, finding F1).
-- No check holds the probe labels.
 - The density rules fail until the fill is in.
 - Row decoder, section Floorplan says the tile places the decoder against the array. The tile
-  leaves the channel between them, and the word lines cross it on 13.19 um of Metal1.
+  leaves the channel between them, and the word lines cross it on 15.19 um of Metal1.
