@@ -346,80 +346,109 @@ the trimmed tile's data lines in the benches. This is not done yet.
 Verification
 ------------
 
-.. list-table:: ``signoff run signoff/tile.toml --only drc,lvs,pex -j 3 -v`` of 2026-12-25 on the 4.00 um VSSA feed
+.. list-table:: ``signoff run signoff/tile.toml --only drc,lvs,pex -j 4 -v`` of 2026-12-25 on the filled tile
    :header-rows: 1
 
    * - check
      - ``tile``
      - ``tile_trim``
    * - DRC
-     - no violation, and the density item fails (below)
+     - no violation, density rules included
      - no violation (density rules run only on ``tile``, which has ``density = true``)
    * - LVS
      - 3369 devices and 20 ports match, in the configured port order
      - 1633 devices and 26 ports match (the tile's 20 and the six probes), in the configured order
    * - PEX (``parasitics = "c"``)
-     - 3731.2 fF of wiring (``tile.wiring_fF``)
+     - 3678.6 fF of wiring (``tile.wiring_fF``)
      - 2515.1 fF of wiring (``tile_trim.wiring_fF``)
 
 The device counts add up from the blocks' lvs items: 4 x 550 (``column_slice``) + 592
 (``row_decoder``) + 577 (``control``) = 3369, and 4 x 214 + 200 + 577 = 1633 for the trimmed tile.
-The blocks' own wiring sums to 3369.7 fF (4 x 603.2 + 403.8 + 553.1), so the tile's routes and what
-they couple to add about 362 fF, and about 288 fF in the trimmed tile. An earlier run with the
-2.00 um Metal4 feed gave 3721.9 and 2510.0 fF.
+The blocks' own wiring sums to 3369.7 fF (4 x 603.2 + 403.8 + 553.1), so the routes of the
+trimmed tile and what they couple to add about 288 fF. The same run on the tile before fill gave
+3731.2 fF, and one with the 2.00 um Metal4 feed 3721.9 and 2510.0 fF. Fill lowers Magic's figure
+(section Fill).
 
-The finished tile misses nine of the kit's global density rules (AFil.g, GFil.g, M1.j to M5.j,
-TM1.c and TM2.c), which stay on ``signoff/pending`` as ``tile:drc:tile/density``. The kit's density
-script in the same run gave the figures below, beside the merged drawn area over the bounding box
-that the floorplan command prints.
+Fill
+----
+
+Only the finished tile is filled, because the kit's global density rules judge it alone.
+``buckle_rows/fill.py`` adds boxes on the kit's filler layers (datatype 22) when ``tile.draw``
+draws the whole tile, clear of every drawn shape by the kit's filler rules (AFil, GFil, MFil and
+TMFil of the kit's rule table), and stops each layer about 2% above its minimum to add no more
+coupling than the rules need. Activ fill is spaced 1.16 um, wider than its 1.0 um rule, so that
+a GatPoly fill box can cover any Activ fill box with the 0.18 um end cap. Boxes of five sizes
+between the narrowest and widest fill box are tried, the largest first. With three sizes Activ
+reached only 33.8%.
+
+Activ fill keeps 0.42 um off SalBlock, EXTBLOCK and the resistor mark. Magic reads an rppd body
+from those marks alone and places Activ fill on the same plane, so a fill box inside them cut
+three of the sense amplifier's load resistors in the extraction and lvs failed. The kit's own
+filler script does not keep out of them.
+
+The kit's density script in the drc run of 2026-12-25 (``signoff run signoff/tile.toml --only drc
+-j 2 -v``) gave the figures below. The floorplan command prints the drawn layers without fill.
 
 .. list-table:: Density of ``tile`` (%)
    :header-rows: 1
 
    * - layer
-     - kit's script, drc run above
-     - floorplan command
+     - filled, kit's script
+     - drawn, floorplan command
      - minimum
+     - maximum
    * - Activ
-     - 12.12
+     - 36.05
      - 11.5
      - 35
+     - 55
    * - GatPoly
-     - 4.74
+     - 17.00
      - 4.7
      - 15
+     -
    * - Metal1
-     - 18.29
+     - 37.07
      - 18.3
      - 35
+     - 60
    * - Metal2
-     - 11.04
+     - 37.06
      - 11.0
      - 35
+     - 60
    * - Metal3
-     - 7.60
+     - 37.01
      - 7.6
      - 35
+     - 60
    * - Metal4
-     - 5.83
+     - 37.01
      - 5.8
      - 35
+     - 60
    * - Metal5
-     - 14.45
+     - 37.07
      - 14.4
      - 35
+     - 60
    * - TopMetal1
-     - 9.47
+     - 27.28
      - 9.5
      - 25
+     - 70
    * - TopMetal2
-     - 0.00
+     - 27.04
      - not drawn
      - 25
+     - 70
 
-The two agree except for Activ, where the kit's script counts 0.6% more than the drawn Activ layer.
-We have not traced that difference. The trimmed tile, with no density rule run, draws 10.5% Activ,
-3.9% GatPoly and 14.2% Metal1 by the floorplan command.
+The fill floats. Magic reads the filler layers but gives the fill no node, so a wire's capacitance
+to a fill box is dropped rather than kept in series with the box's coupling onward, and the tile's
+extracted wiring falls by 1.4% (3731.2 to 3678.6 fF, the two runs above). The real fill adds
+coupling instead. We have not measured how much, nor whether the fill over CD and CDB or over a
+data line pair is balanced. The trimmed tile is not filled, so the benches on it do not see the
+fill either.
 
 ``tests/test_tile.py`` checks the typed netlist against the generator and the drawing's pins,
 channel pitch and block overlaps. ``tests/test_floorplan.py`` checks the floorplan command's reading
@@ -474,6 +503,7 @@ Open points
   extracted whole tile yet, and the benches do not add it.
 - The read and pattern benches on the extracted trimmed tile are not written, so the 2 minute
   budget a corner is not measured yet.
-- The density rules fail until the fill is in.
+- The coupling that the floating fill adds, and its balance over CD and CDB and over each data
+  line pair, are not measured.
 - Row decoder, section Floorplan says the tile places the decoder against the array. The tile
   leaves the channel between them, and the word lines cross it on 15.19 um of Metal1.
