@@ -305,31 +305,25 @@ def draw(layout, tile, name="tile", kept=None):
     return canvas
 
 
-def array(canvas, name, box):
-    """Via cuts filling a box at the via spacing, a via endcap in from its edges."""
-    pitch = rules.VIA1 + VIA_ARRAY_SPACE
-    margin = rules.VIA1 / 2 + rules.VIA_ENDCAP
+def grid(box, pitch, margin):
+    """Centres of cuts at a pitch filling a box, margin in from its edges."""
     columns = int((box.width() - 2 * margin) / pitch + 1e-9) + 1
     rows_ = int((box.height() - 2 * margin) / pitch + 1e-9) + 1
     x0 = snap(box.center().x - (columns - 1) * pitch / 2)
     y0 = snap(box.center().y - (rows_ - 1) * pitch / 2)
-    for i in range(columns):
-        for j in range(rows_):
-            cut(canvas, x0 + i * pitch, y0 + j * pitch, name)
+    return [(x0 + i * pitch, y0 + j * pitch) for i in range(columns) for j in range(rows_)]
+
+
+def array(canvas, name, box):
+    """Via cuts filling a box at the via spacing, a via endcap in from its edges."""
+    for x, y in grid(box, rules.VIA1 + VIA_ARRAY_SPACE, rules.VIA1 / 2 + rules.VIA_ENDCAP):
+        cut(canvas, x, y, name)
 
 
 def top_array(canvas, box):
     """TopVia1 cuts filling a Metal5 box, TV1.c in from its edges."""
-    pitch = 2 * TOP_VIA
-    margin = TOP_VIA / 2 + TOP_VIA            # TV1.d, the larger enclosure
-    columns = int((box.width() - 2 * margin) / pitch + 1e-9) + 1
-    rows_ = int((box.height() - 2 * margin) / pitch + 1e-9) + 1
-    x0 = snap(box.center().x - (columns - 1) * pitch / 2)
-    y0 = snap(box.center().y - (rows_ - 1) * pitch / 2)
-    for i in range(columns):
-        for j in range(rows_):
-            x, y = x0 + i * pitch, y0 + j * pitch
-            canvas.rect("topvia1", x - TOP_VIA / 2, y - TOP_VIA / 2, x + TOP_VIA / 2, y + TOP_VIA / 2)
+    for x, y in grid(box, 2 * TOP_VIA, TOP_VIA / 2 + TOP_VIA):      # TV1.d, the larger enclosure
+        canvas.rect("topvia1", x - TOP_VIA / 2, y - TOP_VIA / 2, x + TOP_VIA / 2, y + TOP_VIA / 2)
 
 
 def lowest(block, metal, pin):
