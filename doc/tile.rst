@@ -339,9 +339,51 @@ architecture, section Repository), far over that budget. The trimmed tile is 36.
    The trimmed tile's floorplan, drawn by ``python3 -m buckle_rows.analysis.floorplan
    build/gds/tile_trim.gds doc/tile_trim_floorplan.png`` (2026-12-25). Its probes are pins.
 
-The 14 missing rows still load every data line with their cells' drain junctions and their share
-of the bit-line wire. That capacitance has to be measured on the extracted whole tile and added to
-the trimmed tile's data lines in the benches. This is not done yet.
+Load of the missing rows
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 14 missing rows still load every data line with their access devices' junctions and overlap
+and their share of the data-line wire, which slows a read on the trimmed tile unless the benches
+put it back. ``python3 -m buckle_rows.analysis.trim_load`` measures it on the extracted tiles
+(parasitics "c"). It holds each data line of slice 3 at VDD with every input low, so no word line
+is high, and takes the line's capacitance from the imaginary part of the source's current at
+1 MHz, in the whole tile and in the trimmed one. The difference is the load of the missing rows.
+The run of 2026-12-25 on the extractions of the tile before fill (``--jobs 3``, 14 min 46 s),
+written to ``doc/studies/trim_load.csv``, gave these figures over the seven corners.
+
+.. list-table:: Load of the 14 missing rows on each data line of slice 3 (fF)
+   :header-rows: 1
+
+   * - lines
+     - whole tile, tt_27
+     - trimmed tile, tt_27
+     - missing rows, seven corners
+     - of which wiring
+   * - DL0 to DL3
+     - 29.37 to 29.57
+     - 15.99 to 16.07
+     - 13.28 to 13.63
+     - 10.19 to 10.31
+   * - DLB0 to DLB2
+     - 27.57 to 27.64
+     - 14.41 to 14.44
+     - 13.02 to 13.35
+     - 9.94 to 10.03
+   * - DLB3, at the tile's right edge
+     - 21.08
+     - 12.08
+     - 8.89 to 9.13
+     - 5.81
+
+The wiring column is the difference of the extraction's own capacitors on the line, which do not
+depend on the corner. The rest, about 3.2 fF, is the 14 access devices. A second simulation of 14
+access devices alone (source on the line at 1.2 V, as=0.102p and ps=1.28u as extracted, gate low)
+gives 3.62 fF at tt_27, and the wiring plus that sum lies within 3% of the measured figure for
+the inner lines (``tests/test_trim_load.py``). DLB3 has no neighbour beyond it, so its wiring is
+lower. The extraction of the filled tile holds 0.01 to 0.34 fF less on the four data lines compared
+(the sum of the capacitors on DL0 and DLB0 of slices 0 and 3), because Magic drops the capacitance
+to floating fill (section Fill), so the figures come from the tile before fill. The read and pattern benches, which are not written yet, are to add each line's figure at
+its corner as a capacitor to VSS.
 
 Verification
 ------------
@@ -499,8 +541,8 @@ The check times of ``signoff run`` overlap, so they do not add up to the run's 1
 Open points
 -----------
 
-- The data-line capacitance of the 14 rows missing from the trimmed tile is not measured on the
-  extracted whole tile yet, and the benches do not add it.
+- The benches that would add the load of the missing rows to the trimmed tile's data lines are not
+  written.
 - The read and pattern benches on the extracted trimmed tile are not written, so the 2 minute
   budget a corner is not measured yet.
 - The coupling that the floating fill adds, and its balance over CD and CDB and over each data

@@ -38,7 +38,8 @@ specification that is not built or not met yet.
 |---|---|
 | `buckle_rows/primitives` | MOS strips, mirrors and common-centroid pairs, ties, guard rings, rppd, npn13G2 placement, vias, group and pitch marks |
 | `buckle_rows/cells` | one module per cell: `bitcell`, `dl_load`, `write_switch`, `y_switch`, `cd_load`, `hbt_sense`, `sense_bias`, `write_driver`, `sense_latch` (`switch` draws both switches), `column_slice`, which stacks them over a row with the flop of its write data and a row with the output driver of its Q, `row_decoder`, which places the address flops, predecoders, row gates and word drivers (for the kept rows only in the trimmed tile's `row_decoder_trim`, with `column_slice_trim` of two rows beside it; `buckle_rows/trim.py` holds the kept addresses), and `control`, which places the clock buffer, the flops of CE, WE, A[1:0] and the column selects, the timing chains and the sense bias in rows beside a channel; `logic` draws the inverters, gates, delay stage and output driver (`output_driver`) at the row height in the frame of `row_frame`, `flop` the D flop and `word_driver` the driver of one word line |
-| `buckle_rows/analysis` | the SNM arithmetic behind the `snm` bench; our wire R and C extractor from the kit's Magic figures (`extract`), with the wire resistance of `hbt_sense`'s npn13G2 pins (`hbt_wires`) and the comparison with Magic (`magic_compare`, run by hand); the second-order CD model (`cd_model`), fed by the `swing` bench's post step (`cd_step`), the swing study (`swing_study`, run by hand) and the read-time study (`read_time_study`, run by hand); the Monte Carlo of the read signal under load and Y-switch mismatch (`mismatch`) and the minimum-swing study (`minimum_swing_study`, run by hand); `spice` writes kit-device lines and reads the figures that decks echo; the control bench's post step (`control_post`: the signal table on the run's waveforms, and SE after the word line over the read time) and its timing diagram (`control_timing`, run by hand, needs matplotlib); the tile's floorplan picture drawn from its GDS (`floorplan`, run by hand, needs matplotlib) |
+| `buckle_rows/analysis` | the SNM arithmetic behind the `snm` bench; our wire R and C extractor from the kit's Magic figures (`extract`), with the wire resistance of `hbt_sense`'s npn13G2 pins (`hbt_wires`) and the comparison with Magic (`magic_compare`, run by hand); the second-order CD model (`cd_model`), fed by the `swing` bench's post step (`cd_step`), the swing study (`swing_study`, run by hand) and the read-time study (`read_time_study`, run by hand); the Monte Carlo of the read signal under load and Y-switch mismatch (`mismatch`) and the minimum-swing study (`minimum_swing_study`, run by hand); `spice` writes kit-device lines and reads the figures that decks echo; the control bench's post step (`control_post`: the signal table on the run's waveforms, and SE after the word line over the read time) and its timing diagram (`control_timing`, run by hand, needs matplotlib); the tile's floorplan picture drawn from its GDS (`floorplan`, run by hand, needs matplotlib); the far slice's VSSA drop on our extraction of the tile (`vssa_drop`, run by `make check`); the load of the rows that the trimmed tile leaves out, on the extracted tiles (`trim_load`, run by hand after `signoff run signoff/tile.toml --only pex`, 15 minutes on three cores) |
+| `buckle_rows` | `tile.py` assembles the tile and its trimmed twin (`trim.py` names the kept rows), and `fill.py` adds the kit's filler layers to the finished tile |
 | `buckle_rows/checks` | the geometry check (`make check-geometry`): guard rings, common centroids, the column pitch and the row pitch (`--rows` names the row cells that must be there) |
 | `tiles` | tile descriptions: kit, supply, rows, columns, mux ratio and the sizes of every cell (`tile_16x16_m4.py`) |
 | `schematics` | xschem schematics, netlisted by `make` for LVS (`hbt_sense.sch` is typed out by `hbt_sense.py`, the loads' and switches' by `column_cells.py`, `write_driver.sch` by `write_driver.py`, `sense_latch.sch` by `sense_latch.py`, the logic cells' (`output_driver.sch` too) by `logic.py`, `flop.sch` by `flop.py`, `word_driver.sch` by `word_driver.py`, the slice's instance netlist `column_slice.spice` by `column_slice.py`, and the decoder's `row_decoder.spice` by `row_decoder.py`; `column_slice_trim.spice` and `row_decoder_trim.spice`, for the trimmed tile, by the same two with `--rows` or `--kept` and `--name`) |
