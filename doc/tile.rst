@@ -5,7 +5,8 @@ Tile
 side, one for each bit of the word, with the ``row_decoder`` on their left and the ``control`` block
 under the decoder. A channel of Metal4 lines between the control block and the first slice carries
 the control block's outputs to the slices' select lines, a clock strip along the bottom edge takes
-CK to the slices' flops, and TopMetal1 stripes carry the supplies across the whole tile. The tile is
+CK to the slices' flops, and TopMetal1 stripes carry the supplies across the whole tile. Fill on
+the kit's filler layers brings every layer of the finished tile to its density. The tile is
 drawn in ``buckle_rows/tile.py`` from the drawn blocks' own pins, and its LVS netlist
 ``schematics/tile.spice`` is typed out by ``schematics/tile.py``. The blocks are described in the
 notes Column slice, Row decoder and Control block (``doc/column_slice.rst``, ``doc/row_decoder.rst``
@@ -497,46 +498,47 @@ channel pitch and block overlaps. ``tests/test_floorplan.py`` checks the floorpl
 on a small GDS that it writes: block outlines numbered from the left, pins with their layer and
 edge, a label without a pin shape read as a probe, the channel lines clear of the blocks, and
 failures for a GDS with no top cell or two top cells, a missing file and a file that is no layout.
-``python3 -m pytest -q tests`` passed 1163 tests on 2026-12-25 on this branch, in 45 s.
+``python3 -m pytest -q tests`` passed 1196 tests in the CI run of section CI time.
 
 CI time
 -------
 
-The table is filled from the CI run of ``make check``. The second column holds the one-core runs
-made on this branch on 2026-12-25, each named in its row, and is not a CI figure.
+The table holds the clean-clone run of 2026-12-25 on commit 5314e9a (``.ci/run`` with an empty
+HOME, ``make check`` 1237 s, SIGNOFF OPEN with every failure on ``signoff/pending``). The times of
+the checks come from its ``report.json`` and overlap, and those of the fault copies from the
+times of their logs. The machine ran nothing else meanwhile. ``make`` is not timed alone inside
+``make check``, so its row holds ``time make`` on another clean clone of the same commit.
 
 .. list-table:: CI time
    :header-rows: 1
 
    * - step
-     - CI run
-     - one-core run on this branch
+     - time
    * - ``make``
-     - not measured yet
-     - 37 s from an empty ``build`` (``time make -j1``)
+     - 22 s, from an empty ``build``
    * - tests
-     - not measured yet
-     - 45 s (``python3 -m pytest -q tests``, 1163 tests, 2026-12-25)
+     - 92.9 s (``python3 -m pytest -q tests``, 1196 tests)
    * - drc
-     - not measured yet
-     - 92 s (the run of section Verification)
+     - 24.8 s
    * - lvs
-     - not measured yet
-     - 111 s (the same run)
+     - 10.9 s
    * - pex
-     - not measured yet
-     - 111 s (the same run)
+     - 10.8 s
    * - spec
-     - not measured yet
-     - not measured yet
-   * - faults (each fault copy's build and check)
-     - not measured yet
-     - not measured yet
+     - 1070.1 s
+   * - faults
+     - 39.1 s for the six fault copies side by side
+   * - ``cd_shorted_to_cdb``
+     - 6 s build (``make build/gds/tile.gds``), 12 s lvs
+   * - ``word_line_open``
+     - 6 s build, 13 s lvs
+   * - ``metal1_spacing_cut``
+     - 7 s build, 32 s drc
    * - total ``make check``
-     - not measured yet
-     - not measured yet
+     - 1237 s
 
-The check times of ``signoff run`` overlap, so they do not add up to the run's 1 min 52 s.
+The spec checks, mostly the offset and sense benches, take 87% of the run. An earlier clean-clone
+run on commit 7b403f6, with other runs sharing the cores, took 2686 s.
 
 Open points
 -----------
@@ -547,5 +549,10 @@ Open points
   budget a corner is not measured yet.
 - The coupling that the floating fill adds, and its balance over CD and CDB and over each data
   line pair, are not measured.
+- The two outer data lines of the array, DL0 of slice 0 and DLB3 of slice 3, have no line beyond
+  them. The extraction of the tile before fill gives them 10.53 and 9.45 fF of wiring against
+  15.97 fF on DLB0 of slice 0 and 16.61 fF on DL3 of slice 3, so those two columns are unbalanced
+  by about 6 fF. How much that shifts their read signal is not measured, and no dummy line stands
+  at the edges.
 - Row decoder, section Floorplan says the tile places the decoder against the array. The tile
   leaves the channel between them, and the word lines cross it on 15.19 um of Metal1.
