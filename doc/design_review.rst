@@ -38,7 +38,9 @@ built yet, the row says which part will carry it, and the item is on the pending
      - Tail current times Rc is held between 0.3 and 0.45 V, the read bench leaves no value when SO never
        crosses, and the tile labels its probed nets.
      - The ``sense`` bench gives I Rc of 0.337 to 0.412 V (run of 2026-12-24), held by the own row
-       ``sense_tail_times_rc``. The tile's labels and fault ``hbt_tail_quarter`` are not built yet.
+       ``sense_tail_times_rc``. The trimmed tile brings out WL15, SE, SO3, SOB3, CD3 and CDB3 as
+       ports, which lvs holds. Fault ``hbt_tail_quarter`` leaves no read delay at tt_125 and
+       ss_125 and 1.15 ns at ff_125 (doc/tile.rst, section Read bench).
    * - R4
      - The pattern fault simulates seven corners in turn and the CI time does not close.
      - serious
@@ -408,3 +410,37 @@ from the extracted control bench of 2026-12-25 (``signoff sim signoff/tile.toml 
        not come.
      - The minimum CLK low time is a datasheet figure, measured with the datasheet, and waits for
        it.
+
+The plan's review items V1 to V4
+--------------------------------
+
+The plan's own design review found four items in the benches' budgets (V1 to V4). Each is carried
+as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - item
+     - rule
+     - run or test that covers it
+   * - V1
+     - The read bench runs on the trimmed tile at a 20 ps step with KLU and is compared once outside
+       CI with the whole extracted tile at 5 ps. The CI table counts the fault copies' builds.
+     - ``read`` bench on ``tile_trim``, about 1 minute a corner for both its runs
+       (``signoff sim signoff/tile.toml read -j 4``, 2026-12-25); the comparison with the whole
+       tile (bench ``read_whole``) and the CI table are in doc/tile.rst, sections Read bench and
+       CI time.
+   * - V2
+     - The views are characterised on the extracted trimmed tile, and clock to Q is checked once
+       against the whole tile.
+     - Not built: the views wait for their own issue (``tile_views`` rows on the pending list).
+   * - V3
+     - Every bench starts every storage node, the latches and flops included, from a written state.
+     - The ``read`` bench sets ``.ic`` on every bitcell, flop and output latch of the trimmed tile,
+       and ``read_bench.check_nodes`` fails the run when one of them is not a net of the extracted
+       tile (``tests/test_read_bench.py``). The leakage bench is not written (R8 on the pending list).
+   * - V4
+     - The SE high time is at least 1.3 times the latch's SE to Q at every corner.
+     - The control bench's own row ``control_se_high``: the ratio is 3.03 or more, with 2.98 to
+       3.89 ns of SE high time, over the seven corners in the sign-off run of 5314e9a.

@@ -500,6 +500,156 @@ edge, a label without a pin shape read as a probe, the channel lines clear of th
 failures for a GDS with no top cell or two top cells, a missing file and a file that is no layout.
 ``python3 -m pytest -q tests`` passed 1196 tests in the CI run of section CI time.
 
+Read bench
+----------
+
+The ``read`` bench (``buckle_rows/analysis/read_bench.py``, a command bench of ``signoff/tile.toml``
+on ``tile_trim``) reads two cells of the far row (row 15) of slice 3 through the real control
+block, row decoder and word driver at 200 MHz. At each corner it copies the extracted trimmed
+tile, puts on each of its 32 data lines a capacitor to VSS of the missing rows' load at that
+corner (section Load of the missing rows; DL0 of slice 0 takes the right edge's figure), types a
+deck around it and runs ngspice with one thread, KLU and a 20 ps step over the 10.9 ns of the two
+reads.
+
+- Every bitcell, flop and latch starts from ``.ic`` as after an idle cycle: the far row of slice 3
+  holds 1 1 0 0 in columns 0 to 3, the other slices 0 0 1 1, row 0 a checkerboard, every output
+  latch the opposite of the first read, and the control block's flops the first read's inputs in
+  their masters.
+- CLK rises at 1 ns and 6 ns. The first cycle reads column 1 (data 1) and the second column 2
+  (data 0), so the second read is one of opposite data on CD right after a full read. In both, the
+  data line beside the line that must stay high falls (design review C6).
+- Every D steps at the second clock edge, as the tile allows (design review C5).
+- The delay runs from WL15 at 50% at the driver to SO3 - SOB3 at 100 mV with the sign of the
+  data, and CD3 - CDB3 and SO3 - SOB3 are taken when SE crosses 50%. A read that never reaches
+  100 mV prints no delay, so ``read_delay`` is missed, not the run voided. Q3 is read 0.15 ns before
+  the next clock edge.
+- A second run puts a source of 4.5 times the worst ``offset_sigma`` (2.59 mV, so 11.66 mV) in
+  series with CD3 at the four bases on that side, against the second read (design review T2).
+  Only that read is timed in it, and both must still give the right Q.
+
+Both runs take about 1 minute a corner together on one core. The run of 2026-12-25 (``signoff sim
+signoff/tile.toml read -j 4``, figures in ``tests/cases/read_figures.csv``) gave:
+
+.. list-table:: Read bench on the extracted trimmed tile (first read / read of opposite data)
+   :header-rows: 1
+
+   * - corner
+     - WL to SO 100 mV (ns)
+     - CD at SE (mV)
+     - SO at SE (mV)
+     - WL to SE (ns)
+     - with the offset: WL to SO 100 mV (ns), SO at SE (mV), CD less offset (mV)
+   * - tt_27
+     - 0.127 / 0.131
+     - 71.3 / 70.5
+     - 322 / 332
+     - 0.712
+     - 0.185, 305, 58.6
+   * - tt_m40
+     - 0.116 / 0.120
+     - 62.3 / 61.7
+     - 325 / 336
+     - 0.650
+     - 0.178, 307, 49.6
+   * - tt_125
+     - 0.148 / 0.153
+     - 77.0 / 76.3
+     - 302 / 312
+     - 0.825
+     - 0.208, 282, 64.5
+   * - ss_m40
+     - 0.151 / 0.156
+     - 52.2 / 51.5
+     - 283 / 293
+     - 0.782
+     - 0.237, 256, 39.7
+   * - ss_125
+     - 0.195 / 0.200
+     - 66.4 / 65.6
+     - 261 / 271
+     - 0.983
+     - 0.275, 237, 53.9
+   * - ff_m40
+     - 0.087 / 0.090
+     - 71.6 / 70.9
+     - 360 / 370
+     - 0.540
+     - 0.135, 350, 58.9
+   * - ff_125
+     - 0.114 / 0.118
+     - 84.3 / 83.6
+     - 332 / 342
+     - 0.700
+     - 0.161, 315, 71.7
+
+Every read gave the right Q, with and without the offset. ``read_delay`` (at most 1.0 ns) holds
+with 0.80 ns to spare and ``cd_at_sense`` (at least 30 mV) with 21.5 mV. Our own rows
+``read_so_at_sense`` (at least 100 mV, design review S1), ``read_offset_so_at_sense`` (at least
+100 mV) and ``read_offset_pair_input`` (at least 30 mV, both T2) and the two wrong-read counts hold
+at every corner. SO - SOB at SE is 42 to 80 times the latch's offset sigma of 4.6 to 6.3 mV
+(``latch_offset_sigma``).
+
+The read of opposite data is hardly slower than the first read. The slice's read-time table has it
+twice as slow, because there the word lines switch rows in 10 ps with CD still at its full swing.
+In the tile the second cycle's Y_B moves to the new column after the clock edge, about 1 ns before
+the word line rises, and the new column's data lines have recovered through their loads in the
+half cycle with the word line low, so CD is equalized before the second read starts. The design
+review's case T4 (opposite data after a long read at the corner with the largest swing) thereby
+comes to a read from rest in this tile at every corner, ff_125 among them.
+
+The hand checks in ``tests/test_read_hand.py`` compare each read with the slice's read from rest
+to 100 mV of SO (``doc/studies/read_time.csv``, after the C7 repair) plus the word line's lag
+(``wordline`` bench), and CD at SE with the settled swing I R1 R3 / (R1 + R2 + R3) of the
+``loads`` bench. The delay lies at 1.09 to 1.24 times the slice's figure, the word driver's edge
+being slower than the slice bench's 10 ps, and CD at SE at 0.976 to 0.998 of the swing, since CD
+has settled when SE fires. The test's bands (0.9 to 1.3 and 0.9 to 1.1) reject a read of opposite
+data from a developed pair and half the swing.
+
+The trimmed tile was compared once with the whole extracted tile, with the bench's ``--whole``
+option (bench ``read_whole`` on ``tile``, which no row uses, so CI does not run it): the same
+stimulus and ``.ic`` on all 16 rows, no added load, a 5 ps step and only the run without the
+offset. ``signoff sim signoff/tile.toml read_whole --corner tt_27`` and ``--corner ss_125`` (the
+corner with the slowest read) of 2026-12-25 took 146 s and 157 s on one core each.
+
+.. list-table:: Whole tile at 5 ps against the trimmed tile at 20 ps (first read / read of opposite data)
+   :header-rows: 1
+
+   * - corner
+     - WL to SO 100 mV, whole (ns)
+     - trimmed (ns)
+     - CD at SE, whole (mV)
+     - trimmed (mV)
+   * - tt_27
+     - 0.1267 / 0.1298
+     - 0.1270 / 0.1308
+     - 71.16 / 70.47
+     - 71.25 / 70.53
+   * - ss_125
+     - 0.1936 / 0.1980
+     - 0.1947 / 0.1998
+     - 66.36 / 65.61
+     - 66.36 / 65.63
+
+The trimmed tile reads at most 0.9% slower and CD at SE differs by at most 0.13%, well inside the
+5% that the plan allows. One difference lies outside those figures. In the whole tile WL15 rises
+23 ps (tt_27) and 20 ps (ss_125) later against SE in the first read, whose address changes from
+row 0 to row 15, than in the second, whose address stays (WL to SE 0.688 against 0.710 ns at
+tt_27, 0.965 against 0.985 ns at ss_125). The trimmed tile gives 0.71 and 0.98 ns for both. The
+predecoded lines of the whole decoder carry all 16 row gates and still settle after WLEN rises,
+which the trimmed decoder, with two row gates, hides. The read delay counts from the word line
+and does not see it, and in these two runs SE still comes 0.56 ns or more after SO - SOB reaches
+100 mV, but the
+margin of WLEN over the predecoders is not measured anywhere (see Open points).
+
+The fault ``hbt_tail_quarter`` (``tests/faults/hbt_tail_quarter.patch``) draws and netlists every
+tail mirror as one finger of 4.5/0.9 um in place of two of 5.0/0.5 um, a quarter of its W/L, so
+the tile stays clean in lvs and its nets keep their names. On a copy with the patch (``signoff sim
+signoff/tile.toml read -j 4``, 2026-12-25) SO - SOB never reached 100 mV at tt_125 and ss_125
+(no delay, so the row is missed), and at ff_125 the two reads took 0.60 and 1.15 ns. At the cold corners and tt_27 the
+quarter tail still reached 100 mV after 0.20 to 0.43 ns, with 100 to 129 mV at SE, and every read
+gave the right Q. A tail of a quarter is thereby caught by ``read_delay`` at three corners but not
+at the other four.
+
 CI time
 -------
 
@@ -554,5 +704,8 @@ Open points
   15.97 fF on DLB0 of slice 0 and 16.61 fF on DL3 of slice 3, so those two columns are unbalanced
   by about 6 fF. How much that shifts their read signal is not measured, and no dummy line stands
   at the edges.
+- WLEN does not wait long enough for the predecoded lines of the whole row decoder: on the whole
+  tile WL15 rose 20 to 23 ps late in a read after row 0 (section Read bench). The trimmed decoder
+  does not show it, and no bench measures that margin.
 - Row decoder, section Floorplan says the tile places the decoder against the array. The tile
   leaves the channel between them, and the word lines cross it on 15.19 um of Metal1.

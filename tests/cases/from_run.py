@@ -1,10 +1,10 @@
 """Writes the hand checks' figure tables from the run folder of `signoff run signoff/tile.toml`
 (or of `signoff sim ... --out FOLDER`): sense_figures.csv (sense bench, nominal runs),
 slice_figures.csv (current bench, with the latch bench's supply and charge rows),
-offset_samples.csv (offset bench, every mismatch sample), wordline_figures.csv (wordline bench) and
-control_figures.csv (control bench and its post step).
+offset_samples.csv (offset bench, every mismatch sample), wordline_figures.csv (wordline bench),
+control_figures.csv (control bench and its post step) and read_figures.csv (read bench, both reads).
 
-    python3 tests/cases/from_run.py [build/signoff/tile] --date 2026-12-24 [--tables sense,slice,offset,wordline,control]
+    python3 tests/cases/from_run.py [build/signoff/tile] --date 2026-12-24 [--tables sense,slice,offset,wordline,control,read]
 """
 
 import argparse
@@ -110,7 +110,35 @@ def control(spec, source):
           ("corner",) + CONTROL + CONTROL_POST, rows)
 
 
-TABLES = {"sense": sense, "slice": slice_current, "offset": offset, "wordline": wordline, "control": control}
+READ = ("wl_to_sense_ns", "cd_at_sense_mv", "so_at_sense_mv", "wl_to_se_ns")
+READ_ONCE = ("wrong_reads", "offset_wl_to_sense_ns", "offset_so_at_sense_mv", "offset_pair_input_mv",
+             "offset_wrong_reads")
+
+
+def every(path, name):
+    """Every value that a run printed under name, in order."""
+    found = [match.group(2) for line in pathlib.Path(path).read_text(errors="replace").splitlines()
+             if (match := LINE.match(line)) and match.group(1) == name]
+    if not found:
+        sys.exit(f"{path}: no {name}")
+    return found
+
+
+def read(spec, source):
+    rows = []
+    for corner in CORNERS:
+        log = spec / "read" / corner / "command.log"
+        pairs = [every(log, name) for name in READ]
+        if any(len(values) != 2 for values in pairs):
+            sys.exit(f"{log}: the read bench printed no two reads")
+        rows.append((corner, *[value for values in pairs for value in values], *figures(log, READ_ONCE).values()))
+    write("read_figures.csv",
+          [f"{source}: read bench on the extracted trimmed tile, the first read and the read of opposite",
+           "data after it (_1, _2), and the run with the offset source against the second read"],
+          ("corner", *[f"{name}_{number}" for name in READ for number in (1, 2)]) + READ_ONCE, rows)
+
+
+TABLES = {"sense": sense, "slice": slice_current, "offset": offset, "wordline": wordline, "control": control, "read": read}
 
 
 def main(argv=None):

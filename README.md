@@ -43,7 +43,7 @@ specification that is not built or not met yet.
 | `buckle_rows/checks` | the geometry check (`make check-geometry`): guard rings, common centroids, the column pitch and the row pitch (`--rows` names the row cells that must be there) |
 | `tiles` | tile descriptions: kit, supply, rows, columns, mux ratio and the sizes of every cell (`tile_16x16_m4.py`) |
 | `schematics` | xschem schematics, netlisted by `make` for LVS (`hbt_sense.sch` is typed out by `hbt_sense.py`, the loads' and switches' by `column_cells.py`, `write_driver.sch` by `write_driver.py`, `sense_latch.sch` by `sense_latch.py`, the logic cells' (`output_driver.sch` too) by `logic.py`, `flop.sch` by `flop.py`, `word_driver.sch` by `word_driver.py`, the slice's instance netlist `column_slice.spice` by `column_slice.py`, and the decoder's `row_decoder.spice` by `row_decoder.py`; `column_slice_trim.spice` and `row_decoder_trim.spice`, for the trimmed tile, by the same two with `--rows` or `--kept` and `--name`) |
-| `benches` | ngspice decks run by signoff on the extracted cells (`offset.sp`, `offset_check.sp`, `current.sp` and `swing.sp` are typed out by `slice_benches.py`, `wordline.sp` by `row_benches.py`, `control.sp` by `control_bench.py`; `decoder.sp` steps the row decoder through every address) |
+| `benches` | ngspice decks run by signoff on the extracted cells (`offset.sp`, `offset_check.sp`, `current.sp` and `swing.sp` are typed out by `slice_benches.py`, `wordline.sp` by `row_benches.py`, `control.sp` by `control_bench.py`; `decoder.sp` steps the row decoder through every address); the `read` bench on the extracted trimmed tile is a command bench, `buckle_rows/analysis/read_bench.py`, which types its decks at each corner (`read_whole` runs it on the whole tile, by hand) |
 | `signoff` | `tile.toml`, the locked limits and the pending list |
 | `tests` | pytest, with `cases/` (own inputs; `from_run.py` writes the hand checks' figure tables from a run, `control_figures.csv` among them) and `faults/` (planted bugs) |
 | `doc` | design notes and the design review table (`control.rst` with `control_timing.png` for the control block and its bench, `tile.rst` with `tile_floorplan.png` and `tile_trim_floorplan.png` for the tile of `buckle_rows/tile.py` and its trimmed twin); `doc/studies` holds the studies that run outside CI, with their tables and plots |
