@@ -444,3 +444,76 @@ as follows.
      - The SE high time is at least 1.3 times the latch's SE to Q at every corner.
      - The control bench's own row ``control_se_high``: the ratio is 3.03 or more, with 2.98 to
        3.89 ns of SE high time, over the seven corners in the sign-off run of 5314e9a.
+
+Review of the read bench
+------------------------
+
+The read bench, its command form and the quarter-tail fault went through a design review by one
+reviewer who had no part in them and got the requirements, the plan's sections on operation,
+benches and faults, and the change. It worked by reading and ran nothing. It found the step from a
+plain deck to a command bench sound, since an element cannot reach a net inside an instance and
+the offset source needs a net split, and asked that the plan record the departure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - item
+     - failing case
+     - severity
+     - what was done
+   * - W1
+     - Both reads print under the same names, so if one read never reached 100 mV the other read's
+       delay would still meet ``read_delay``.
+     - serious
+     - Fixed: a run in which any timed read misses 100 mV prints no delay at all, so the row is
+       missed at that corner (``tests/test_read_bench.py``, both reads in turn). The fault's
+       results are given per read.
+   * - W2
+     - T4 is argued, not run: at 50% duty the lines have the whole low half cycle to recover.
+     - serious
+     - T4 stays on the pending list until a read with CLK high as long and low as short as the
+       datasheet allows exists; the minimum CLK times wait for the datasheet.
+   * - W3
+     - On the whole tile the predecoded lines settle after WLEN rises, so an old row's word line
+       could glitch in a row change, and the trimmed tile, with two row gates, hides it.
+     - serious
+     - The bench prints the peak of WL0 in each read. Whole-tile runs at ss_125 and ff_m40 are in
+       doc/tile.rst, section Read bench. The margin of WLEN over the predecoded lines is on the
+       pending list.
+   * - W4
+     - With L moved from 0.5 to 0.9 um against a 0.5 um reference, a 4.5 um finger gave about a
+       third of the tail, not a quarter.
+     - moderate
+     - Measured with the ``sense`` bench on the patched copy: 0.29 to 0.37 of the tail with
+       4.5 um. The patch now draws 3.45 um, which gives 0.220 to 0.267 of the tail over the seven
+       corners.
+   * - W5
+     - The offset source opposed only the second read.
+     - moderate
+     - Fixed: a third run sets it against the first read and times that read.
+   * - W6
+     - The offset was 4.5 times a sigma frozen from one run (2.59 mV), so a larger sigma would
+       pass unseen. The load table is tied to one extraction in the same way.
+     - moderate
+     - The offset is now 4.5 times the ``offset_sigma`` row's limit of 4 mV (18 mV), which covers
+       every sigma that meets the row. The load table names its run, and remeasuring it after a
+       change to the array is listed in doc/tile.rst.
+   * - W7
+     - The offset rewrite accepted any number of bases on CD3, so a split CD3 would get a partial
+       offset.
+     - moderate
+     - Fixed: the bases on CD3 must be as many as on CDB3, and VSS must be a net of the tile.
+   * - W8
+     - DLB3 of slices 0 to 2 took the edge line's load, though DL0 of the next slice lies beside
+       each.
+     - minor
+     - Fixed: they take DLB2's figure.
+   * - W9
+     - Only a rising D edge, a ``cd_peak`` window past the end of the run, only Q3 checked, no
+       ``.ic`` on the data, CD and word lines, and no check of the 2 minute budget.
+     - minor
+     - D now falls at the first clock edge and rises at the second, the window ends with the run,
+       and Q of all four slices is checked. The data, CD and word lines start from the operating
+       point that the ``.ic`` of the cells, flops and latches gives. The run time is reported, not
+       checked, since limits are by count.

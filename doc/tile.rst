@@ -383,8 +383,9 @@ gives 3.62 fF at tt_27, and the wiring plus that sum lies within 3% of the measu
 the inner lines (``tests/test_trim_load.py``). DLB3 has no neighbour beyond it, so its wiring is
 lower. The extraction of the filled tile holds 0.01 to 0.34 fF less on the four data lines compared
 (the sum of the capacitors on DL0 and DLB0 of slices 0 and 3), because Magic drops the capacitance
-to floating fill (section Fill), so the figures come from the tile before fill. The read and pattern benches, which are not written yet, are to add each line's figure at
-its corner as a capacitor to VSS.
+to floating fill (section Fill), so the figures come from the tile before fill. The read bench adds each line's figure at its corner as a capacitor to VSS (section Read
+bench). The table belongs to the extraction it was measured on and has to be measured again after
+any change to the array, the slices' data-line wiring or the kept rows.
 
 Verification
 ------------
@@ -503,32 +504,35 @@ failures for a GDS with no top cell or two top cells, a missing file and a file 
 Read bench
 ----------
 
-The ``read`` bench (``buckle_rows/analysis/read_bench.py``, a command bench of ``signoff/tile.toml``
-on ``tile_trim``) reads two cells of the far row (row 15) of slice 3 through the real control
-block, row decoder and word driver at 200 MHz. At each corner it copies the extracted trimmed
-tile, puts on each of its 32 data lines a capacitor to VSS of the missing rows' load at that
-corner (section Load of the missing rows; DL0 of slice 0 takes the right edge's figure), types a
-deck around it and runs ngspice with one thread, KLU and a 20 ps step over the 10.9 ns of the two
-reads.
+The ``read`` bench (``buckle_rows/analysis/read_bench.py``) reads two cells of the far row (row 15)
+of slice 3 through the real control block, row decoder and word driver at 200 MHz. An ngspice
+element cannot reach a net inside an instance, and the offset case needs a net split, so the
+bench is a command bench of ``signoff/tile.toml`` on ``tile_trim`` rather than a plain deck. At
+each corner it copies the extracted trimmed tile, puts on each of its 32 data lines a capacitor to
+VSS of the missing rows' load at that corner (section Load of the missing rows; DL0 of slice 0
+takes the right edge's figure and DLB3 of slices 0 to 2 that of DLB2), types a deck around it and
+runs ngspice with one thread, KLU and a 20 ps step over the 10.9 ns of the two reads.
 
 - Every bitcell, flop and latch starts from ``.ic`` as after an idle cycle: the far row of slice 3
   holds 1 1 0 0 in columns 0 to 3, the other slices 0 0 1 1, row 0 a checkerboard, every output
   latch the opposite of the first read, and the control block's flops the first read's inputs in
-  their masters.
-- CLK rises at 1 ns and 6 ns. The first cycle reads column 1 (data 1) and the second column 2
-  (data 0), so the second read is one of opposite data on CD right after a full read. In both, the
-  data line beside the line that must stay high falls (design review C6).
-- Every D steps at the second clock edge, as the tile allows (design review C5).
+  their masters. The data, CD and word lines start from the operating point that this gives.
+- CLK rises at 1 ns and 6 ns. The first cycle reads column 1 and the second column 2, so the
+  second read is one of opposite data on CD right after a full read. In both, the data line
+  beside the line that must stay high falls (design review C6).
+- Every D falls at the first clock edge and rises at the second, as the tile allows (design review
+  C5).
 - The delay runs from WL15 at 50% at the driver to SO3 - SOB3 at 100 mV with the sign of the
-  data, and CD3 - CDB3 and SO3 - SOB3 are taken when SE crosses 50%. A read that never reaches
-  100 mV prints no delay, so ``read_delay`` is missed, not the run voided. Q3 is read 0.15 ns before
-  the next clock edge.
-- A second run puts a source of 4.5 times the worst ``offset_sigma`` (2.59 mV, so 11.66 mV) in
-  series with CD3 at the four bases on that side, against the second read (design review T2).
-  Only that read is timed in it, and both must still give the right Q.
+  data, and CD3 - CDB3 and SO3 - SOB3 are taken when SE crosses 50%. If either read never reaches
+  100 mV, the run prints no delay, so ``read_delay`` is missed at that corner rather than the run
+  voided. Q of all four slices is read 0.15 ns before the next clock edge, and the peak of WL0 is
+  printed for each read.
+- Two more runs put a source of 4.5 times the ``offset_sigma`` row's limit (4 mV, so 18 mV) in
+  series with CD3 at the four bases on that side, once against each read (design review T2). Each
+  times the read that it opposes, and all reads must still give the right Q.
 
-Both runs take about 1 minute a corner together on one core. The run of 2026-12-25 (``signoff sim
-signoff/tile.toml read -j 4``, figures in ``tests/cases/read_figures.csv``) gave:
+The three runs take about 1.5 minutes a corner together on one core. The run of 2026-12-25
+(``signoff sim signoff/tile.toml read -j 3``, figures in ``tests/cases/read_figures.csv``) gave:
 
 .. list-table:: Read bench on the extracted trimmed tile (first read / read of opposite data)
    :header-rows: 1
@@ -538,64 +542,83 @@ signoff/tile.toml read -j 4``, figures in ``tests/cases/read_figures.csv``) gave
      - CD at SE (mV)
      - SO at SE (mV)
      - WL to SE (ns)
-     - with the offset: WL to SO 100 mV (ns), SO at SE (mV), CD less offset (mV)
+     - offset against the read: WL to SO 100 mV (ns)
+     - SO at SE (mV)
+     - CD less offset (mV)
    * - tt_27
      - 0.127 / 0.131
-     - 71.3 / 70.5
+     - 71.2 / 70.5
      - 322 / 332
-     - 0.712
-     - 0.185, 305, 58.6
+     - 0.713
+     - 0.211 / 0.217
+     - 274 / 285
+     - 52.8 / 52.1
    * - tt_m40
      - 0.116 / 0.120
      - 62.3 / 61.7
      - 325 / 336
      - 0.650
-     - 0.178, 307, 49.6
+     - 0.207 / 0.214
+     - 274 / 285
+     - 43.8 / 43.1
    * - tt_125
      - 0.148 / 0.153
      - 77.0 / 76.3
      - 302 / 312
      - 0.825
-     - 0.208, 282, 64.5
+     - 0.234 / 0.241
+     - 254 / 263
+     - 58.8 / 58.1
    * - ss_m40
      - 0.151 / 0.156
      - 52.2 / 51.5
      - 283 / 293
-     - 0.782
-     - 0.237, 256, 39.7
+     - 0.783
+     - 0.282 / 0.292
+     - 217 / 227
+     - 33.9 / 33.2
    * - ss_125
      - 0.195 / 0.200
      - 66.4 / 65.6
      - 261 / 271
-     - 0.983
-     - 0.275, 237, 53.9
+     - 0.984
+     - 0.317 / 0.325
+     - 207 / 216
+     - 48.3 / 47.6
    * - ff_m40
      - 0.087 / 0.090
      - 71.6 / 70.9
      - 360 / 370
      - 0.540
-     - 0.135, 350, 58.9
+     - 0.155 / 0.160
+     - 321 / 333
+     - 52.9 / 52.3
    * - ff_125
      - 0.114 / 0.118
      - 84.3 / 83.6
      - 332 / 342
-     - 0.700
-     - 0.161, 315, 71.7
+     - 0.701
+     - 0.180 / 0.185
+     - 288 / 298
+     - 66.0 / 65.3
 
-Every read gave the right Q, with and without the offset. ``read_delay`` (at most 1.0 ns) holds
-with 0.80 ns to spare and ``cd_at_sense`` (at least 30 mV) with 21.5 mV. Our own rows
-``read_so_at_sense`` (at least 100 mV, design review S1), ``read_offset_so_at_sense`` (at least
-100 mV) and ``read_offset_pair_input`` (at least 30 mV, both T2) and the two wrong-read counts hold
-at every corner. SO - SOB at SE is 42 to 80 times the latch's offset sigma of 4.6 to 6.3 mV
-(``latch_offset_sigma``).
+Every read gave the right Q in all four slices, with and without the offset. ``read_delay`` (at
+most 1.0 ns) holds with 0.80 ns to spare and ``cd_at_sense`` (at least 30 mV) with 21.5 mV. Our
+own rows ``read_so_at_sense`` (at least 100 mV, design review S1), ``read_offset_so_at_sense`` (at
+least 100 mV) and ``read_offset_pair_input`` (at least 30 mV, both T2) and the two wrong-read
+counts hold at every corner. The tightest is the pair's input with the offset, 33.2 mV at ss_m40.
+SO - SOB at SE is 42 to 80 times the latch's offset sigma of 4.6 to 6.3 mV
+(``latch_offset_sigma``). WL0, the unselected kept row, peaks at 55 to 79 mV in every read. In
+the trimmed decoder it lies next to WL15 and takes that much from it by coupling.
 
 The read of opposite data is hardly slower than the first read. The slice's read-time table has it
 twice as slow, because there the word lines switch rows in 10 ps with CD still at its full swing.
 In the tile the second cycle's Y_B moves to the new column after the clock edge, about 1 ns before
 the word line rises, and the new column's data lines have recovered through their loads in the
-half cycle with the word line low, so CD is equalized before the second read starts. The design
-review's case T4 (opposite data after a long read at the corner with the largest swing) thereby
-comes to a read from rest in this tile at every corner, ff_125 among them.
+half cycle with the word line low, so CD is equalized before the second read starts. With CLK at
+50% duty the design review's case T4 (opposite data after a long read at the corner with the
+largest swing) thereby comes to a read from rest at every corner, ff_125 among them. A CLK high
+as long and low as short as the datasheet will allow is not run, so T4 stays on the pending list.
 
 The hand checks in ``tests/test_read_hand.py`` compare each read with the slice's read from rest
 to 100 mV of SO (``doc/studies/read_time.csv``, after the C7 repair) plus the word line's lag
@@ -609,7 +632,10 @@ The trimmed tile was compared once with the whole extracted tile, with the bench
 option (bench ``read_whole`` on ``tile``, which no row uses, so CI does not run it): the same
 stimulus and ``.ic`` on all 16 rows, no added load, a 5 ps step and only the run without the
 offset. ``signoff sim signoff/tile.toml read_whole --corner tt_27`` and ``--corner ss_125`` (the
-corner with the slowest read) of 2026-12-25 took 146 s and 157 s on one core each.
+corner with the slowest read) of 2026-12-25 took 146 s and 157 s on one core each. They ran an
+earlier form of the bench, with D rising only at the second edge and Q3 alone checked, which does
+not change the figures below. A rerun at ss_125 and a run at ff_m40 with the bench as it stands
+gave the same ss_125 figures to 0.1 ps and 0.01 mV.
 
 .. list-table:: Whole tile at 5 ps against the trimmed tile at 20 ps (first read / read of opposite data)
    :header-rows: 1
@@ -629,26 +655,34 @@ corner with the slowest read) of 2026-12-25 took 146 s and 157 s on one core eac
      - 0.1947 / 0.1998
      - 66.36 / 65.61
      - 66.36 / 65.63
+   * - ff_m40
+     - 0.0874 / 0.0899
+     - 0.0873 / 0.0905
+     - 71.45 / 70.81
+     - 71.56 / 70.93
 
-The trimmed tile reads at most 0.9% slower and CD at SE differs by at most 0.13%, well inside the
+The trimmed tile reads at most 0.9% slower and CD at SE differs by at most 0.17%, well inside the
 5% that the plan allows. One difference lies outside those figures. In the whole tile WL15 rises
-23 ps (tt_27) and 20 ps (ss_125) later against SE in the first read, whose address changes from
-row 0 to row 15, than in the second, whose address stays (WL to SE 0.688 against 0.710 ns at
-tt_27, 0.965 against 0.985 ns at ss_125). The trimmed tile gives 0.71 and 0.98 ns for both. The
-predecoded lines of the whole decoder carry all 16 row gates and still settle after WLEN rises,
-which the trimmed decoder, with two row gates, hides. The read delay counts from the word line
-and does not see it, and in these two runs SE still comes 0.56 ns or more after SO - SOB reaches
-100 mV, but the
-margin of WLEN over the predecoders is not measured anywhere (see Open points).
+23 ps (tt_27), 20 ps (ss_125) and 18 ps (ff_m40) later against SE in the first read, whose address
+changes from row 0 to row 15, than in the second, whose address stays (WL to SE 0.688 against
+0.710 ns at tt_27, 0.965 against 0.985 ns at ss_125, 0.519 against 0.536 ns at ff_m40). The
+trimmed tile gives the same time for both reads. The predecoded lines of the whole decoder carry
+all 16 row gates and still settle after WLEN rises, which the trimmed decoder, with two row gates,
+hides. WL0, the row left in that change, peaks at 1.7 to 2.1 mV in the whole tile, so the late
+predecode gave no glitch on it. The read delay counts from the word line and does not see the
+lateness, and in these runs SE still comes 0.43 ns or more after SO - SOB reaches 100 mV, but the
+margin of WLEN over the predecoders is measured by no bench (design review W3, on the pending
+list).
 
 The fault ``hbt_tail_quarter`` (``tests/faults/hbt_tail_quarter.patch``) draws and netlists every
-tail mirror as one finger of 4.5/0.9 um in place of two of 5.0/0.5 um, a quarter of its W/L, so
-the tile stays clean in lvs and its nets keep their names. On a copy with the patch (``signoff sim
-signoff/tile.toml read -j 4``, 2026-12-25) SO - SOB never reached 100 mV at tt_125 and ss_125
-(no delay, so the row is missed), and at ff_125 the two reads took 0.60 and 1.15 ns. At the cold corners and tt_27 the
-quarter tail still reached 100 mV after 0.20 to 0.43 ns, with 100 to 129 mV at SE, and every read
-gave the right Q. A tail of a quarter is thereby caught by ``read_delay`` at three corners but not
-at the other four.
+tail mirror as one finger of 3.45/0.9 um in place of two of 5.0/0.5 um, so the tile stays clean in
+lvs and its nets keep their names. The ``sense`` bench on a copy with the patch (``signoff sim
+signoff/tile.toml sense --samples 0``, 2026-12-25) gave 38.9 to 55.0 uA of tail current, 0.220 to
+0.267 of the design's at each corner (``tests/cases/sense_figures.csv``). On that copy (``signoff
+sim signoff/tile.toml read -j 3``) neither read reached 100 mV of SO - SOB at any corner, with
+56 to 97 mV at SE, so ``read_delay`` has no value at all seven corners. Every read still gave the
+right Q. An earlier form with one finger of 4.5 um gave 0.29 to 0.37 of the tail, reached 100 mV
+at the four corners that are not hot and was caught at only three (design review W4).
 
 CI time
 -------
@@ -693,10 +727,12 @@ run on commit 7b403f6, with other runs sharing the cores, took 2686 s.
 Open points
 -----------
 
-- The benches that would add the load of the missing rows to the trimmed tile's data lines are not
+- The pattern bench, which must add the load of the missing rows like the read bench, is not
   written.
-- The read and pattern benches on the extracted trimmed tile are not written, so the 2 minute
-  budget a corner is not measured yet.
+- The load table of the missing rows is not checked against the current extraction; it is
+  remeasured by hand (``trim_load``) after a change to the array.
+- The pattern bench on the extracted trimmed tile is not written, so its 2 minute budget a corner
+  is not measured yet.
 - The coupling that the floating fill adds, and its balance over CD and CDB and over each data
   line pair, are not measured.
 - The two outer data lines of the array, DL0 of slice 0 and DLB3 of slice 3, have no line beyond
@@ -705,7 +741,7 @@ Open points
   by about 6 fF. How much that shifts their read signal is not measured, and no dummy line stands
   at the edges.
 - WLEN does not wait long enough for the predecoded lines of the whole row decoder: on the whole
-  tile WL15 rose 20 to 23 ps late in a read after row 0 (section Read bench). The trimmed decoder
-  does not show it, and no bench measures that margin.
+  tile WL15 rose 18 to 23 ps late in a read after row 0 (section Read bench), though WL0 showed no
+  glitch. The trimmed decoder does not show it, and no bench measures that margin.
 - Row decoder, section Floorplan says the tile places the decoder against the array. The tile
   leaves the channel between them, and the word lines cross it on 15.19 um of Metal1.

@@ -7,6 +7,7 @@ NETLIST = """* tile_trim, extracted by Magic
 X0 SO3 CDB3 xslice3_xsense_e VSS npn13g2 nx=1
 X1 SOB3 CD3 xslice3_xsense_e VSS npn13g2 nx=1
 X2 SOB3 CD3 xslice3_xsense_e VSS npn13g2 nx=1
+X4 SO3 CDB3 xslice3_xsense_e VSS npn13g2 nx=1
 X3 dl1_3 WL15 xslice3_xb1_1_q VSS sg13_lv_nmos w=0.3u l=0.13u
 C0 dl1_3 VSS 2.5f
 C1 dlb1_3 VSS 2.5f
@@ -21,8 +22,11 @@ corner,line,whole_fF,trimmed_fF,missing_rows_fF,missing_wiring_fF
 
 def found(**changes):
     values = {"wl1": 2.3e-9, "se1": 3.0e-9, "so1": 2.45e-9, "so_se1": 0.3, "cd_se1": 0.07, "cd_peak1": 0.073,
-              "q1": 1.2, "wl2": 7.3e-9, "se2": 8.0e-9, "so2": 7.45e-9, "so_se2": 0.31, "cd_se2": 0.071,
-              "cd_peak2": 0.072, "q2": 0.0}
+              "wl2": 7.3e-9, "se2": 8.0e-9, "so2": 7.45e-9, "so_se2": 0.31, "cd_se2": 0.071, "cd_peak2": 0.072}
+    # the far row holds 0 0 1 1 in slices 0 to 2 and 1 1 0 0 in slice 3; columns 1 and 2 are read
+    for index in range(4):
+        values[f"q1_{index}"] = 1.2 if index == 3 else 0.0
+        values[f"q2_{index}"] = 0.0 if index == 3 else 1.2
     values.update(changes)
     return {name: value for name, value in values.items() if value is not None}
 
@@ -82,7 +86,7 @@ def test_the_loads_go_inside_the_subcircuit():
 def test_the_offset_source_feeds_every_base_on_cd3_and_nothing_else():
     text = bench.loaded(NETLIST, {"dl1_3": 13.4}, 0.0117)
     assert text.count("cd3_base") == 3
-    assert "X0 SO3 CDB3 xslice3_xsense_e" in text
+    assert "X0 SO3 CDB3 xslice3_xsense_e" in text and "X4 SO3 CDB3 xslice3_xsense_e" in text
     assert "VOFFSET cd3_base CD3 DC 0.0117" in text.split(".ends")[0]
 
 
@@ -98,7 +102,13 @@ def test_a_netlist_without_the_tile_fails():
 
 def test_an_offset_with_no_base_on_cd3_fails():
     text = NETLIST.replace("SOB3 CD3 xslice3", "SOB3 CDX xslice3")
-    with pytest.raises(bench.ReadError, match="no npn13G2 with its base on CD3"):
+    with pytest.raises(bench.ReadError, match="0 npn13G2 bases on CD3 and 2 on CDB3"):
+        bench.loaded(text, {"dl1_3": 13.4}, 0.0117)
+
+
+def test_an_offset_on_fewer_bases_of_cd3_than_of_cdb3_fails():
+    text = NETLIST.replace("X2 SOB3 CD3 xslice3", "X2 SOB3 CD3_1 xslice3")
+    with pytest.raises(bench.ReadError, match="1 npn13G2 bases on CD3 and 2 on CDB3"):
         bench.loaded(text, {"dl1_3": 13.4}, 0.0117)
 
 
@@ -142,9 +152,10 @@ def test_both_reads_give_their_figures():
     assert lines["wrong_reads"] == 0
 
 
-def test_a_read_that_never_reaches_the_level_leaves_no_delay():
-    printed = bench.figures(found(so2=None), 1.2)
-    assert [name for name, _ in printed].count("wl_to_sense_ns") == 1
+@pytest.mark.parametrize("missing", ["so1", "so2"])
+def test_a_read_that_never_reaches_the_level_leaves_no_delay_for_either_read(missing):
+    printed = bench.figures(found(**{missing: None}), 1.2)
+    assert [name for name, _ in printed].count("wl_to_sense_ns") == 0
     assert [name for name, _ in printed].count("cd_at_sense_mv") == 2
 
 
@@ -153,7 +164,7 @@ def test_a_level_reached_before_the_word_line_fails():
         bench.figures(found(so1=2.2e-9), 1.2)
 
 
-@pytest.mark.parametrize("name", ["wl1", "se2", "cd_se1", "so_se2", "q1"])
+@pytest.mark.parametrize("name", ["wl1", "se2", "cd_se1", "so_se2", "q1_0", "q2_3"])
 def test_a_missing_measure_fails(name):
     with pytest.raises(bench.ReadError, match=f"gave no {name}"):
         bench.figures(found(**{name: None}), 1.2)
@@ -161,7 +172,11 @@ def test_a_missing_measure_fails(name):
 
 @pytest.mark.parametrize("q1, q2, wrong", [(0.61, 0.59, 0), (0.59, 0.59, 1), (0.61, 0.61, 1), (0.59, 0.61, 2)])
 def test_a_wrong_read_is_counted_just_past_half_supply(q1, q2, wrong):
-    assert dict(bench.figures(found(q1=q1, q2=q2), 1.2))["wrong_reads"] == wrong
+    assert dict(bench.figures(found(q1_3=q1, q2_3=q2), 1.2))["wrong_reads"] == wrong
+
+
+def test_a_wrong_read_in_another_slice_is_counted():
+    assert dict(bench.figures(found(q2_0=0.0), 1.2))["wrong_reads"] == 1
 
 
 def test_the_offset_run_prints_under_its_own_names():
@@ -178,7 +193,7 @@ def test_outside_signoff_the_bench_fails(monkeypatch, capsys):
 
 
 def test_the_offset_run_times_only_the_read_it_is_set_against_but_checks_both():
-    printed = bench.figures(found(so1=2.2e-9, q1=0.0), 1.2, "offset_", (2,))
+    printed = bench.figures(found(so1=2.2e-9, q1_3=0.0), 1.2, "offset_", (2,))
     names = [name for name, _ in printed]
     assert names.count("offset_wl_to_sense_ns") == 1
     assert dict(printed)["offset_wrong_reads"] == 1

@@ -40,7 +40,7 @@ COLUMNS = 4
 
 # LIMITS OF THE RUN
 SO_LEVEL = 0.100            # V of SO - SOB that ends the read delay
-OFFSET_SIGMA_MV = 2.59      # worst offset_sigma of the seven corners, sign-off run of 5314e9a
+OFFSET_SIGMA_MV = 4.0       # the offset_sigma row's limit, above every sigma that meets it
 OFFSET_SIGMAS = 4.5
 TIMEOUT = 900
 
@@ -71,8 +71,9 @@ PROBES = ("wl15", "se", "so3", "sob3", "cd3", "cdb3")
 def missing_rows(corner, path=LOADS):
     """fF to add on every data line of the trimmed tile at the corner, by lower-case net name.
 
-    Slice 3's lines were measured. Every slice takes them, except that DL0 of slice 0, the
-    array's left edge, takes DLB3 of slice 3, the right edge."""
+    Slice 3's lines were measured. Every slice takes them, except at the array's edges: DL0 of
+    slice 0 takes DLB3 of slice 3, the right edge, and DLB3 of slices 0 to 2, which have DL0 of
+    the next slice beside them, take DLB2 of slice 3."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ReadError(f"no table of the missing rows' load {path}")
@@ -93,6 +94,8 @@ def missing_rows(corner, path=LOADS):
         for column in range(COLUMNS):
             for side in ("dl", "dlb"):
                 loads[f"{side}{column}_{index}"] = measured[f"{side}{column}_{SLICE}"]
+    for index in range(SLICE):
+        loads[f"dlb{COLUMNS - 1}_{index}"] = measured[f"dlb{COLUMNS - 2}_{SLICE}"]
     loads["dl0_0"] = measured[f"dlb{COLUMNS - 1}_{SLICE}"]
     return loads
 
@@ -108,6 +111,8 @@ def loaded(text, loads, offset_v=None, tile=TRIMMED):
     body = match.group(0)
     nets = {net.lower() for line in body.splitlines()[1:] if line and line[0] not in "*+."
             for net in line.split()[1:]}
+    if "vss" not in nets:
+        raise ReadError(f"{tile.cell} has no net VSS for the loads")
     if missing := [net for net in loads if net not in nets]:
         raise ReadError(f"{tile.cell} has no net {', '.join(sorted(missing))}")
     extra = [f"CTRIM_{net} {net} VSS {value:.3f}f" for net, value in sorted(loads.items())]
@@ -120,8 +125,10 @@ def loaded(text, loads, offset_v=None, tile=TRIMMED):
                 fields[2] = "cd3_base"
                 line, bases = " ".join(fields), bases + 1
             lines.append(line)
-        if not bases:
-            raise ReadError(f"{tile.cell} has no npn13G2 with its base on CD3")
+        other = sum(1 for line in lines if len(line.split()) >= 5 and line.split()[-2].lower() == "npn13g2"
+                    and line.split()[2].lower() == "cdb3")
+        if not bases or bases != other:
+            raise ReadError(f"{tile.cell} has {bases} npn13G2 bases on CD3 and {other} on CDB3")
         body = "\n".join(lines)
         extra.append(f"VOFFSET cd3_base CD3 DC {offset_v:.6g}")
     head, _, tail = body.rpartition("\n")
@@ -157,8 +164,9 @@ def storage(vdd, tile=TRIMMED):
             lines.append(f".ic {pair(f'xslice{index}_xb{tile.far}_{column}_q', FAR_DATA[index][column])}")
             for place in tile.near:
                 lines.append(f".ic {pair(f'xslice{index}_xb{place}_{column}_q', NEAR_DATA[(column + place) % 2])}")
-        # write-data flop holding 0, and the output latch holding the opposite of the first read
-        lines.append(f".ic {pair(f'xslice{index}_xflop_m', 0)} {pair(f'xslice{index}_xflop_s', 0)}")
+        # write-data flop with D high in its master, and the output latch holding the opposite of
+        # the first read
+        lines.append(f".ic {pair(f'xslice{index}_xflop_m', 1)} {pair(f'xslice{index}_xflop_s', 0)}")
         first = FAR_DATA[index][READS[0][0]]
         lines.append(f".ic v(xdut.xslice{index}_ql)={high(not first):g} v(xdut.xslice{index}_qb)={high(first):g}")
     # control flops after an idle cycle, with the first read's inputs in their masters
@@ -210,9 +218,9 @@ def deck(vdd, netlist, header, tile=TRIMMED):
              f"VA1 a1 0 {stimulus.pwl([(between, vdd * (column_2 >> 1))], vdd * (column_1 >> 1))}"]
     for bit in range(2, 6):
         lines.append(f"VA{bit} a{bit} 0 {vdd * ((FAR_ADDRESS >> (bit - 2)) & 1):g}")
-    # every D steps at the second read's clock edge, which the tile allows
+    # every D falls at the first read's clock edge and rises at the second's, which the tile allows
     for index in range(4):
-        lines.append(f"VD{index} d{index} 0 {stimulus.pwl([(second, vdd)], 0.0)}")
+        lines.append(f"VD{index} d{index} 0 {stimulus.pwl([(FIRST_EDGE, 0.0), (second, vdd)], vdd)}")
     ports = ["clk", "ce", "pd", "we"] + [f"a{bit}" for bit in range(6)] + [f"d{index}" for index in range(4)] \
         + [f"q{index}" for index in range(4)] + ["vdd", "0"] + (list(PROBES) if tile.probes else [])
     lines.append("XDUT " + " ".join(ports) + f" {tile.cell}")
@@ -224,7 +232,7 @@ def deck(vdd, netlist, header, tile=TRIMMED):
     half = vdd / 2
     for number, (edge, (_, data)) in enumerate(((FIRST_EDGE, READS[0]), (second, READS[1])), start=1):
         sign = "" if data else "-"
-        window = f"from={edge:g}n to={edge + PERIOD:g}n"
+        window = f"from={edge:g}n to={min(edge + PERIOD, STOP):g}n"
         lines += [f"meas tran wl{number} when v({tile.probe('wl15')})={half:g} rise=1 td={edge:g}n",
                   f"meas tran se{number} when v({tile.probe('se')})={half:g} rise=1 td={edge:g}n",
                   f"let so_diff{number} = {sign}(v({tile.probe('so3')}) - v({tile.probe('sob3')}))",
@@ -233,14 +241,15 @@ def deck(vdd, netlist, header, tile=TRIMMED):
                   f"meas tran so_se{number} find so_diff{number} when v({tile.probe('se')})={half:g} rise=1 td={edge:g}n",
                   f"meas tran cd_se{number} find cd_diff{number} when v({tile.probe('se')})={half:g} rise=1 td={edge:g}n",
                   f"meas tran cd_peak{number} max cd_diff{number} {window}",
-                  f"meas tran q{number} find v(q{SLICE}) at={edge + PERIOD - 0.15:g}n"]
+                  f"meas tran wl0_peak{number} max v(xdut.wl0) {window}",
+                  *[f"meas tran q{number}_{index} find v(q{index}) at={edge + PERIOD - 0.15:g}n" for index in range(4)]]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # FIGURES
 
-MEASURES = re.compile(r"^\s*([a-z_]+\d)\s*=\s*(\S+)", re.M)
+MEASURES = re.compile(r"^\s*([a-z][a-z0-9_]*\d)\s*=\s*(\S+)", re.M)
 
 
 def measures(text):
@@ -258,17 +267,21 @@ def figures(found, vdd, prefix="", timed=(1, 2)):
     """The figures of one run from its measures, as (name, value) lines in print order. Only the
     reads in `timed` give times and levels; every read counts for wrong_reads.
 
-    A read whose SO - SOB never reaches the level gives no read delay, so the row is missed."""
+    If a timed read's SO - SOB never reaches the level, the run gives no read delay at all, so
+    the row is missed rather than met by the other read."""
     lines, wrong = [], 0
-    for number, (_, data) in enumerate(READS, start=1):
-        for needed in (f"wl{number}", f"se{number}", f"so_se{number}", f"cd_se{number}", f"q{number}"):
+    missed = any(f"so{number}" not in found for number in timed)
+    for number, (column, _) in enumerate(READS, start=1):
+        for needed in (f"wl{number}", f"se{number}", f"so_se{number}", f"cd_se{number}",
+                       *[f"q{number}_{index}" for index in range(4)]):
             if needed not in found:
                 raise ReadError(f"read {number}: ngspice gave no {needed}")
-        read = 1 if found[f"q{number}"] > vdd / 2 else 0
-        wrong += read != data
+        for index in range(4):
+            read = 1 if found[f"q{number}_{index}"] > vdd / 2 else 0
+            wrong += read != FAR_DATA[index][column]
         if number not in timed:
             continue
-        if f"so{number}" in found:
+        if not missed:
             delay = found[f"so{number}"] - found[f"wl{number}"]
             if not delay > 0:
                 raise ReadError(f"read {number}: SO - SOB reached {SO_LEVEL * 1e3:g} mV before the word line")
@@ -278,6 +291,8 @@ def figures(found, vdd, prefix="", timed=(1, 2)):
         lines.append((f"{prefix}wl_to_se_ns", (found[f"se{number}"] - found[f"wl{number}"]) * 1e9))
         if f"cd_peak{number}" in found:
             lines.append((f"{prefix}cd_peak_mv", found[f"cd_peak{number}"] * 1e3))
+        if f"wl0_peak{number}" in found:
+            lines.append((f"{prefix}wl0_peak_mv", found[f"wl0_peak{number}"] * 1e3))
     lines.append((f"{prefix}wrong_reads", wrong))
     return lines
 
@@ -328,9 +343,11 @@ def main(argv=None):
         if args.whole:
             loads, runs = {}, (("drawn", "", None, (1, 2)),)
         else:
-            # the offset is set against the second read; the first, which it helps, is only checked for its data
+            # the offset is set against one read at a time; the other, which it helps, is only
+            # checked for its data
             loads = missing_rows(needed["SIGNOFF_CORNER"])
-            runs = (("drawn", "", None, (1, 2)), ("offset", "offset_", offset, (2,)))
+            runs = (("drawn", "", None, (1, 2)), ("offset", "offset_", offset, (2,)),
+                    ("offset_first", "offset_", -offset, (1,)))
         printed = []
         for name, prefix, offset_v, timed in runs:
             netlist = folder / f"{tile.cell}_{name}.spice"

@@ -110,9 +110,9 @@ def control(spec, source):
           ("corner",) + CONTROL + CONTROL_POST, rows)
 
 
-READ = ("wl_to_sense_ns", "cd_at_sense_mv", "so_at_sense_mv", "wl_to_se_ns")
-READ_ONCE = ("wrong_reads", "offset_wl_to_sense_ns", "offset_so_at_sense_mv", "offset_pair_input_mv",
-             "offset_wrong_reads")
+READ = ("wl_to_sense_ns", "cd_at_sense_mv", "so_at_sense_mv", "wl_to_se_ns", "wl0_peak_mv")
+# each printed once by the run with the offset against the second read, then by the run against the first
+OFFSET = ("offset_wl_to_sense_ns", "offset_so_at_sense_mv", "offset_pair_input_mv", "offset_wrong_reads")
 
 
 def every(path, name):
@@ -128,14 +128,17 @@ def read(spec, source):
     rows = []
     for corner in CORNERS:
         log = spec / "read" / corner / "command.log"
-        pairs = [every(log, name) for name in READ]
+        pairs = [every(log, name) for name in READ + OFFSET]
         if any(len(values) != 2 for values in pairs):
-            sys.exit(f"{log}: the read bench printed no two reads")
-        rows.append((corner, *[value for values in pairs for value in values], *figures(log, READ_ONCE).values()))
+            sys.exit(f"{log}: the read bench did not print each figure twice")
+        reads = [value for values in pairs[:len(READ)] for value in values]
+        offsets = [value for values in pairs[len(READ):] for value in reversed(values)]
+        rows.append((corner, *reads, *figures(log, ("wrong_reads",)).values(), *offsets))
     write("read_figures.csv",
           [f"{source}: read bench on the extracted trimmed tile, the first read and the read of opposite",
-           "data after it (_1, _2), and the run with the offset source against the second read"],
-          ("corner", *[f"{name}_{number}" for name in READ for number in (1, 2)]) + READ_ONCE, rows)
+           "data after it (_1, _2); offset_ figures from the runs with the offset source against that read"],
+          ("corner", *[f"{name}_{number}" for name in READ for number in (1, 2)], "wrong_reads",
+           *[f"{name}_{number}" for name in OFFSET for number in (1, 2)]), rows)
 
 
 TABLES = {"sense": sense, "slice": slice_current, "offset": offset, "wordline": wordline, "control": control, "read": read}
