@@ -3,8 +3,9 @@
 Run by signoff as a command bench at each corner (SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR,
 SIGNOFF_CORNER, SIGNOFF_VDD). It copies the extracted tile_trim, adds to each data line the load
 of the 14 rows that the trimmed tile leaves out (doc/studies/trim_load.csv), types a deck around it
-and runs ngspice twice: once as drawn and once with an offset source in series with CD3 at the
-pair's bases, set against the second read. It prints the figures of both runs.
+and runs ngspice three times: as drawn, and with an offset source in series with CD3 at the pair's
+bases set against the second read and then against the first. It prints the figures of every run.
+With --whole it runs the whole extracted tile as drawn at a 5 ps step, for the comparison.
 """
 
 import argparse
