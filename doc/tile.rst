@@ -499,7 +499,7 @@ channel pitch and block overlaps. ``tests/test_floorplan.py`` checks the floorpl
 on a small GDS that it writes: block outlines numbered from the left, pins with their layer and
 edge, a label without a pin shape read as a probe, the channel lines clear of the blocks, and
 failures for a GDS with no top cell or two top cells, a missing file and a file that is no layout.
-``python3 -m pytest -q tests`` passed 1196 tests in the CI run of section CI time.
+``python3 -m pytest -q tests`` passed 1266 tests in the CI run of section CI time.
 
 Read bench
 ----------
@@ -687,11 +687,12 @@ at the four corners that are not hot and was caught at only three (design review
 CI time
 -------
 
-The table holds the clean-clone run of 2026-12-25 on commit 5314e9a (``.ci/run`` with an empty
-HOME, ``make check`` 1237 s, SIGNOFF OPEN with every failure on ``signoff/pending``). The times of
-the checks come from its ``report.json`` and overlap, and those of the fault copies from the
-times of their logs. The machine ran nothing else meanwhile. ``make`` is not timed alone inside
-``make check``, so its row holds ``time make`` on another clean clone of the same commit.
+The table holds the clean-clone run of 2026-12-25 on commit 3b7b05a (``.ci/run`` with an empty
+HOME, ``make check`` 1873 s, SIGNOFF OPEN with every failure on ``signoff/pending``), with the read
+bench and the quarter-tail fault in. The times of the checks come from its ``report.json`` and
+overlap, and those of the fault copies from the times of their logs. The machine ran nothing else
+meanwhile. ``make`` is not timed alone inside ``make check``, so its row holds ``time make`` on
+another clean clone of the commit after it, which changed only the read bench's deck text.
 
 .. list-table:: CI time
    :header-rows: 1
@@ -701,28 +702,34 @@ times of their logs. The machine ran nothing else meanwhile. ``make`` is not tim
    * - ``make``
      - 22 s, from an empty ``build``
    * - tests
-     - 92.9 s (``python3 -m pytest -q tests``, 1196 tests)
+     - 91.9 s (``python3 -m pytest -q tests``, 1266 tests)
    * - drc
-     - 24.8 s
+     - 24.4 s
    * - lvs
-     - 10.9 s
+     - 9.6 s
    * - pex
-     - 10.8 s
+     - 9.6 s
    * - spec
-     - 1070.1 s
+     - 1144.0 s
    * - faults
-     - 39.1 s for the six fault copies side by side
+     - 604.9 s for the seven fault copies side by side
+   * - ``hbt_tail_quarter``
+     - 603 s: its build, the extraction of the copy and the read bench's three runs at seven
+       corners in turn on one core, about 80 s a corner
    * - ``cd_shorted_to_cdb``
-     - 6 s build (``make build/gds/tile.gds``), 12 s lvs
+     - 9 s build (``make build/gds/tile.gds``), 37 s lvs
    * - ``word_line_open``
-     - 6 s build, 13 s lvs
+     - 11 s build, 32 s lvs
    * - ``metal1_spacing_cut``
-     - 7 s build, 32 s drc
+     - 9 s build, 69 s drc
    * - total ``make check``
-     - 1237 s
+     - 1873 s
 
-The spec checks, mostly the offset and sense benches, take 87% of the run. An earlier clean-clone
-run on commit 7b403f6, with other runs sharing the cores, took 2686 s.
+The spec checks, mostly the offset and sense benches, and then the quarter-tail fault, which runs
+after them and alone takes 10 minutes, make up 93% of the run. The fault runs the corners one after
+another on one core, so it sets the end of CI. The run of 5314e9a, before the read bench, took
+1237 s, and an earlier clean-clone run on commit 7b403f6, with other runs sharing the cores, took
+2686 s.
 
 Open points
 -----------
