@@ -2,6 +2,7 @@ import argparse
 import pathlib
 import sys
 
+from . import fill
 from . import tile as tile_module
 from .trim import KEPT
 from .cells import ASSEMBLIES, CELLS, draw_leaf
@@ -35,6 +36,9 @@ def main(argv=None):
         layout = new_layout()
         if name in TILES:
             canvas = tile_module.draw(layout, tile, name=name, kept=TILES[name])
+            # only the finished tile is filled, since the density rules judge it alone
+            if TILES[name] is None:
+                fill.fill(canvas.cell)
         elif name in ASSEMBLIES:
             canvas = ASSEMBLIES[name](layout, tile.sizes, rows=tile.rows)
         else:

@@ -5,7 +5,6 @@ import dataclasses
 
 import klayout.db as db
 
-from . import fill
 from .cells import column_slice, control, row_decoder
 from .cells.leaves import pin_box
 from .primitives import rules
@@ -117,11 +116,7 @@ def plan(blocks):
 
 
 def draw(layout, tile, name="tile", kept=None):
-    """The whole tile, or with kept row addresses the trimmed tile that has only those rows.
-
-    Only the whole tile is filled, since the density rules judge the finished tile alone; its
-    densities before and after fill are kept in canvas.densities.
-    """
+    """The whole tile, or with kept row addresses the trimmed tile that has only those rows."""
     rows = list(range(tile.rows)) if kept is None else list(kept)
     sizes = tile.sizes
     count = tile.columns // tile.mux
@@ -300,8 +295,6 @@ def draw(layout, tile, name="tile", kept=None):
         mark(metal, text, probe_box.center().x, probe_box.center().y)
 
     canvas.rect("boundary", 0.0, 0.0, floor.width, floor.height)
-    if kept is None:
-        canvas.densities = fill.fill(canvas.cell)
     return canvas
 
 

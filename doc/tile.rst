@@ -417,8 +417,8 @@ Fill
 ----
 
 Only the finished tile is filled, because the kit's global density rules judge it alone.
-``buckle_rows/fill.py`` adds boxes on the kit's filler layers (datatype 22) when ``tile.draw``
-draws the whole tile, clear of every drawn shape by the kit's filler rules (AFil, GFil, MFil and
+``buckle_rows/fill.py`` adds boxes on the kit's filler layers (datatype 22) when ``make`` builds
+``build/gds/tile.gds`` (``buckle_rows/build.py``), clear of every drawn shape by the kit's filler rules (AFil, GFil, MFil and
 TMFil of the kit's rule table), and stops each layer about 2% above its minimum to add no more
 coupling than the rules need. Activ fill is spaced 1.16 um, wider than its 1.0 um rule, so that
 a GatPoly fill box can cover any Activ fill box with the 0.18 um end cap. Boxes of five sizes
