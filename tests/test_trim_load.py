@@ -8,7 +8,7 @@ from buckle_rows.analysis.spice import kit_device
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STUDY = ROOT / "doc" / "studies" / "trim_load.csv"
-CORNER = {"process": "tt", "vdd": 1.2, "temp": 27.0, "res": "typ", "hbt": "typ"}
+CORNER = mismatch.Corner("tt_27", "tt", 1.2, 27.0)
 
 NETLIST = """* tile, extracted by Magic
 .subckt tile CLK D0 D1 Q0 Q1 SO3 VDD VSS

@@ -50,6 +50,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
+    hbt: str = "typ"
 
 
 def corners(path=LIMITS):
@@ -59,7 +61,8 @@ def corners(path=LIMITS):
         raise MismatchError(f"no limits file {path}")
     try:
         table = tomllib.loads(path.read_text())["corner"]
-        return {item["name"]: Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"]))
+        return {item["name"]: Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"]),
+                                     item.get("res", "typ"), item.get("hbt", "typ"))
                 for item in table}
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as problem:
         raise MismatchError(f"{path}: no readable [[corner]] table ({problem})") from None

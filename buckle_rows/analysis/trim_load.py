@@ -16,11 +16,9 @@ import math
 import pathlib
 import re
 import sys
-import tomllib
 
 from . import mismatch, spice
 
-LIMITS = pathlib.Path(__file__).resolve().parents[2] / "signoff" / "tile.limits.toml"
 EXTRACTED = pathlib.Path("build/signoff/tile/netlists")
 SLICE = 3                   # the slice whose probes the trimmed tile brings out
 FREQUENCY = 1e6
@@ -75,17 +73,11 @@ def wiring(text, name):
 
 # CORNERS
 
-def corners(path=LIMITS):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise LoadError(f"no limits file {path}")
+def corners(path=mismatch.LIMITS):
     try:
-        table = tomllib.loads(path.read_text())["corner"]
-        return {item["name"]: {"process": item["process"], "vdd": float(item["vdd"]), "temp": float(item["temp"]),
-                               "res": item.get("res", "typ"), "hbt": item.get("hbt", "typ")}
-                for item in table}
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as problem:
-        raise LoadError(f"{path}: no readable [[corner]] table ({problem})") from None
+        return mismatch.corners(path)
+    except mismatch.MismatchError as problem:
+        raise LoadError(str(problem)) from None
 
 
 # DECK
@@ -95,18 +87,18 @@ def deck(text, name, corner, lines):
     known = {net.lower() for line in devices for net in line.split()[1:]}
     if missing := [line for line in lines if line not in known]:
         raise LoadError(f"{name} has no net {', '.join(missing)}")
-    supplies = {"vdd": corner["vdd"], "vss": 0.0}
+    supplies = {"vdd": corner.vdd, "vss": 0.0}
     deck = [f"Data-line capacitance of {name}",
-            f".lib cornerMOSlv.lib mos_{corner['process']}",
-            f".lib cornerHBT.lib hbt_{corner['hbt']}",
-            f".lib cornerRES.lib res_{corner['res']}",
-            f".temp {corner['temp']:g}"]
+            f".lib cornerMOSlv.lib mos_{corner.process}",
+            f".lib cornerHBT.lib hbt_{corner.hbt}",
+            f".lib cornerRES.lib res_{corner.res}",
+            f".temp {corner.temp:g}"]
     for port in ports:
         if not DRIVEN.fullmatch(port):
             continue
         deck.append(f"V{port} {port} 0 {supplies.get(port.lower(), 0.0):g}")
     for line in lines:
-        deck.append(f"VM{line} {line} 0 DC {corner['vdd']:g} AC 0")
+        deck.append(f"VM{line} {line} 0 DC {corner.vdd:g} AC 0")
     deck += devices
     deck.append(".control")
     for line in lines:
@@ -140,10 +132,9 @@ def missing_rows(whole, trimmed):
 
 # RUN
 
-def measure(folder, netlists, corner_name, corner, lines):
+def measure(folder, texts, corner_name, corner, lines):
     results = {}
-    for name, path in netlists.items():
-        text = pathlib.Path(path).read_text()
+    for name, text in texts.items():
         run = pathlib.Path(folder) / corner_name / name
         results[name] = parse(mismatch.run_deck(run, deck(text, name, corner, lines), timeout=900), lines,
                               run / "run.log")
@@ -172,7 +163,7 @@ def main(argv=None):
         lines = lines_of(columns)
         wires = {name: wiring(text, name) for name, text in texts.items()}
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            runs = dict(zip(names, pool.map(lambda name: measure(args.work, netlists, name, table[name], lines), names)))
+            runs = dict(zip(names, pool.map(lambda name: measure(args.work, texts, name, table[name], lines), names)))
         rows = []
         for name in names:
             added = missing_rows(runs[name]["tile"], runs[name]["tile_trim"])
