@@ -223,8 +223,9 @@ Testbench
 ``benches/control.sp`` is typed out by ``benches/control_bench.py``. It runs the block over a read
 of column 1, a write of column 2, an idle cycle and a read of column 3 at 200 MHz (5 ns, 50% duty,
 50 ps edges), with one more rising edge to end the second read's SE. Each input changes 0.5 ns
-after CLK falls, far from the flops' setup (about 0.1 ns) and hold (about -0.04 ns). The idle cycle
-addresses column 0 with WE low, so it shows that CE alone keeps Y_B and RE off.
+after CLK falls, far from the flops' own setup (about 0.1 ns) and hold (about -0.04 ns) at CK,
+which are not the tile's setup and hold at its pins (``doc/tile.rst``, section Ports). The idle
+cycle addresses column 0 with WE low, so it shows that CE alone keeps Y_B and RE off.
 
 Every line is loaded by the leaf cells that it drives in four slices or in the row decoder:
 

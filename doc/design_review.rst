@@ -284,8 +284,8 @@ the figures below come from those runs. ``sense_latch`` was not in the slice yet
      - D runs on Metal4 at x = 7.4 um, off the sense amplifier's centre. It couples 0.35 fF to CDB
        and 0.12 fF to CD, and a D edge during a settled read moved CD - CDB by 3.0 mV.
      - minor
-     - Listed: D may change only at the clock edge, before the word line rises, and the tile's
-       read bench includes a D edge; a balanced route is for the tile's floorplan.
+     - Listed: in a read, D may change only at the clock edge, before the word line rises, and the
+       tile's read bench includes a D edge; a balanced route is for the tile's floorplan.
    * - C6
      - Neighbouring data lines couple 8.2 fF, about half of each line's 16 fF. The time to 30 mV of
        CD changed from 120 to 134 ps with the neighbour's pattern, and in a write the floating line

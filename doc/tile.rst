@@ -174,6 +174,12 @@ shape from the bottom edge on the line that carries it. The layers and places we
      - stripes at y = 16.4, 56.0, 96.0 and 136.0
      - the blocks' straps, and VSSA at y = 16.4
 
+CE, WE, A0 to A5 and D0 to D3 are sampled by flops on CK, which lags CLK by the control block's
+clock buffer (and, for D, the clock strip). Each input must therefore be held after CLK rises for
+longer than that lag. Inputs that change shortly after the rising CLK, as from a register on the
+same clock, give wrong reads. The benches change CE, WE and the addresses 0.5 ns after CLK falls.
+The setup and hold times at the pins are datasheet figures and are not measured yet.
+
 A2 to A5 fall on Metal5 from the decoder's port lines over the control block, so A2 and A3 share
 their places with CLK and PD on another metal. The trimmed tile has the same pins, except that its
 height ends the stripes at y = 116.0 (VDD) and 96.0 (VSS), and it adds the probe ports of section
@@ -520,7 +526,7 @@ runs ngspice with one thread, KLU and a 20 ps step over the 10.9 ns of the two r
 - CLK rises at 1 ns and 6 ns. The first cycle reads column 1 and the second column 2, so the
   second read is one of opposite data on CD right after a full read. In both, the data line
   beside the line that must stay high falls (design review C6).
-- Every D falls at the first clock edge and rises at the second, as the tile allows (design review
+- Every D falls at the first clock edge and rises at the second, which a read allows (design review
   C5).
 - The delay runs from WL15 at 50% at the driver to SO3 - SOB3 at 100 mV with the sign of the
   data, and CD3 - CDB3 and SO3 - SOB3 are taken when SE crosses 50%. If either read never reaches

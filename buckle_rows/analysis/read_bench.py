@@ -219,7 +219,7 @@ def deck(vdd, netlist, header, tile=TRIMMED):
              f"VA1 a1 0 {stimulus.pwl([(between, vdd * (column_2 >> 1))], vdd * (column_1 >> 1))}"]
     for bit in range(2, 6):
         lines.append(f"VA{bit} a{bit} 0 {vdd * ((FAR_ADDRESS >> (bit - 2)) & 1):g}")
-    # every D falls at the first read's clock edge and rises at the second's, which the tile allows
+    # every D falls at the first read's clock edge and rises at the second's, which a read allows
     for index in range(4):
         lines.append(f"VD{index} d{index} 0 {stimulus.pwl([(FIRST_EDGE, 0.0), (second, vdd)], vdd)}")
     ports = ["clk", "ce", "pd", "we"] + [f"a{bit}" for bit in range(6)] + [f"d{index}" for index in range(4)] \
