@@ -177,8 +177,9 @@ shape from the bottom edge on the line that carries it. The layers and places we
 CE, WE, A0 to A5 and D0 to D3 are sampled by flops on CK, which lags CLK by the control block's
 clock buffer (and, for D, the clock strip). Each input must therefore be held after CLK rises for
 longer than that lag. Inputs that change shortly after the rising CLK, as from a register on the
-same clock, give wrong reads. The benches change CE, WE and the addresses 0.5 ns after CLK falls.
-The setup and hold times at the pins are datasheet figures and are not measured yet.
+same clock, give wrong reads. The tile's and the control block's benches change CE, WE and the
+addresses 0.5 ns after CLK falls. The setup and hold times at the pins are datasheet figures and
+are not measured yet.
 
 A2 to A5 fall on Metal5 from the decoder's port lines over the control block, so A2 and A3 share
 their places with CLK and PD on another metal. The trimmed tile has the same pins, except that its
